@@ -2,8 +2,11 @@ SIGNOFF ?= signoff
 # The system Python, which Debian's python3-pytest serves.
 PYTHON ?= /usr/bin/python3
 CONFIG := signoff/plumbvref.toml
-CORNERS := typ slow fast
+LIMITS := signoff/plumbvref.limits.toml
 CORNER ?= typ
+
+# The corners of the locked limits, so that they are listed once.
+CORNERS := $(shell awk '/^\[\[corner\]\]/ {block = 1; next} block && /^name *=/ {gsub(/.*= *"|".*/, ""); print; block = 0}' $(LIMITS) 2>/dev/null)
 
 # Every configuration under signoff/ except the locked limits that they include.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -19,6 +22,7 @@ wake: arguments
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER) --samples 0 $(AT)
 
 arguments:
+	@test -n "$(CORNERS)" || { echo "make: no corner could be read from $(LIMITS)" >&2; exit 2; }
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "make: there is no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2 ;; esac
 	@if [ -n "$(VDD)" ] && ! echo "$(VDD)" | grep -Eq '^[0-9]*\.?[0-9]+$$'; then \

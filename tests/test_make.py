@@ -35,6 +35,31 @@ def test_wake_passes_corner_supply_and_temperature(recorder):
     assert calls(log) == ["sim signoff/plumbvref.toml wake --corner slow --samples 0 --at vdd=1.1 --at temp=-20"]
 
 
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast", "slow_hot", "fast_cold"])
+def test_wake_takes_every_corner_of_the_limits(recorder, corner):
+    script, log = recorder
+    assert make("wake", f"CORNER={corner}", signoff=script).returncode == 0
+    assert calls(log) == [f"sim signoff/plumbvref.toml wake --corner {corner} --samples 0"]
+
+
+def test_wake_reads_its_corners_from_the_limits_file(recorder):
+    script, log = recorder
+    limits = ROOT / "tests/cases/one_corner.limits.toml"
+    assert make("wake", "CORNER=lonely", f"LIMITS={limits}", signoff=script).returncode == 0
+    result = make("wake", "CORNER=typ", f"LIMITS={limits}", signoff=script)
+    assert result.returncode != 0
+    assert "the corners are: lonely" in result.stderr
+    assert calls(log) == ["sim signoff/plumbvref.toml wake --corner lonely --samples 0"]
+
+
+def test_wake_without_readable_limits_stops(recorder, tmp_path):
+    script, log = recorder
+    result = make("wake", "CORNER=typ", f"LIMITS={tmp_path / 'missing.toml'}", signoff=script)
+    assert result.returncode != 0
+    assert "no corner could be read" in result.stderr
+    assert calls(log) == []
+
+
 def test_wake_without_supply_keeps_the_corner_own(recorder):
     script, log = recorder
     assert make("wake", "CORNER=fast", signoff=script).returncode == 0

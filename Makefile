@@ -1,4 +1,8 @@
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GDS := build/gds/plumbvref_core.gds
 # The system Python, which Debian's python3-pytest serves.
 PYTHON ?= /usr/bin/python3
 CONFIG := signoff/plumbvref.toml
@@ -10,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: typ wake test signoff pytest layout model arguments
+.PHONY: typ wake test signoff pytest layout model arguments gds picture
 
 typ:
 	$(SIGNOFF) sim $(CONFIG) dc tempco line loop wake --corner typ --samples 0
@@ -31,12 +35,21 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@test -n "$(CONFIGS)" || { echo "make: no configuration under signoff/" >&2; exit 2; }
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit $$?; \
 	done
+
+# The GDS is redrawn on every call, so that it always follows the script and the kit's PCells.
+gds:
+	@mkdir -p $(dir $(GDS))
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd gds=$(GDS) -r layout/plumbvref_core.py
+
+picture: gds
+	@echo "make picture: doc/layout.png is generated from $(GDS); commit it with the layout script"
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd gds=$(GDS) -rd png=doc/layout.png -r layout/picture.py
 
 layout:
 	@echo "make layout: the drawn core is not built yet; it stands as the row 'layout' in signoff/pending" >&2

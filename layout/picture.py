@@ -1,0 +1,11 @@
+import os
+import pya
+
+# Run as: klayout -zz -rd gds=IN.gds -rd png=OUT.png -r layout/picture.py
+
+view = pya.LayoutView()
+view.load_layout(gds, False)
+view.load_layer_props(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 260, 800)

@@ -1,8 +1,7 @@
 import os
 import pya
 
-# Run as: klayout -zz -rd gds=IN.gds -rd png=OUT.png -r layout/picture.py
-
+# gds and png come from the command line (klayout -zz -rd gds=PATH -rd png=PATH).
 view = pya.LayoutView()
 view.load_layout(gds, False)
 view.load_layer_props(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))

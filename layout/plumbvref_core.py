@@ -1,8 +1,5 @@
 import pya
 
-# Run as: klayout -zz -rd gds=OUT.gds -r layout/plumbvref_core.py, with KLAYOUT_PATH on the kit's klayout folder.
-# Lengths are in um.
-
 layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
@@ -225,4 +222,5 @@ label(METAL2_LABEL, "PG", min(gates), mirror_y + DRAIN_TRACKS["PG"])
 for net in ("VSS", "VA", "VB", "VREF"):
     label(METAL1_LABEL, net, BUS[net], max(reach[net]))
 
+# The path comes from the command line (klayout -zz -rd gds=PATH), and KLAYOUT_PATH must reach the kit's PCells.
 layout.write(gds)

@@ -107,3 +107,63 @@ These copies were made for the sweep and are not kept in the project.
 
 The TC is set by curvature over this range, and each unit moves VREF by about 17 mV. We keep 13 units,
 which puts VREF near the middle of its window at every corner.
+
+Drawn core
+----------
+
+The core is drawn by a KLayout script that places the kit's PCells and wires them on Metal1 and Metal2
+(``make gds``, picture in ``doc/layout.png`` from ``make picture``). It measures 74.3 by 233.3 um,
+17,325 um² against the plan's 0.025 mm², and the resistor array takes about four fifths of it.
+
+.. image:: layout.png
+   :width: 130px
+
+- The 64 rppd units and three dummies stand in one row at a 1 um pitch, with a dummy at each end and one
+  in the middle. One row at a uniform pitch cannot give R0 and R1 the common centroid, because their
+  counts are odd, so we add the middle dummy. Every resistor then has its centroid exactly on the centre
+  strip. The order also makes the mean squared distance from the centre nearly equal (355 to 358
+  pitches squared), so a bow across the array moves all four alike. A second row would have doubled the
+  height of an array that is already 195 um tall.
+- Series links and the chain ends run on Metal2 tracks above and below the array, one track per
+  resistor for its links. Dummies are shorted by Metal1 over their own bodies and tied to VSS.
+- The npn13G2 array (Nx = 10) is 3 by 3 at 22.45 by 6.21 um, where neighbours share their substrate
+  ring exactly. Q1 is the centre device. Contacts and Metal1 on every ring segment tie the substrate to
+  VSS, and each emitter reaches the ring on its right through Metal2.
+- MB and MO stand side by side in the middle of the mirror row, with four MA units on each side and a
+  dummy at each end, all in one NWell with an ntap1 strip 1 um wide as the VDD rail. The dummies need no
+  schematic devices, since LVS drops a device whose terminals are all on one net.
+- Every net leaves the arrays on its own vertical Metal1 bus at the left edge.
+
+The extracted wiring capacitance (``signoff run signoff/plumbvref_core.toml --only drc,lvs,pex``,
+2026-12-25) is below. Of the 1,696 fF total, about 1,170 fF is the rppd bodies to VSS, which the
+extraction leaves as floating nets and which the rppd model already carries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted
+     - Estimate in the top cell
+   * - PG
+     - 39 fF (26 fF of it to VDD)
+     - 40 fF
+   * - VA
+     - 37 fF
+     - 15 fF
+   * - VB
+     - 32 fF
+     - 15 fF
+   * - VREF
+     - 30 fF
+     - 20 fF
+   * - QB
+     - 93 fF
+     - none
+
+The first cut took R0's VB end to the bottom of the array, and VB carried 42 fF. R0 has an odd count,
+so one of its ends must be at the bottom, and QB now takes that long run instead. QB sits on eight
+diodes and a low impedance, and VB dropped to 32 fF.
+
+The dc deck on the extracted core first stopped with an unknown subcircuit sg13g2_nor2_1. The core's
+configuration lists the core alone, so the ready block comes in through the spice includes and its
+standard cells must come with it. The configuration now includes the kit's standard-cell netlist as well.

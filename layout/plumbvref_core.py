@@ -67,6 +67,8 @@ def to_bus(net, y, x_far):
 ORDER = "D23322131031223312233212332231312D20313223321233221332203113122332D"
 PITCH = 1.0
 LENGTH = 194.0
+# R0 and R1 have odd counts, so each has one end at the bottom. R0 puts QB there rather than VB, because VB
+# is an amplifier input and the long bus would load it.
 CHAINS = {"0": ("QB", "VB", "bottom"), "1": ("VREF", "VSS", "top"),
           "2": ("VA", "VREF", "top"), "3": ("VB", "VREF", "top")}
 BOTTOM_TRACKS = {"0": 0, "1": 1, "2": 2, "3": 3, "QB": 4, "VSS": 5}
@@ -92,20 +94,20 @@ for position in range(len(ORDER)):
     place("rppd", {"w": "0.5u", "l": "194u", "b": "0", "R": "99.82k"}, position * PITCH, 0)
 
 # Strips closer than their implants and blocks would leave slivers, so one shape covers the whole row.
-right = (len(ORDER) - 1) * PITCH
-box(PSD, -0.18, -0.61, right + 0.68, LENGTH + 0.61)
-box(EXTBLOCK, -0.2, -0.61, right + 0.7, LENGTH + 0.61)
-box(SALBLOCK, -0.2, 0, right + 0.7, LENGTH)
+last_strip = (len(ORDER) - 1) * PITCH
+box(PSD, -0.18, -0.61, last_strip + 0.68, LENGTH + 0.61)
+box(EXTBLOCK, -0.2, -0.61, last_strip + 0.7, LENGTH + 0.61)
+box(SALBLOCK, -0.2, 0, last_strip + 0.7, LENGTH)
 
 terminals = {}
 for name, (first, last, side) in CHAINS.items():
     positions = [index for index, kind in enumerate(ORDER) if kind == name]
     other = "top" if side == "bottom" else "bottom"
     terminals.setdefault((side, first), []).append(stub(positions[0], side, first))
-    for link, (left, right_end) in enumerate(zip(positions, positions[1:])):
+    for link, (this, following) in enumerate(zip(positions, positions[1:])):
         link_side = other if link % 2 == 0 else side
-        x1 = stub(left, link_side, name)
-        x2 = stub(right_end, link_side, name)
+        x1 = stub(this, link_side, name)
+        x2 = stub(following, link_side, name)
         horizontal(METAL2, track_y(link_side, name), x1 - 0.15, x2 + 0.15, 0.3)
     end_side = side if len(positions) % 2 == 0 else other
     terminals.setdefault((end_side, last), []).append(stub(positions[-1], end_side, last))

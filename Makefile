@@ -55,9 +55,8 @@ picture: gds
 	@echo "make picture: doc/layout.png is generated from $(GDS); commit it with the layout script"
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd gds=$(GDS) -rd png=doc/layout.png -r layout/picture.py
 
-layout:
-	@echo "make layout: the drawn core is not built yet; it stands as the row 'layout' in signoff/pending" >&2
-	@exit 2
+layout: gds
+	$(SIGNOFF) run signoff/plumbvref_core.toml
 
 model:
 	@echo "make model: the Verilog-A model is not built yet; it stands as the row 'model' in signoff/pending" >&2

@@ -10,10 +10,10 @@ xcore VDD VSS PG VA VB VREF plumbvref_core
 xamp VDD VSS VB VA PGAMP NT ENI ENB plumbvref_amp
 xstartup VDD VSS PG NT ENI ENB plumbvref_startup
 xready VDD VSS PG NT ENI ENB READY plumbvref_ready
-xcwpg PG VSS cparasitic c=40f
-xcwva VA VSS cparasitic c=15f
-xcwvb VB VSS cparasitic c=15f
-xcwvref VREF VSS cparasitic c=20f
+xcwpg PG VSS cparasitic c=20f
+xcwva VA VSS cparasitic c=8f
+xcwvb VB VSS cparasitic c=8f
+xcwvref VREF VSS cparasitic c=10f
 xcwnt NT VSS cparasitic c=30f
 xcweni ENI VSS cparasitic c=30f
 xcwenb ENB VSS cparasitic c=30f

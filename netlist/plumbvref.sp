@@ -9,12 +9,12 @@ xstartup VDD VSS PG NT ENI ENB plumbvref_startup
 xready VDD VSS PG NT ENI ENB READY plumbvref_ready
 
 * WIRE LOADS
-* Estimates for a core of about 150 um by 150 um with the other blocks beside it,
-* at roughly 0.1 fF per um of Metal2 over field.
-xcwpg PG VSS cparasitic c=40f       ; amplifier output to the mirror, every copy
-xcwva VA VSS cparasitic c=15f       ; amplifier input from leg A
-xcwvb VB VSS cparasitic c=15f       ; amplifier input from leg B
-xcwvref VREF VSS cparasitic c=20f   ; bridge to the macro edge
+* Wires between the blocks only, at roughly 0.1 fF per um of Metal2 over field, with the blocks beside a
+* core of about 70 um by 250 um. The core's own wiring comes from its extraction.
+xcwpg PG VSS cparasitic c=20f       ; amplifier output to the core edge and every copy
+xcwva VA VSS cparasitic c=8f        ; core edge to the amplifier input
+xcwvb VB VSS cparasitic c=8f
+xcwvref VREF VSS cparasitic c=10f   ; core edge to the macro pin
 xcwnt NT VSS cparasitic c=30f       ; threshold leg to three blocks
 xcweni ENI VSS cparasitic c=30f     ; enable to every block
 xcwenb ENB VSS cparasitic c=30f

@@ -38,7 +38,7 @@ def test_opened_macro_in_the_loop_bench_is_the_top_cell():
     assert opened_matches_top((ROOT / "netlist/plumbvref.sp").read_text(), (ROOT / "bench/loop.sp").read_text())
 
 
-@pytest.mark.parametrize("old, new", [("c=40f", "c=4f"), ("xcwvb VB", "xcwvb VA"), (" PGAMP NT", " PG NT")])
+@pytest.mark.parametrize("old, new", [("c=20f", "c=2f"), ("xcwvb VB", "xcwvb VA"), (" PGAMP NT", " PG NT")])
 def test_opened_macro_check_notices_a_difference(old, new):
     loop = (ROOT / "bench/loop.sp").read_text().replace(old, new, 1)
     assert not opened_matches_top((ROOT / "netlist/plumbvref.sp").read_text(), loop)

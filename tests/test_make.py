@@ -87,7 +87,27 @@ def test_typ_runs_the_five_benches_at_typical(recorder):
     assert calls(log) == ["sim signoff/plumbvref.toml dc tempco line loop wake --corner typ --samples 0"]
 
 
-@pytest.mark.parametrize("target", ["layout", "model"])
+def test_layout_draws_the_core_then_signs_it_off(recorder, tmp_path):
+    script, log = recorder
+    drawer = tmp_path / "klayout"
+    drawer.write_text(f'#!/bin/sh\necho "klayout $@" >> {log}\n')
+    drawer.chmod(0o755)
+    result = make("layout", f"KLAYOUT={drawer}", signoff=script)
+    assert result.returncode == 0, result.stderr
+    lines = calls(log)
+    assert len(lines) == 2
+    assert lines[0].startswith("klayout -zz -rd gds=build/gds/plumbvref_core.gds -r layout/plumbvref_core.py")
+    assert lines[1] == "run signoff/plumbvref_core.toml"
+
+
+def test_layout_stops_when_the_drawing_fails(recorder, tmp_path):
+    script, log = recorder
+    result = make("layout", "KLAYOUT=false", signoff=script)
+    assert result.returncode != 0
+    assert calls(log) == []
+
+
+@pytest.mark.parametrize("target", ["model"])
 def test_unbuilt_targets_name_their_pending_row(recorder, target):
     script, log = recorder
     result = make(target, signoff=script)
@@ -96,3 +116,10 @@ def test_unbuilt_targets_name_their_pending_row(recorder, target):
     rows = [line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines() if line.strip()]
     assert target in rows
     assert calls(log) == []
+
+
+def test_signoff_runs_every_configuration_after_drawing(recorder):
+    script, log = recorder
+    result = make("signoff", "KLAYOUT=true", signoff=script)
+    assert result.returncode == 0, result.stderr
+    assert sorted(calls(log)) == ["run signoff/plumbvref.toml", "run signoff/plumbvref_core.toml"]

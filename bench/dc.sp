@@ -5,11 +5,15 @@ plumbvref operating point from three starts
 vmacro VDD 0 {vdd}
 vground VSS 0 0
 
-* THREE MACROS
-* Each macro has its own EN driver and loads. The second starts its solve with PG at VSS, the third with PG at
-* VDD. A second operating point of the loop would show up as a disagreement. Under mismatch the three macros
-* are three different samples, so their spread means something only in the nominal run.
-xdrive1 EN1 VSS VDD VSS sg13g2_inv_1
+* THREE STARTS
+* The first macro wakes from power-down when EN rises at 2 us. The second and third have EN high and start
+* from an initial solution with PG held at VSS (every mirror fully on, where a sink that followed PG would
+* latch) and at VDD (the core's zero-current state), then run free. Each operating point is solved from
+* where its own start settled, so a second operating point would show up as a disagreement. Under mismatch
+* the three macros are three different samples, so their spread means something only in the nominal run.
+.param wake={vdd}
+vwake WAKE 0 pwl(0 {wake} 2u {wake} 2.002u 0)
+xdrive1 EN1 WAKE VDD VSS sg13g2_inv_1
 xdut1 VDD VSS EN1 VREF1 READY1 plumbvref
 cload1 VREF1 VSS 2p
 xload1 READYBUF1 READY1 VDD VSS sg13g2_buf_1
@@ -24,26 +28,86 @@ xdut3 VDD VSS EN3 VREF3 READY3 plumbvref
 cload3 VREF3 VSS 2p
 xload3 READYBUF3 READY3 VDD VSS sg13g2_buf_1
 
-.nodeset v(xdut2.pg)=0 v(xdut3.pg)={vdd}
+.ic v(xdut2.pg)=0 v(xdut3.pg)={vdd}
 
 .control
-* Gmin stepping fails on this loop, and at slow source stepping too. The operating point then falls back to
-* a 100 us transient of the macro's own start-up, since the default 10 us ends before the loop has settled.
-* A fallback starts all three macros from the same transient, so where it runs (signoff notes it) the three
-* starts do not test the nodesets.
-optran 1 1 1 100n 100u 0
-op
-let vref = v(vref1)
-let vrefpglow = v(vref2)
-let vrefpghigh = v(vref3)
-let low = abs(vref - vrefpglow)
-let high = abs(vref - vrefpghigh)
-let apart = abs(vrefpglow - vrefpghigh)
-let worst = (low + high + abs(low - high)) / 2
-let spread = 500 * (worst + apart + abs(worst - apart))
-echo "vref = $&vref"
-echo "vref_pg_low = $&vrefpglow"
-echo "vref_pg_high = $&vrefpghigh"
-echo "start_spread_mv = $&spread"
+* Gmin and source stepping from scratch fail on this loop, and its transient fallback stops at slow_hot.
+* So the deck runs twice. The transient pass settles the three starts and writes every node as a nodeset
+* into handback.sp, which includes this deck again (signoff runs it as run.sp) and is sourced. The operating
+* point pass then solves by Newton from those nodesets, and by gmin stepping where Newton stalls (fast).
+* optran with a step of 0 turns the transient fallback off in both passes, so a failed solve stops the run
+* with an error. The transient uses 10 ns steps because 50 and 100 ns steps stopped with 'timestep too
+* small' on the npn's thermal node at slow_hot and fast_cold.
+if $?handback
+
+  * OPERATING POINT PASS
+  * A solution more than 0.1 mV from where its transient ended is another solution or an unsettled start,
+  * and leaves the failing values in place.
+  alterparam wake = 0
+  reset
+  optran 1 1 0 0 1u 0
+  op
+  if $sim_status = 0
+    let drift1 = abs(v(vref1) - $vrefend1)
+    let drift2 = abs(v(vref2) - $vrefend2)
+    let drift3 = abs(v(vref3) - $vrefend3)
+    echo "handback drift: $&drift1 $&drift2 $&drift3 V"
+    if (drift1 < 100u) and (drift2 < 100u) and (drift3 < 100u)
+      let low = abs(v(vref1) - v(vref2))
+      let high = abs(v(vref1) - v(vref3))
+      let apart = abs(v(vref2) - v(vref3))
+      let worst = (low + high + abs(low - high)) / 2
+      let spread = 500 * (worst + apart + abs(worst - apart))
+      set vref = "$&v(vref1)"
+      set vrefpglow = "$&v(vref2)"
+      set vrefpghigh = "$&v(vref3)"
+      set spread = "$&spread"
+    end
+  end
+
+else
+
+  * TRANSIENT PASS
+  set handback
+  set vref = 0
+  set vrefpglow = 0
+  set vrefpghigh = 0
+  set spread = 999
+  optran 1 1 1 0 1u 0
+  save v(vref1) v(vref2) v(vref3)
+  tran 10n 100u
+  if $sim_status = 0
+    let last = length(time) - 1
+    let vrefend1 = v(vref1)[last]
+    let vrefend2 = v(vref2)[last]
+    let vrefend3 = v(vref3)[last]
+    set vrefend1 = "$&vrefend1"
+    set vrefend2 = "$&vrefend2"
+    set vrefend3 = "$&vrefend3"
+
+    * HANDBACK
+    wrnodev handback.ic
+    echo "* operating point from the settled transient" > handback.sp
+    fopen icfile handback.ic r
+    fread line $icfile length
+    while $length >= 0
+      strslice head "$line" 0 3
+      strcmp other "$head" ".ic"
+      if $other = 0
+        strslice rest "$line" 4 200
+        echo ".nodeset $rest" >> handback.sp
+      end
+      fread line $icfile length
+    end
+    fclose $icfile
+    echo ".include run.sp" >> handback.sp
+    source handback.sp
+  end
+  echo "vref = $vref"
+  echo "vref_pg_low = $vrefpglow"
+  echo "vref_pg_high = $vrefpghigh"
+  echo "start_spread_mv = $spread"
+
+end
 .endc
 .end

@@ -23,9 +23,14 @@ xcwenb ENB VSS cparasitic c=30f
 vmacro VDD 0 {vdd}
 vground VSS 0 0
 
+* WAKE
+* EN rises at 2 us for the transient that settles both copies. The operating point pass sets wake to 0.
+.param wake={vdd}
+vwake WAKE 0 pwl(0 {wake} 2u {wake} 2.002u 0)
+
 * VOLTAGE INJECTION
 * Two copies take the two injections in one AC run, so that the operating point is solved once.
-xdrive1 EN1 VSS VDD VSS sg13g2_inv_1
+xdrive1 EN1 WAKE VDD VSS sg13g2_inv_1
 xdut1 VDD VSS EN1 VREF1 READY1 PG1 PGAMP1 plumbvref_opened
 cload1 VREF1 VSS 2p
 xload1 READYBUF1 READY1 VDD VSS sg13g2_buf_1
@@ -33,7 +38,7 @@ vinject1 PROBE1 PGAMP1 dc 0 ac 1
 vjoin1 PG1 PROBE1 dc 0
 
 * CURRENT INJECTION
-xdrive2 EN2 VSS VDD VSS sg13g2_inv_1
+xdrive2 EN2 WAKE VDD VSS sg13g2_inv_1
 xdut2 VDD VSS EN2 VREF2 READY2 PG2 PGAMP2 plumbvref_opened
 cload2 VREF2 VSS 2p
 xload2 READYBUF2 READY2 VDD VSS sg13g2_buf_1
@@ -42,38 +47,97 @@ iinject2 VSS PROBE2 dc 0 ac 1
 vjoin2 PG2 PROBE2 dc 0
 
 .control
-* Gmin stepping fails on this loop. Where source stepping fails too (at slow), the operating point falls
-* back to a 200 us transient of the macro's own start-up, with the supplies ramped over 20 us because a
-* start from the full supply stalls at fast. The AC on that fallback reads about 1 degree of margin high.
-optran 1 1 1 100n 200u 20u
-ac dec 20 10 100meg
+* The operating point comes from the macro's own wake-up, as in the dc bench: the transient pass writes
+* every node as a nodeset into handback.sp, which includes this deck again (signoff runs it as run.sp),
+* and the operating point pass solves from there with Newton and gmin stepping only. The transient
+* fallback is off (optran step 0), so a failed solve stops the run with an error. An AC analysis on a
+* fallback's solution read the loop gain about 0.6 dB low.
+if $?handback
 
-* Tian's return ratio is negated so that a stable loop starts at 0 degrees.
-let vinj = i(vinject1)
-let vprobe = v(probe1)
-let iprobe = v(probe2)
-let iinj = i(vinject2)
-let tian = 1/(1 - 1/(2*(vinj*iprobe - vprobe*iinj) + vprobe + iinj))
-let loop = -tian
-let loopdb = db(loop)
-let loopdeg = 180/pi*cph(loop)
+  * OPERATING POINT PASS
+  alterparam wake = 0
+  reset
+  optran 1 1 0 0 1u 0
+  op
+  if $sim_status = 0
+    let drift1 = abs(v(vref1) - $vrefend1)
+    let drift2 = abs(v(vref2) - $vrefend2)
+    echo "handback drift: $&drift1 $&drift2 V"
+    if (drift1 < 100u) and (drift2 < 100u)
+      set solved = 1
+    end
+  end
 
-* FIGURES
-let gain_db = loopdb[0]
-let ugf_hz = -1
-let phase_deg = -999
-meas ac ugf_hz when loopdb=0 fall=1
-meas ac phase_deg find loopdeg at=ugf_hz
-let pm_deg = 180 + phase_deg
-if ugf_hz < 0
-  let pm_deg = -999
+  * LOOP GAIN
+  * Tian's return ratio is negated so that a stable loop starts at 0 degrees.
+  if $solved > 0
+    ac dec 20 10 100meg
+    let vinj = i(vinject1)
+    let vprobe = v(probe1)
+    let iprobe = v(probe2)
+    let iinj = i(vinject2)
+    let tian = 1/(1 - 1/(2*(vinj*iprobe - vprobe*iinj) + vprobe + iinj))
+    let loop = -tian
+    let loopdb = db(loop)
+    let loopdeg = 180/pi*cph(loop)
+    let gain_db = loopdb[0]
+    let ugf_hz = -1
+    let phase_deg = -999
+    meas ac ugf_hz when loopdb=0 fall=1
+    meas ac phase_deg find loopdeg at=ugf_hz
+    let pm_deg = 180 + phase_deg
+    if ugf_hz < 0
+      let pm_deg = -999
+    end
+    if real(loop[0]) <= 0
+      let pm_deg = -999
+    end
+    let ugf_khz = ugf_hz/1000
+    set pm = "$&pm_deg"
+    set ugf = "$&ugf_khz"
+    set gain = "$&gain_db"
+  end
+
+else
+
+  * TRANSIENT PASS
+  set handback
+  set solved = 0
+  set pm = -999
+  set ugf = -1
+  set gain = -999
+  optran 1 1 1 0 1u 0
+  save v(vref1) v(vref2)
+  tran 10n 100u
+  if $sim_status = 0
+    let last = length(time) - 1
+    let vrefend1 = v(vref1)[last]
+    let vrefend2 = v(vref2)[last]
+    set vrefend1 = "$&vrefend1"
+    set vrefend2 = "$&vrefend2"
+
+    * HANDBACK
+    wrnodev handback.ic
+    echo "* operating point from the settled transient" > handback.sp
+    fopen icfile handback.ic r
+    fread line $icfile length
+    while $length >= 0
+      strslice head "$line" 0 3
+      strcmp other "$head" ".ic"
+      if $other = 0
+        strslice rest "$line" 4 200
+        echo ".nodeset $rest" >> handback.sp
+      end
+      fread line $icfile length
+    end
+    fclose $icfile
+    echo ".include run.sp" >> handback.sp
+    source handback.sp
+  end
+  echo "pm_deg = $pm"
+  echo "ugf_khz = $ugf"
+  echo "gain_db = $gain"
+
 end
-if real(loop[0]) <= 0
-  let pm_deg = -999
-end
-let ugf_khz = ugf_hz/1000
-echo "pm_deg = $&pm_deg"
-echo "ugf_khz = $&ugf_khz"
-echo "gain_db = $&gain_db"
 .endc
 .end

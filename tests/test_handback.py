@@ -1,0 +1,108 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ["dc", "loop"]
+
+
+def handback(text):
+    """The lines of a deck's control section that turn the transient's last point into nodesets."""
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.strip() == "* HANDBACK")
+    end = next(i for i in range(start, len(lines)) if lines[i].strip().startswith("source handback.sp"))
+    return [line.strip() for line in lines[start + 1:end + 1]]
+
+
+def optran_calls(text):
+    return [line.split()[1:] for line in text.splitlines() if line.strip().startswith("optran ")]
+
+
+def test_dc_and_loop_hand_back_the_same_way():
+    assert handback((ROOT / "bench/dc.sp").read_text()) == handback((ROOT / "bench/loop.sp").read_text())
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_no_pass_can_fall_back_to_a_transient(name):
+    calls = optran_calls((ROOT / f"bench/{name}.sp").read_text())
+    assert len(calls) == 2
+    assert all(len(words) == 6 and float(words[3]) == 0 for words in calls)
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_operating_point_pass_steps_no_sources(name):
+    text = (ROOT / f"bench/{name}.sp").read_text()
+    operating_point = text[text.index("* OPERATING POINT PASS"):text.index("* TRANSIENT PASS")]
+    (words,) = optran_calls(operating_point)
+    assert words[0] == "1" and words[2] == "0"
+
+
+def test_dc_starts_hold_pg_at_both_rails():
+    text = (ROOT / "bench/dc.sp").read_text()
+    assert re.search(r"(?m)^\.ic v\(xdut2\.pg\)=0 v\(xdut3\.pg\)=\{vdd\}$", text)
+    assert re.search(r"(?m)^xdrive1 EN1 WAKE VDD VSS sg13g2_inv_1$", text)
+
+
+# A LATCH WITH TWO STATES
+# Two equal latches start from opposite states. A solve from scratch cannot tell them apart, so it finds one
+# solution for both. The handback must keep each in its own state.
+LATCHES = """latch handback check
+vdd vdd 0 1
+.model nch nmos level=1 vto=0.3 kp=200u
+.model pch pmos level=1 vto=-0.3 kp=100u
+mpa qa qna vdd vdd pch w=2u l=1u
+mna qa qna 0 0 nch w=1u l=1u
+mpna qna qa vdd vdd pch w=2u l=1u
+mnna qna qa 0 0 nch w=1u l=1u
+mpb qb qnb vdd vdd pch w=2u l=1u
+mnb qb qnb 0 0 nch w=1u l=1u
+mpnb qnb qb vdd vdd pch w=2u l=1u
+mnnb qnb qb 0 0 nch w=1u l=1u
+ca qa 0 10f
+cna qna 0 10f
+cb qb 0 10f
+cnb qnb 0 10f
+.ic v(qa)=0 v(qb)=1
+.control
+if $?handback
+reset
+optran 1 0 0 0 1u 0
+op
+echo "states = $&v(qa) $&v(qb)"
+else
+set handback
+optran 1 1 1 0 1u 0
+tran 1n 200n
+{handback}
+end
+.endc
+.end
+"""
+
+
+def run(folder, deck):
+    (folder / "run.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    return done.stdout + done.stderr
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_handback_keeps_each_start_in_its_own_state(tmp_path):
+    deck = LATCHES.replace("{handback}", "\n".join(handback((ROOT / "bench/dc.sp").read_text())))
+    found = re.search(r"states = (\S+) (\S+)", run(tmp_path, deck))
+    assert found, "the operating point pass printed nothing"
+    low, high = map(float, found.groups())
+    assert abs(low) < 0.01 and abs(high - 1) < 0.01
+    assert (tmp_path / "handback.sp").read_text().count(".nodeset ") == 5
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_a_solve_from_scratch_puts_both_latches_in_one_state(tmp_path):
+    deck = LATCHES.replace(".ic v(qa)=0 v(qb)=1\n", "").replace("{handback}", "source run.sp")
+    found = re.search(r"states = (\S+) (\S+)", run(tmp_path, deck))
+    assert found
+    first, second = map(float, found.groups())
+    assert abs(first - second) < 1e-6

@@ -38,19 +38,41 @@ Operating point and sweeps
 --------------------------
 
 ngspice's gmin stepping fails on this loop at every corner, and source stepping at some. The operating
-point then falls back to a transient of the macro's own start-up (``optran``). The default 10 us ended
-before the loop had settled and left VREF at 0.713 V, so the fallback runs 100 us, and 200 us with the
-supplies ramped over 20 us in the loop bench, where a start from the full supply stalled at fast. An AC
-analysis on a transient fallback's solution gave a loop gain 0.6 dB lower than on the same operating
-point found by source stepping, so the loop bench lets the stepping run first. At slow the stepping still
-fails and the figure comes from the fallback. A scratch run that restarted Newton at slow from that
-operating point, with every node set, read 75.6 degrees and 95 kHz where the bench reads 76.6 degrees
-and 87 kHz. The bench's phase margin at slow is therefore about 1 degree high, which we accept for now
-against a limit 20 degrees below it.
+point then fell back to a transient of the macro's start-up from an all-zero state (``optran``), which read
+the loop gain about 0.6 dB low and the phase margin about 1 degree high at slow. At slow_hot (ss, 1.1 V,
+85 C) even the 200 us fallback stopped with 'timestep too small', so ``vref_corners``, ``pm`` and
+``dc_starts`` had no figure there. Where source stepping did converge, it ramped the three macros of the
+dc bench along one path and ignored their nodesets, so ``dc_starts`` read solver noise (1.5e-5 mV) and
+could not have seen a second operating point.
+
+The dc and loop benches now take the operating point from a settled transient and solve it again:
+
+* The transient pass settles each start from its own initial state. In the dc bench the first macro
+  wakes from power-down when EN rises, and the other two start with EN high and PG held at VSS (every
+  mirror fully on, where the old PG-following sink latched) or at VDD (the core's zero-current state) in
+  the initial solution, and then run free for 100 us. The loop bench wakes its two copies.
+* ``wrnodev`` writes the last point of every node, the deck turns each line into a ``.nodeset``, and it
+  sources a second deck that holds these nodesets and includes the run's own deck again.
+* The operating point pass solves by Newton from the nodesets. Where Newton stalls (fast, with every
+  node voltage already fixed and the iteration count exhausted) gmin stepping from the same nodesets
+  converges. Source stepping and the transient fallback are turned off (``optran`` with a step of 0),
+  so a failed solve is an ngspice error and the run gives no figure.
+* A start whose solution lands more than 0.1 mV from where its transient ended (another solution, or
+  a start that had not settled) prints failing values.
+
+A start that latched or stayed at zero current would settle there, and its operating point would be
+solved there, so it shows up in ``dc_starts`` as a disagreement. The transient uses 10 ns steps, because
+50 and 100 ns steps stopped with 'timestep too small' on the npn's thermal node at slow_hot and
+fast_cold. Nodesets on the top cell's nets alone did not converge at slow_hot, and neither did the full
+set without the npn thermal nodes, so every node is handed back.
+
+With the new operating point the loop reads at typ the same figures as the source-stepping solution of
+the old bench (73.06 degrees, 100.7 kHz, 70.96 dB), and at slow 75.6 degrees and 94.9 kHz, as the
+scratch Newton restart had found.
 
 For a while the npn13G2's self-heating was switched off, because its thermal node stopped the operating
-point at slow -20 C before the fallback was in place. With the fallback it is on again, as the kit
-intends. Q1 dissipates about 12 uW and heats by about 0.02 K.
+point at slow -20 C before the fallback was in place. It is on again, as the kit intends, and the
+handback above carries its thermal nodes. Q1 dissipates about 12 uW and heats by about 0.02 K.
 
 A DC sweep of temperature or supply gave results that depended on the step and on the solver options
 (between 13 and 44 ppm/C at slow for one netlist), because its continuation settles on different

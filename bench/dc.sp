@@ -52,7 +52,7 @@ if $?handback
     let drift2 = abs(v(vref2) - $vrefend2)
     let drift3 = abs(v(vref3) - $vrefend3)
     echo "handback drift: $&drift1 $&drift2 $&drift3 V"
-    if (drift1 < 100u) and (drift2 < 100u) and (drift3 < 100u)
+    if (drift1 lt 100u) and (drift2 lt 100u) and (drift3 lt 100u)
       let low = abs(v(vref1) - v(vref2))
       let high = abs(v(vref1) - v(vref3))
       let apart = abs(v(vref2) - v(vref3))
@@ -84,6 +84,28 @@ else
     set vrefend1 = "$&vrefend1"
     set vrefend2 = "$&vrefend2"
     set vrefend3 = "$&vrefend3"
+    echo "transient ends: $&vrefend1 $&vrefend2 $&vrefend3 V"
+  end
+
+  * NO START
+  * A start still near zero current has found the core's other operating point, where the npn's
+  * self-heating gives ngspice a NaN. Its spread is then taken from the transient, and vref stays failing.
+  let started = 0
+  if $sim_status = 0
+    let started = (vrefend1 gt 0.3) * (vrefend2 gt 0.3) * (vrefend3 gt 0.3)
+    if started lt 1
+      echo "a start did not start"
+      let low = abs(vrefend1 - vrefend2)
+      let high = abs(vrefend1 - vrefend3)
+      let apart = abs(vrefend2 - vrefend3)
+      let worst = (low + high + abs(low - high)) / 2
+      let spread = 500 * (worst + apart + abs(worst - apart))
+      set vrefpglow = "$&vrefend2"
+      set vrefpghigh = "$&vrefend3"
+      set spread = "$&spread"
+    end
+  end
+  if started gt 0
 
     * HANDBACK
     wrnodev handback.ic

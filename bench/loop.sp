@@ -63,14 +63,14 @@ if $?handback
     let drift1 = abs(v(vref1) - $vrefend1)
     let drift2 = abs(v(vref2) - $vrefend2)
     echo "handback drift: $&drift1 $&drift2 V"
-    if (drift1 < 100u) and (drift2 < 100u)
+    if (drift1 lt 100u) and (drift2 lt 100u)
       set solved = 1
     end
   end
 
   * LOOP GAIN
   * Tian's return ratio is negated so that a stable loop starts at 0 degrees.
-  if $solved > 0
+  if $solved gt 0
     ac dec 20 10 100meg
     let vinj = i(vinject1)
     let vprobe = v(probe1)

@@ -84,6 +84,23 @@ off by up to 0.4 mV/V. Each step is now held for 20 us, and both benches set the
 last 2 us of a reading move by more than 20 uV from the 2 us before. The loop bench takes both injections in one AC run on two copies, because the second
 operating point after ``alter`` did not converge at slow.
 
+Zero-current state with EN high
+-------------------------------
+
+With the starts of the dc bench solved from their own transients, 3 of 50 mismatch samples at typ
+(samples 22, 40 and 48 of ``signoff sim signoff/plumbvref.toml dc --corner typ --samples 50``) did not
+start from PG held at VDD with EN already high. After 100 us PG was still at 0.99 to 1.02 V and VREF at
+9 to 24 mV, while the wake-up from power-down in the same runs started normally. In sample 40 VA and VB
+sat at 26 and 10 mV, so the amplifier's input pair was off and nothing defined X, which rested at
+0.72 V. The second-stage pMOS then held PG up with 0.48 V of gate drive against the injector, which was
+on (KICK high, NT at 0.24 V). In a wake-up from power-down X starts at VDD from its parking device, so
+this state is only reached with EN high, for example after a supply dip that stops the core.
+
+The fix belongs to the amplifier or the start-up block. X must be pulled to VDD (or the second stage
+cut) while the injector is on, or the first stage must define X when both inputs are near VSS. The dc
+bench reports such a run with the spread taken from the transient, since the operating point there
+stops on a NaN in the npn's self-heating.
+
 Power-down current
 ------------------
 

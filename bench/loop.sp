@@ -8,13 +8,14 @@ plumbvref loop gain at the amplifier output, Tian double injection
 xpd VDD VSS EN ENI ENB PG plumbvref_pd
 xcore VDD VSS PG VA VB VREF plumbvref_core
 xamp VDD VSS VB VA PGAMP NT ENI ENB plumbvref_amp
-xstartup VDD VSS PG NT ENI ENB plumbvref_startup
-xready VDD VSS PG NT ENI ENB READY plumbvref_ready
+xstartup VDD VSS PG NT KICK ENI ENB plumbvref_startup
+xready VDD VSS PG VA VB NT KICK ENI ENB READY plumbvref_ready
 xcwpg PG VSS cparasitic c=40f
-xcwva VA VSS cparasitic c=15f
-xcwvb VB VSS cparasitic c=15f
+xcwva VA VSS cparasitic c=25f
+xcwvb VB VSS cparasitic c=25f
 xcwvref VREF VSS cparasitic c=20f
 xcwnt NT VSS cparasitic c=30f
+xcwkick KICK VSS cparasitic c=10f
 xcweni ENI VSS cparasitic c=30f
 xcwenb ENB VSS cparasitic c=30f
 .ends plumbvref_opened

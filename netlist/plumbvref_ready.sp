@@ -1,20 +1,47 @@
 * plumbvref ready flag
-.subckt plumbvref_ready VDD VSS PG NT ENI ENB READY
+.subckt plumbvref_ready VDD VSS PG VA VB NT KICK ENI ENB READY
 
-* CURRENT COMPARATOR
-xtrip_copy TRIP PG VDD VDD sg13_lv_pmos w=4u l=12u              ; mirror unit, 0.5 uA at the final point
-xtrip_sink TRIP NT VSS VSS sg13_lv_nmos w=2u l=4u               ; equal to the start-up diode, trips near 60% of the final current
-xtrip_park TRIP ENB VSS VSS sg13_lv_nmos w=0.5u l=1u            ; low in power-down
-xtripb_p TRIPB TRIP VDD VDD sg13_lv_pmos w=0.5u l=1u            ; small inverter, long l limits crowbar near the trip
-xtripb_n TRIPB TRIP VSS VSS sg13_lv_nmos w=0.5u l=1u
+* WINDOW
+* A pair on VA and VB with the VB side 30% wider. WOUT falls once VA - VB is below n Vt ln(1.3),
+* about 10 mV, or roughly 7% of the final core current. The devices run at the amplifier pair's
+* current density, so WTAIL sits where the amplifier's tail does. They are small because every
+* femtofarad on VB slows the loop.
+xwindow_a WA VA WTAIL VSS sg13_lv_nmos w=2u l=8u               ; 16 um2, 1.4 mV of Vth sigma
+xwindow_b WOUT VB WTAIL VSS sg13_lv_nmos w=2.6u l=8u           ; 30% wider
+xwindow_tail WTAIL NT VSS VSS sg13_lv_nmos w=1u l=8u           ; equal to the amplifier's tail, about 60 nA
+xwindow_load_a WA WA VDD VDD sg13_lv_pmos w=1u l=16u           ; equal to the amplifier's load
+xwindow_load_b WOUT WA VDD VDD sg13_lv_pmos w=1u l=16u
+xwindow_park WOUT ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u       ; out of window in power-down
+
+* WOUT cannot fall below WTAIL, so a pMOS stage against an NT sink makes a logic level of it.
+xwindow_out WIN WOUT VDD VDD sg13_lv_pmos w=1u l=4u
+xwindow_out_sink WIN NT VSS VSS sg13_lv_nmos w=2u l=4u         ; one NT unit
+xwindow_out_park WIN ENB VSS VSS sg13_lv_nmos w=0.5u l=1u
+
+* HEADROOM
+* The amplifier loses its gain when the load's drain comes within about 0.1 V of the tail, which sets
+* the lowest supply at which the loop regulates. A load-sized pMOS from VDD with its gate on WTAIL
+* outruns the sink only while VDD - WTAIL leaves that margin above the load's Vsg.
+xhead_switch HEADTOP ENB VDD VDD sg13_lv_pmos w=1u l=0.5u      ; cuts the branch in power-down, when WTAIL floats low
+xhead_sense HEADOK WTAIL HEADTOP VDD sg13_lv_pmos w=2u l=16u        ; two loads, trips about 30 mV of VDD above the loop's limit at slow
+xhead_sink HEADOK NT VSS VSS sg13_lv_nmos w=2u l=4u             ; one NT unit, about 0.3 uA
+xhead_park HEADOK ENB VSS VSS sg13_lv_nmos w=0.5u l=1u
+
+* REGULATION
+* RAW is high while the core current is past the hand-off, VA - VB is inside the window and the
+* amplifier has headroom.
+xwindow_inv WINLOW WIN VDD VSS sg13g2_inv_1
+xhead_inv HEADLOW HEADOK VDD VSS sg13g2_inv_1
+xraw_gate RAW WINLOW KICK HEADLOW VDD VSS sg13g2_nor3_1
+xraw_inv RAWB RAW VDD VSS sg13g2_inv_1
 
 * DELAY
-* A quarter-unit copy charges the MIM capacitor once the comparator has tripped. The capacitor
-* is emptied whenever the comparator falls back or EN is low, so READY always waits a full delay.
+* A quarter-unit copy charges the MIM capacitor while RAW is high. The capacitor is emptied whenever
+* RAW falls or EN is low, so READY always waits a full delay after the loop comes into the window.
 xcharge_copy CHARGE PG VDD VDD sg13_lv_pmos w=1u l=12u          ; about 0.12 uA, unit length so it tracks the core
-xcharge_switch DELAY TRIPB CHARGE VDD sg13_lv_pmos w=0.5u l=0.5u
-xdelay_cap DELAY VSS cap_cmim w=30u l=30u                        ; 1.35 pF, READY 6.6 us after the trip at typical
-xdelay_reset DELAY TRIPB VSS VSS sg13_lv_nmos w=0.5u l=0.5u      ; discharges on a comparator fall
+xcharge_switch DELAY RAWB CHARGE VDD sg13_lv_pmos w=0.5u l=0.5u
+xdelay_cap DELAY VSS cap_cmim w=32u l=32u                        ; 1.5 pF, READY about 6 us after RAW at typical
+xdelay_reset DELAY RAWB VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xdelay_park DELAY ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u         ; discharges in power-down
 xdelayb_p DELAYB DELAY VDD VDD sg13_lv_pmos w=2u l=2u            ; threshold near VDD/2, long l limits crowbar on the slow ramp
 xdelayb_n DELAYB DELAY VSS VSS sg13_lv_nmos w=0.5u l=2u

@@ -1,9 +1,9 @@
 * plumbvref start-up
-.subckt plumbvref_startup VDD VSS PG NT ENI ENB
+.subckt plumbvref_startup VDD VSS PG NT KICK ENI ENB
 
 * THRESHOLD LEG
-* The leg sets NT from VDD and rppd alone, so NT never follows PG. Its current rises with VDD
-* and falls with the nMOS threshold.
+* NT comes from VDD and rppd alone, so it never follows PG. It biases the amplifier, the injector and
+* the start of the PTAT reference below.
 xleg_switch LEGTOP ENB VDD VDD sg13_lv_pmos w=0.5u l=2u        ; full Vsg when on, long l for low leakage at fast 85 C
 xleg1 LEGTOP TAP1 VSS rppd w=0.5u l=194u b=0                     ; 100 kOhm unit, same unit as the core resistors
 xleg2 TAP1 TAP2 VSS rppd w=0.5u l=194u b=0
@@ -40,17 +40,50 @@ xleg32 TAP31 NT VSS rppd w=0.5u l=194u b=0
 xdiode NT NT VSS VSS sg13_lv_nmos w=2u l=4u                     ; NT unit, about 0.3 uA at 0.24 V at typical
 xnt_park NT ENB VSS VSS sg13_lv_nmos w=0.5u l=1u                 ; holds NT at VSS in power-down
 
+* PTAT REFERENCE
+* A weak-inversion nMOS pair at 4:1 density with rppd in the wide side's source. Its current is
+* n Vt ln(4) over the same rppd unit as R0, so it follows the core current over supply and temperature.
+xref_mirror PB PB VDD VDD sg13_lv_pmos w=2u l=8u
+xref_copy NP PB VDD VDD sg13_lv_pmos w=2u l=8u
+xref_diode NP NP VSS VSS sg13_lv_nmos w=4u l=2u                 ; reference unit, weak inversion at 0.15 uA
+xref_wide1 WIDE NP RS VSS sg13_lv_nmos w=4u l=2u                  ; four units against the diode's one
+xref_wide2 WIDE NP RS VSS sg13_lv_nmos w=4u l=2u
+xref_wide3 WIDE NP RS VSS sg13_lv_nmos w=4u l=2u
+xref_wide4 WIDE NP RS VSS sg13_lv_nmos w=4u l=2u
+xref_r1 RS RS1 VSS rppd w=0.5u l=194u b=0                       ; five units, 500 kOhm, puts the hand-off near 60%
+xref_r2 RS1 RS2 VSS rppd w=0.5u l=194u b=0
+xref_r3 RS2 RS3 VSS rppd w=0.5u l=194u b=0
+xref_r4 RS3 RS4 VSS rppd w=0.5u l=194u b=0
+xref_r5 RS4 VSS VSS rppd w=0.5u l=194u b=0
+xref_switch PB ENI WIDE VSS sg13_lv_nmos w=0.5u l=4u            ; opens the wide side in power-down, where PB at VDD made it leak 67 nA at fast 85 C
+xref_park PB ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xref_diode_park NP ENB VSS VSS sg13_lv_nmos w=0.5u l=1u
+
+* The reference has a zero-current state of its own. NT holds a small start current on PB, and the
+* falling ENB pulls PB down through the capacitor at the enable edge, so the reference is up before
+* the core current reaches the hand-off. Without the kick, 30 nA into the gates took about 4 us.
+xref_start PB NT VSS VSS sg13_lv_nmos w=0.5u l=16u              ; about 30 nA from NT
+xref_kick ENB PB cap_cmim w=10u l=10u                           ; about 0.15 pF against 0.5 pF of gates on PB
+
 * SENSE
-xsense_copy SENSE PG VDD VDD sg13_lv_pmos w=4u l=12u             ; mirror unit, 0.5 uA at the final point
-xsense_sink SENSE NT VSS VSS sg13_lv_nmos w=2u l=4u              ; equal to the diode, hands off near 60% of the final current
+* The copy of MB is compared with two reference units while the injector runs and with one after, so
+* the hand-off comes near 60% of the final current and a release would need half of that. The
+* detector trips SENSE near 0.25 V, close to the diode's drain, so the sinks copy the diode without
+* the DIBL error of a high drain.
+xsense_copy SENSE PG VDD VDD sg13_lv_pmos w=4u l=12u             ; equal to MB
+xsense_sink SENSE NP VSS VSS sg13_lv_nmos w=4u l=2u              ; one reference unit, the release threshold
+xsense_hold_switch SENSE KICK HOLD VSS sg13_lv_nmos w=1u l=0.5u
+xsense_hold HOLD NP VSS VSS sg13_lv_nmos w=4u l=2u               ; second unit while KICK is high
 xsense_park SENSE ENB VSS VSS sg13_lv_nmos w=0.5u l=1u           ; inject state in power-down
-xkick_p KICK SENSE VDD VDD sg13_lv_pmos w=0.5u l=1u              ; small inverter, long l limits crowbar near the trip
-xkick_n KICK SENSE VSS VSS sg13_lv_nmos w=0.5u l=1u
+xkick_n KICK SENSE VSS VSS sg13_lv_nmos w=1u l=2u                ; subthreshold at the reference current, trips near 0.25 V
+* KICK is not parked. In power-down it leaks low, and the reference's pull-up lifts it within about
+* 0.2 us of the enable edge. A park to VDD cost 11 nA at fast 85 C.
+xkick_p KICK PB VDD VDD sg13_lv_pmos w=2u l=8u                   ; reference copy as the pull-up
 
 * INJECTOR
 * Pulling PG down raises every mirror leg at once. The current is limited and set from NT, so
 * it is zero in power-down and cannot fight the amplifier hard once it is handed off.
-xinject_switch PG KICK INJECT1 VSS sg13_lv_nmos w=1u l=0.5u     ; on while the copy is below the sink
+xinject_switch PG KICK INJECT1 VSS sg13_lv_nmos w=1u l=0.5u     ; on while the copy is below the threshold
 xinject_enable INJECT1 ENI INJECT2 VSS sg13_lv_nmos w=1u l=0.5u ; second cut, keeps PG leakage low in power-down
 xinject_source INJECT2 NT VSS VSS sg13_lv_nmos w=4u l=1u         ; W/L eight times the diode, about 2.5 uA
 .ends plumbvref_startup

@@ -18,13 +18,23 @@ cload VREF VSS 2p
 xload READYBUF READY VDRV VSS sg13g2_buf_1
 
 .control
-save v(vdd) v(en) v(vref) v(ready) i(vmacro)
+save v(vdd) v(en) v(vref) v(ready) i(vmacro) v(xdut.kick)
++ @n.xdut.xcore.xmb.nsg13_lv_pmos[ids] @n.xdut.xstartup.xref_diode.nsg13_lv_nmos[ids]
 tran 10n 70u
 let vhigh = v(en) gt (vecmax(v(vdd)) / 2)
 let tedge = vecmin(vhigh * time + (1 - vhigh) * 1)
 set edge = "$&tedge"
 set readyfrom = "$&tedge"
 set powerdown = 1
+
+* HAND-OFF
+* The threshold is two reference units while the injector runs and one after it, so the final MB
+* current is compared with the reference diode's current.
+let kick = v(xdut.kick)
+let copy = @n.xdut.xcore.xmb.nsg13_lv_pmos[ids]
+let unit = @n.xdut.xstartup.xref_diode.nsg13_lv_nmos[ids]
+set handoffunits = 2
 .endc
+.include bench/handoff.inc
 .include bench/settle.inc
 .end

@@ -1,0 +1,28 @@
+plumbvref slow supply fall through the regulating minimum and back
+.include netlist/plumbvref.sp
+
+* SUPPLIES
+* After a wake-up at {vdd} the supply falls to 0.75 V over 350 us (1 to 1.6 mV/us), stays there for
+* 20 us and rises back as slowly. The EN driver shares the macro's rail, as it would on chip.
+.param vlow = 0.75
+.param tfall = 390u
+vmacro VDD 0 pwl(0 {vdd} 40u {vdd} {tfall} {vlow} {tfall + 20u} {vlow} {2 * tfall - 20u} {vdd})
+vground VSS 0 0
+
+* ENABLE
+ven ENN 0 pwl(0 {vdd} 10u {vdd} 10.002u 0)
+xdrive EN ENN VDD VSS sg13g2_inv_1
+
+* MACRO AND LOADS
+xdut VDD VSS EN VREF READY plumbvref
+cload VREF VSS 2p
+xload READYBUF READY VDD VSS sg13g2_buf_1
+
+.control
+save v(vdd) v(vref) v(ready)
+tran 20n 800u
+set settled = 40e-6
+set vlow = 0.75
+.endc
+.include bench/brownout.inc
+.end

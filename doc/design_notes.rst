@@ -107,3 +107,47 @@ These copies were made for the sweep and are not kept in the project.
 
 The TC is set by curvature over this range, and each unit moves VREF by about 17 mV. We keep 13 units,
 which puts VREF near the middle of its window at every corner.
+
+READY from regulation
+---------------------
+
+The first cut raised READY a fixed 6.6 us after a PG copy passed one NT unit. At slow_hot the loop was
+still slewing when the delay ran out (VREF 4.2% low), and on the 1 ms ramp READY rose 26 to 44% off,
+because a current threshold says nothing about whether the loop regulates. A slow supply fall
+showed where regulation is lost: the amplifier's load drain comes within about 60 mV of the tail,
+the first stage loses its gain, VB falls behind VA, and VREF leaves 1% at 1.019 V (slow), 0.967 V
+(typ), 0.957 V (slow_hot), 0.971 V (fast_cold) and 0.913 V (fast). MA still has headroom there and PG
+is not pulled to a rail, so neither of those tells the loss.
+
+READY now needs three conditions at once, followed by a delay of about 6 us that any drop restarts:
+
+- the core current past the hand-off (KICK low),
+- VA - VB inside a one-sided window of about 10 mV, from a small pair with its VB side 30% wider,
+- headroom, from a pMOS of two load units whose gate sits on the window pair's tail, which copies
+  the amplifier's tail. It trips at 1.048 V at slow, 30 mV above the loss and 52 mV below the supply.
+
+The window pair first used amplifier-sized devices (175 um² on VA and VB). That load on VB let the
+current overshoot by 11% and VREF by 1% after the wake-up at typ. Devices of 16 and 21 um² removed
+most of it. A park of the window output and of the headroom node in power-down keeps the kit gates
+free of mid-rail inputs.
+
+Hand-off
+--------
+
+The NT leg is a resistor from VDD, so its current rises with the supply while the core current is
+PTAT. The final MB current over the sink was 1.005 at fast_cold, and the sinks sat at a drain near
+0.9 V against the diode's 0.24 V. The hand-off now compares the MB copy with units of a weak-inversion
+nMOS PTAT reference (4:1 density, 500 kΩ of the core's rppd unit), two units while the injector runs
+and one after it, so the hand-off happens once. The detector is a subthreshold nMOS that trips SENSE
+near 0.25 V, close to the diode's drain. The final current over the hand-off threshold is 1.62 (typ),
+1.82 (slow), 1.48 (fast), 1.75 (slow_hot) and 1.46 (fast_cold).
+
+The reference has a zero-current state of its own. A 30 nA start current from NT took about 4 us to
+bring it up, and the hand-off came before the reference, at 45% of the final current. A 0.15 pF
+capacitor from ENB to PB now starts it at the enable edge. Larger ones (0.2 and 0.3 pF) overshot the
+reference current and delayed the hand-off to 82 to 86% of the final current at fast. The wide side of the reference leaked 67 nA into
+the parked PB at fast 85 C. A long series switch on that side brings the power-down current back to
+64 nA.
+
+The 1 ms supply ramp at fast_cold stops with 'timestep too small' in a Q0 npn while the hand-off
+comparator sits at its trip point. This is open.

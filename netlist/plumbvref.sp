@@ -5,17 +5,18 @@
 xpd VDD VSS EN ENI ENB PG plumbvref_pd
 xcore VDD VSS PG VA VB VREF plumbvref_core
 xamp VDD VSS VB VA PG NT ENI ENB plumbvref_amp
-xstartup VDD VSS PG NT ENI ENB plumbvref_startup
-xready VDD VSS PG NT ENI ENB READY plumbvref_ready
+xstartup VDD VSS PG NT KICK ENI ENB plumbvref_startup
+xready VDD VSS PG VA VB NT KICK ENI ENB READY plumbvref_ready
 
 * WIRE LOADS
 * Wires between the blocks only, at roughly 0.1 fF per um of Metal2 over field, with the blocks beside a
 * core of about 70 um by 250 um. The core's own wiring comes from its extraction.
 xcwpg PG VSS cparasitic c=20f       ; amplifier output to the core edge and every copy
-xcwva VA VSS cparasitic c=8f        ; core edge to the amplifier input
-xcwvb VB VSS cparasitic c=8f
+xcwva VA VSS cparasitic c=12f       ; core edge to the amplifier and the ready window
+xcwvb VB VSS cparasitic c=12f
 xcwvref VREF VSS cparasitic c=10f   ; core edge to the macro pin
 xcwnt NT VSS cparasitic c=30f       ; threshold leg to three blocks
+xcwkick KICK VSS cparasitic c=10f   ; start-up to the ready flag
 xcweni ENI VSS cparasitic c=30f     ; enable to every block
 xcwenb ENB VSS cparasitic c=30f
 .ends plumbvref

@@ -17,9 +17,18 @@ xdut VDD VSS EN VREF READY plumbvref
 cload VREF VSS 2p
 xload READYBUF READY VDRV VSS sg13g2_buf_1
 
+* MB PROBE
+* The core is simulated as extracted, where MB has no stable instance name. A device of MB's size on a
+* supply of its own copies MB's gate and drain voltages through sensing sources, so it carries MB's
+* current without loading the macro. Under mismatch it draws its own sample.
+vprobe PROBES 0 {vdd}
+eprobe_gate PROBEG 0 xdut.pg 0 1
+eprobe_drain PROBED 0 xdut.vb 0 1
+xprobe_mb PROBED PROBEG PROBES PROBES sg13_lv_pmos w=4u l=12u
+
 .control
 save v(vdd) v(en) v(vref) v(ready) i(vmacro) v(xdut.kick)
-+ @n.xdut.xcore.xmb.nsg13_lv_pmos[ids] @n.xdut.xstartup.xref_diode.nsg13_lv_nmos[ids]
++ @n.xprobe_mb.nsg13_lv_pmos[ids] @n.xdut.xstartup.xref_diode.nsg13_lv_nmos[ids]
 tran 10n 70u
 let vhigh = v(en) gt (vecmax(v(vdd)) / 2)
 let tedge = vecmin(vhigh * time + (1 - vhigh) * 1)
@@ -31,7 +40,7 @@ set powerdown = 1
 * The threshold is two reference units while the injector runs and one after it, so the final MB
 * current is compared with the reference diode's current.
 let kick = v(xdut.kick)
-let copy = @n.xdut.xcore.xmb.nsg13_lv_pmos[ids]
+let copy = @n.xprobe_mb.nsg13_lv_pmos[ids]
 let unit = @n.xdut.xstartup.xref_diode.nsg13_lv_nmos[ids]
 set handoffunits = 2
 .endc

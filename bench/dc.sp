@@ -2,17 +2,18 @@ plumbvref operating point from three starts
 .include netlist/plumbvref.sp
 
 * SUPPLIES
-vmacro VDD 0 {vdd}
+* Each source has a DC value for the operating point pass and a ramp for the transient pass, which starts
+* from zero (uic) because an operating point solved with PG forced failed at slow.
+vmacro VDD 0 dc {vdd} pwl(0 0 1u {vdd})
 vground VSS 0 0
 
 * THREE STARTS
-* The first macro wakes from power-down when EN rises at 2 us. The second and third have EN high and start
-* from an initial solution with PG held at VSS (every mirror fully on, where a sink that followed PG would
-* latch) and at VDD (the core's zero-current state), then run free. Each operating point is solved from
-* where its own start settled, so a second operating point would show up as a disagreement. Under mismatch
-* the three macros are three different samples, so their spread means something only in the nominal run.
-.param wake={vdd}
-vwake WAKE 0 pwl(0 {wake} 2u {wake} 2.002u 0)
+* The first macro wakes from power-down when EN rises at 4 us. The second and third have EN high from the
+* start, with PG held at VSS (every mirror fully on, where a sink that followed PG would latch) and at VDD
+* (the core's zero-current state) until 3 us, then run free. Each operating point is solved from where its
+* own start settled, so a second operating point would show up as a disagreement. Under mismatch the three
+* macros are three different samples, so their spread means something only in the nominal run.
+vwake WAKE 0 dc 0 pwl(0 0 1u {vdd} 4u {vdd} 4.002u 0)
 xdrive1 EN1 WAKE VDD VSS sg13g2_inv_1
 xdut1 VDD VSS EN1 VREF1 READY1 plumbvref
 cload1 VREF1 VSS 2p
@@ -28,7 +29,17 @@ xdut3 VDD VSS EN3 VREF3 READY3 plumbvref
 cload3 VREF3 VSS 2p
 xload3 READYBUF3 READY3 VDD VSS sg13g2_buf_1
 
-.ic v(xdut2.pg)=0 v(xdut3.pg)={vdd}
+* PG HOLDS
+* Test switches on the top-cell net PG of the second and third macro. They are open in the operating point
+* pass (HOLD at 0), where their 1e15 ohm is far below any leakage of the macro.
+vhold HOLD 0 dc 0 pwl(0 1 3u 1 3.01u 0)
+shold2 xdut2.pg VSS HOLD 0 pghold
+shold3 xdut3.pg VDD HOLD 0 pghold
+.model pghold sw vt=0.5 vh=0.1 ron=100 roff=1e15
+
+* The transient runs on KLU, which is about twice as fast on three macros with extracted cores. The
+* operating point pass goes back to Sparse, because KLU refuses nodesets on some nodes of the handback.
+.options klu
 
 .control
 * Gmin and source stepping from scratch fail on this loop, and its transient fallback stops at slow_hot.
@@ -36,14 +47,13 @@ xload3 READYBUF3 READY3 VDD VSS sg13g2_buf_1
 * into handback.sp, which includes this deck again (signoff runs it as run.sp) and is sourced. The operating
 * point pass then solves by Newton from those nodesets, and by gmin stepping where Newton stalls (fast).
 * optran with a step of 0 turns the transient fallback off in both passes, so a failed solve stops the run
-* with an error. The transient uses 10 ns steps because 50 and 100 ns steps stopped with 'timestep too
+* with an error. The transient starts from zero, with no operating point of its own, and uses 10 ns steps because 50 and 100 ns steps stopped with 'timestep too
 * small' on the npn's thermal node at slow_hot and fast_cold.
 if $?handback
 
   * OPERATING POINT PASS
   * A solution more than 0.1 mV from where its transient ended is another solution or an unsettled start,
   * and leaves the failing values in place.
-  alterparam wake = 0
   reset
   optran 1 1 0 0 1u 0
   op
@@ -75,7 +85,7 @@ else
   set spread = 999
   optran 1 1 1 0 1u 0
   save v(vref1) v(vref2) v(vref3)
-  tran 10n 100u
+  tran 10n 50u uic
   if $sim_status = 0
     let last = length(time) - 1
     let vrefend1 = v(vref1)[last]
@@ -123,6 +133,7 @@ else
     end
     fclose $icfile
     echo ".include run.sp" >> handback.sp
+    echo ".options sparse" >> handback.sp
     source handback.sp
   end
   echo "vref = $vref"

@@ -8,26 +8,32 @@ plumbvref loop gain at the amplifier output, Tian double injection
 xpd VDD VSS EN ENI ENB PG plumbvref_pd
 xcore VDD VSS PG VA VB VREF plumbvref_core
 xamp VDD VSS VB VA PGAMP NT ENI ENB plumbvref_amp
-xstartup VDD VSS PG NT KICK ENI ENB plumbvref_startup
-xready VDD VSS PG VA VB NT KICK ENI ENB READY plumbvref_ready
+xstartup VDD VSS PG NT KICK HEADOK ENI ENB plumbvref_startup
+xready VDD VSS PG VA VB NT KICK HEADOK ENI ENB READY plumbvref_ready
 xcwpg PG VSS cparasitic c=20f
 xcwva VA VSS cparasitic c=12f
 xcwvb VB VSS cparasitic c=12f
 xcwvref VREF VSS cparasitic c=10f
 xcwnt NT VSS cparasitic c=30f
 xcwkick KICK VSS cparasitic c=10f
+xcwheadok HEADOK VSS cparasitic c=10f
 xcweni ENI VSS cparasitic c=30f
 xcwenb ENB VSS cparasitic c=30f
 .ends plumbvref_opened
 
 * SUPPLIES
-vmacro VDD 0 {vdd}
+* Each source has a DC value for the operating point pass and a ramp for the transient pass, which starts
+* from zero (uic) and needs no operating point of its own.
+vmacro VDD 0 dc {vdd} pwl(0 0 1u {vdd})
 vground VSS 0 0
 
 * WAKE
-* EN rises at 2 us for the transient that settles both copies. The operating point pass sets wake to 0.
-.param wake={vdd}
-vwake WAKE 0 pwl(0 {wake} 2u {wake} 2.002u 0)
+* EN rises at 4 us for the transient that settles both copies, and is high in the operating point pass.
+vwake WAKE 0 dc 0 pwl(0 0 1u {vdd} 4u {vdd} 4.002u 0)
+
+* The transient runs on KLU, which is about twice as fast with extracted cores. The operating point pass
+* goes back to Sparse, because KLU refuses nodesets on some nodes of the handback.
+.options klu
 
 * VOLTAGE INJECTION
 * Two copies take the two injections in one AC run, so that the operating point is solved once.
@@ -56,7 +62,6 @@ vjoin2 PG2 PROBE2 dc 0
 if $?handback
 
   * OPERATING POINT PASS
-  alterparam wake = 0
   reset
   optran 1 1 0 0 1u 0
   op
@@ -109,7 +114,7 @@ else
   set gain = -999
   optran 1 1 1 0 1u 0
   save v(vref1) v(vref2)
-  tran 10n 100u
+  tran 10n 50u uic
   if $sim_status = 0
     let last = length(time) - 1
     let vrefend1 = v(vref1)[last]
@@ -133,6 +138,7 @@ else
     end
     fclose $icfile
     echo ".include run.sp" >> handback.sp
+    echo ".options sparse" >> handback.sp
     source handback.sp
   end
   echo "pm_deg = $pm"

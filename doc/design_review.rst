@@ -86,7 +86,76 @@ Second review
        the phase margin and the wake time while VREF stays put, so a macro that misses the phase
        margin could still sign off.
      - high
-     - The drawn core's configuration must run tempco, line, loop, wake with its mismatch samples,
-       ramp and the supply current on the macro with the extracted core, at the specification's
-       limits and corners.
-     - Not built yet. The rule stands in the description of the pending item ``layout``.
+     - The macro's configuration gives the core its layout, so tempco, line, loop, wake with its
+       mismatch samples, ramp, the supply current and our own rows all run on the macro with the
+       extracted core, at the specification's limits and corners. The core's own configuration adds
+       DRC, LVS and ``vref_corners`` on the core alone.
+     - ``signoff run signoff/plumbvref.toml`` and ``signoff run signoff/plumbvref_core.toml``.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was simulated one bench at a time, with the crossings ss 1.1 V 85 C and ff 1.32 V
+-20 C added. They are the corners ``slow_hot`` and ``fast_cold`` now, and every row runs at all five
+corners with the core extracted from its drawing. The figures below are from ``signoff sim`` runs of
+2026-12-25 on that macro, before the closing ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 8
+     - READY rose before VREF was within 1% at the hot crossings (4.24% at slow_hot, all 30 mismatch
+       samples there at 2.9 to 5.4%), because a current threshold plus a fixed delay ran out while the
+       loop still slewed.
+     - high
+     - READY needs the core current past the hand-off, VA - VB inside a one-sided window of about
+       10 mV and amplifier headroom, all three for a delay of about 6 us that any drop restarts.
+     - ``ready_wake`` at every corner (0.14 to 0.33%); own row ``ready_wake_mismatch``, 30 samples at
+       slow_hot; ``en_toggle``.
+   * - 9
+     - READY did not watch the supply. It stayed high below the regulating minimum, and on the 1 ms
+       ramp it rose with VREF 26 to 44% off.
+     - high
+     - The headroom condition, a pMOS of two amplifier-load units on the window pair's tail, drops
+       READY before the first stage loses its gain.
+     - ``ready_ramp`` at every corner for both ramps; ``brownout``, a slow supply fall to 0.75 V and
+       back, with the own rows ``brownout_regulating`` (lowest supply holding 1%, at most 1.1 V) and
+       ``ready_brownout`` (worst VREF error while READY is high, at most 1%).
+   * - 10
+     - The start-up and ready thresholds had no margin at fast_cold (final current over the NT sink
+       1.005), since NT follows VDD while the core current is PTAT, and the sinks sat at a drain near
+       0.9 V against the diode's 0.24 V.
+     - high
+     - The hand-off compares the MB copy with units of a weak-inversion PTAT reference, and the
+       detector trips near the reference diode's drain voltage.
+     - The own row ``handoff_ratio`` at every corner (1.46 to 1.82, band 1.35 to 2.0); own row
+       ``wake_mismatch_fast_cold``, 30 samples.
+   * - 11
+     - The injector and the amplifier chattered at hand-off, four to seven times per wake-up.
+     - medium
+     - Two reference units while the injector runs and one after it give a 2:1 hysteresis. Below the
+       supply at which the amplifier has headroom, the start-up holds the injector on, because a
+       hand-off there chattered on the 1 ms ramp.
+     - The own row ``handoffs`` (exactly one) at every corner; ``ramp`` with the 1 ms ramp.
+   * - 12
+     - The phase margin could not be measured at slow_hot, and elsewhere it was read on ngspice's
+       transient fallback.
+     - medium
+     - The dc and loop benches settle a transient from zero, hand every node back as a nodeset and
+       solve by Newton, with the fallback turned off, so a failed solve gives no figure.
+     - ``pm``, ``vref_corners`` and ``dc_starts`` at every corner. At fast the solve still fails on
+       the extracted core (pending list).
+   * - 13
+     - ``dc_starts`` could not see a second operating point, because source stepping ramped the three
+       macros along one path.
+     - medium
+     - Each start settles on its own, with PG held at VSS or VDD by a test switch until 3 us, and its
+       operating point is solved from where it settled.
+     - ``dc_starts`` at every corner. With mismatch it found samples that stay at zero current from
+       the PG-at-VDD start (design notes, zero-current state with EN high).

@@ -5,8 +5,8 @@
 xpd VDD VSS EN ENI ENB PG plumbvref_pd
 xcore VDD VSS PG VA VB VREF plumbvref_core
 xamp VDD VSS VB VA PG NT ENI ENB plumbvref_amp
-xstartup VDD VSS PG NT KICK ENI ENB plumbvref_startup
-xready VDD VSS PG VA VB NT KICK ENI ENB READY plumbvref_ready
+xstartup VDD VSS PG NT KICK HEADOK ENI ENB plumbvref_startup
+xready VDD VSS PG VA VB NT KICK HEADOK ENI ENB READY plumbvref_ready
 
 * WIRE LOADS
 * Wires between the blocks only, at roughly 0.1 fF per um of Metal2 over field, with the blocks beside a
@@ -17,6 +17,7 @@ xcwvb VB VSS cparasitic c=12f
 xcwvref VREF VSS cparasitic c=10f   ; core edge to the macro pin
 xcwnt NT VSS cparasitic c=30f       ; threshold leg to three blocks
 xcwkick KICK VSS cparasitic c=10f   ; start-up to the ready flag
+xcwheadok HEADOK VSS cparasitic c=10f    ; ready flag to the start-up
 xcweni ENI VSS cparasitic c=30f     ; enable to every block
 xcwenb ENB VSS cparasitic c=30f
 .ends plumbvref

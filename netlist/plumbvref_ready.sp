@@ -1,5 +1,5 @@
 * plumbvref ready flag
-.subckt plumbvref_ready VDD VSS PG VA VB NT KICK ENI ENB READY
+.subckt plumbvref_ready VDD VSS PG VA VB NT KICK HEADOK ENI ENB READY
 
 * WINDOW
 * A pair on VA and VB with the VB side 30% wider. WOUT falls once VA - VB is below n Vt ln(1.3),

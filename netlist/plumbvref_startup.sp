@@ -1,5 +1,5 @@
 * plumbvref start-up
-.subckt plumbvref_startup VDD VSS PG NT KICK ENI ENB
+.subckt plumbvref_startup VDD VSS PG NT KICK HEADOK ENI ENB
 
 * THRESHOLD LEG
 * NT comes from VDD and rppd alone, so it never follows PG. It biases the amplifier, the injector and
@@ -75,10 +75,18 @@ xsense_sink SENSE NP VSS VSS sg13_lv_nmos w=4u l=2u              ; one reference
 xsense_hold_switch SENSE KICK HOLD VSS sg13_lv_nmos w=1u l=0.5u
 xsense_hold HOLD NP VSS VSS sg13_lv_nmos w=4u l=2u               ; second unit while KICK is high
 xsense_park SENSE ENB VSS VSS sg13_lv_nmos w=0.5u l=1u           ; inject state in power-down
-xkick_n KICK SENSE VSS VSS sg13_lv_nmos w=1u l=2u                ; subthreshold at the reference current, trips near 0.25 V
+xkick_n KICK SENSE KICKLOW VSS sg13_lv_nmos w=1u l=2u            ; subthreshold at the reference current, trips near 0.25 V
 * KICK is not parked. In power-down it leaks low, and the reference's pull-up lifts it within about
 * 0.2 us of the enable edge. A park to VDD cost 11 nA at fast 85 C.
 xkick_p KICK PB VDD VDD sg13_lv_pmos w=2u l=8u                   ; reference copy as the pull-up
+
+* SUPPLY HOLD
+* Below the supply at which the amplifier has headroom, KICK is held high, so the injector keeps the core
+* running. Without the hold the injector handed off on a slow supply ramp, the starved amplifier pulled PG
+* back up, and the two alternated every few microseconds between 0.56 and 0.77 V of supply.
+xkick_gate KICKLOW HEADOK VSS VSS sg13_lv_nmos w=2u l=0.5u       ; the detector can pull KICK low only with headroom
+xkick_hold_switch HOLDTOP ENB VDD VDD sg13_lv_pmos w=4u l=0.5u   ; open in power-down, where HEADOK is parked low
+xkick_hold KICK HEADOK HOLDTOP VDD sg13_lv_pmos w=4u l=0.5u
 
 * INJECTOR
 * Pulling PG down raises every mirror leg at once. The current is limited and set from NT, so

@@ -42,7 +42,8 @@ def test_operating_point_pass_steps_no_sources(name):
 
 def test_dc_starts_hold_pg_at_both_rails():
     text = (ROOT / "bench/dc.sp").read_text()
-    assert re.search(r"(?m)^\.ic v\(xdut2\.pg\)=0 v\(xdut3\.pg\)=\{vdd\}$", text)
+    assert re.search(r"(?m)^shold2 xdut2\.pg VSS HOLD 0 pghold$", text)
+    assert re.search(r"(?m)^shold3 xdut3\.pg VDD HOLD 0 pghold$", text)
     assert re.search(r"(?m)^xdrive1 EN1 WAKE VDD VSS sg13g2_inv_1$", text)
 
 

@@ -19,10 +19,10 @@ AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
 .PHONY: typ wake test signoff pytest layout model arguments gds picture
 
-typ:
+typ: gds
 	$(SIGNOFF) sim $(CONFIG) dc tempco line loop wake --corner typ --samples 0
 
-wake: arguments
+wake: arguments gds
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER) --samples 0 $(AT)
 
 arguments:

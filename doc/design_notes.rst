@@ -1,9 +1,10 @@
 Design notes
 ============
 
-These are the design failures met while bringing the first cut up, each with its cause and fix. Every
-figure comes from ``signoff sim signoff/plumbvref.toml BENCH --corner CORNER`` on the schematic
-netlists, or from a scratch run of the same decks where a variant was tried, on 2026-12-25.
+These are the design failures met while bringing the macro up, each with its cause and fix. Every
+figure comes from ``signoff sim signoff/plumbvref.toml BENCH --corner CORNER`` or from a scratch run of
+the same decks where a variant was tried, on 2026-12-25. The sections up to the R1 sweep were run on the
+schematic netlists. Later sections were run with the core extracted from its drawing where they say so.
 
 Line regulation from the stage-current ratio
 --------------------------------------------
@@ -47,16 +48,20 @@ could not have seen a second operating point.
 
 The dc and loop benches now take the operating point from a settled transient and solve it again:
 
-* The transient pass settles each start from its own initial state. In the dc bench the first macro
-  wakes from power-down when EN rises, and the other two start with EN high and PG held at VSS (every
-  mirror fully on, where the old PG-following sink latched) or at VDD (the core's zero-current state) in
-  the initial solution, and then run free for 100 us. The loop bench wakes its two copies.
+* The transient pass settles each start from its own initial state. It starts from zero with the
+  supply ramped in 1 us (``uic``), because an operating point solved with PG forced failed at slow once
+  the core was extracted. In the dc bench the first macro wakes from power-down when EN rises at 4 us,
+  and the other two have EN high with PG held at VSS (every mirror fully on, where the old PG-following
+  sink latched) or at VDD (the core's zero-current state) by a test switch until 3 us. All run free to
+  50 us. The loop bench wakes its two copies.
 * ``wrnodev`` writes the last point of every node, the deck turns each line into a ``.nodeset``, and it
   sources a second deck that holds these nodesets and includes the run's own deck again.
-* The operating point pass solves by Newton from the nodesets. Where Newton stalls (fast, with every
-  node voltage already fixed and the iteration count exhausted) gmin stepping from the same nodesets
-  converges. Source stepping and the transient fallback are turned off (``optran`` with a step of 0),
-  so a failed solve is an ngspice error and the run gives no figure.
+* The operating point pass solves by Newton from the nodesets, with gmin stepping where Newton stalls.
+  Source stepping and the transient fallback are turned off (``optran`` with a step of 0), so a failed
+  solve is an ngspice error and the run gives no figure.
+* The transient runs on KLU and the operating point on Sparse, because KLU refuses nodesets on some
+  nodes of the handback. With extracted cores this halved the dc bench's time (55 s against 133 s at
+  typ on one core).
 * A start whose solution lands more than 0.1 mV from where its transient ended (another solution, or
   a start that had not settled) prints failing values.
 
@@ -65,6 +70,15 @@ solved there, so it shows up in ``dc_starts`` as a disagreement. The transient u
 50 and 100 ns steps stopped with 'timestep too small' on the npn's thermal node at slow_hot and
 fast_cold. Nodesets on the top cell's nets alone did not converge at slow_hot, and neither did the full
 set without the npn thermal nodes, so every node is handed back.
+
+At fast (ff, 85 C) the solve fails on the extracted core. Newton ends with every printed node voltage
+equal to where the transient ended and the iteration count exhausted, and gmin stepping then meets a NaN
+in the npn's self-heating and singular rows. The failure needs ff and a temperature above about 75 C
+(a single macro converged at 27, 60 and 75 C and failed at 80 C and above, at 1.2 V as at 1.32 V), and
+it remained with the npn's self-heating off, with the kit gates of the ready block removed, with
+``rshunt`` at 1e12 or 1e9 ohm, and with reltol 1e-2, abstol 1e-8 and vntol 1e-4 (scratch runs of the
+generated deck). The device that keeps Newton from converging is not found yet, so ``vref_corners``,
+``pm`` and ``dc_starts`` have no figure at fast and stand in the pending list.
 
 With the new operating point the loop reads at typ the same figures as the source-stepping solution of
 the old bench (73.06 degrees, 100.7 kHz, 70.96 dB), and at slow 75.6 degrees and 94.9 kHz, as the
@@ -113,10 +127,10 @@ stretch row is still unmet.
 READY on a slow supply ramp
 ---------------------------
 
-On the 1 ms ramp the comparator trips near 0.8 V of supply, where the PG copy already passes one NT
-unit but MA has too little headroom for the loop to regulate. The ready delay (6.6 us at typical) runs out long before
-VDD reaches 1 V, so READY rises with VREF 26 to 42% low. The own row ``ready_ramp`` records this, and it
-is open. A fix needs a flag that depends on regulation rather than on the core current.
+On the 1 ms ramp the first cut's comparator tripped near 0.8 V of supply, where the PG copy already
+passed one NT unit but MA had too little headroom for the loop to regulate. The ready delay (6.6 us at
+typical) ran out long before VDD reached 1 V, so READY rose with VREF 26 to 42% low. READY now follows
+regulation (below), and on the 1 ms ramp it rises with VREF at most 0.27% from its final value.
 
 R1 sweep at typical
 -------------------
@@ -188,8 +202,45 @@ reference current and delayed the hand-off to 82 to 86% of the final current at 
 the parked PB at fast 85 C. A long series switch on that side brings the power-down current back to
 64 nA.
 
-The 1 ms supply ramp at fast_cold stops with 'timestep too small' in a Q0 npn while the hand-off
-comparator sits at its trip point. This is open.
+Supply hold
+-----------
+
+With the PTAT hand-off the 1 ms supply ramp stopped with 'timestep too small' at fast_cold, and at fast
+too once the core was extracted. Between 0.56 and 0.77 V of supply the injector handed off, the starved
+amplifier pulled PG back up (X sits low when the input common mode is next to VDD), the current fell
+under the release threshold and the injector came back, every 5 to 12 us. ngspice stopped on a NaN in
+Q1's self-heating during one of these swings. The same run with the npn's self-heating off went through
+(a scratch run), so the swings are what the simulator cannot follow, although they would be harmless on
+silicon.
+
+The start-up now holds KICK high while the headroom detector of the ready block says that the amplifier
+has no headroom: a pMOS from VDD on HEADOK pulls KICK up, and an nMOS on HEADOK in series with the
+detector keeps it from pulling KICK down. Both 1 ms ramps start at every corner, with VREF at most 0.27%
+from its final value when READY rises. The hold costs two things. The injector now acts near the
+regulating minimum, which raised the lowest supply that holds VREF within 1% from 0.913 to 1.052 V over
+the corners (1.057 V at slow against the limit of 1.1 V). And HEADOK falls slowly, so the hold starts to
+pull on KICK a little before the inverter that drops READY has switched: at fast the worst VREF error
+while READY is high went from 0.44 to 1.03%, against our own limit of 1%.
+
+Two other variants were tried, each at all five corners, and both were worse on the ramps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hold driven by
+     - 1 ms ramp
+     - Worst error while READY is high (fast)
+   * - HEADOK, pMOS and series nMOS (kept)
+     - starts at every corner
+     - 1.03%
+   * - an inverted copy of READY's headroom inverter, both devices
+     - stops at slow, fast and slow_hot
+     - 0.44%
+   * - the inverted copy for the series nMOS, HEADOK for the pMOS
+     - stops at typ, fast and fast_cold
+     - 0.51%
+
+The own row ``ready_brownout`` stays open with its best figure of 1.03% at fast.
 
 Drawn core
 ----------
@@ -226,7 +277,7 @@ extraction leaves as floating nets and which the rppd model already carries.
 
    * - Net
      - Extracted
-     - Estimate in the top cell
+     - First-cut estimate for the whole net
    * - PG
      - 39 fF (26 fF of it to VDD)
      - 40 fF
@@ -242,6 +293,9 @@ extraction leaves as floating nets and which the rppd model already carries.
    * - QB
      - 93 fF
      - none
+
+With the core drawn, the top cell keeps only the wires between blocks (20 fF on PG, 12 fF on VA and VB,
+10 fF on VREF), and the macro's configuration simulates the extracted core inside it.
 
 The first cut took R0's VB end to the bottom of the array, and VB carried 42 fF. R0 has an odd count,
 so one of its ends must be at the bottom, and QB now takes that long run instead. QB sits on eight

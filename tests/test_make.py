@@ -18,7 +18,10 @@ def recorder(tmp_path):
 
 
 def make(*words, signoff=None):
+    """Runs make with the drawing of the core replaced by true, unless the words name KLAYOUT."""
     args = ["make", "--no-print-directory", "-C", str(ROOT), *words]
+    if not any(word.startswith("KLAYOUT=") for word in words):
+        args.append("KLAYOUT=true")
     if signoff:
         args.append(f"SIGNOFF={signoff}")
     return subprocess.run(args, capture_output=True, text=True, env=dict(os.environ, MAKEFLAGS=""))

@@ -2,10 +2,10 @@
 
 plumbvref is a sub-1 V bandgap reference hard macro on IHP SG13G2 for the always-on domain of an image
 sensor. It gives about 0.66 V from a 1.1 to 1.32 V supply, draws 20 uA, and wakes from power-down to 1%
-of its final output with READY high in under 10 us. The core averages a Vbe source and a mirrored PTAT
-voltage through two equal resistors, as in *A bandgap reference for 90nm and beyond* (Figures 5 to 8),
-with the two diode legs run at a current ratio of 32 so that the npn mismatch stays small against the
-output.
+of its final output with READY high within 16 us at every corner. The core averages a Vbe source and a
+mirrored PTAT voltage through two equal resistors, as in *A bandgap reference for 90nm and beyond*
+(Figures 5 to 8), with the two diode legs run at a current ratio of 32 so that the npn mismatch stays
+small against the output.
 
 ```
             VDD ────┬──────────────┬─────────────────┬──────────────┬──────────────┐
@@ -15,11 +15,11 @@ output.
                     │   PG  ┌──────┴───────┐   ┌─────┴──────┐  ┌────┴────────┐ ┌───┴──────────┐
                     └──────►│plumbvref_core│   │plumbvref_  │  │plumbvref_   │ │plumbvref_    │
                             │ MA MB MO     │   │amp         │  │startup      │ │ready         │
-                            │ Q1 + 8 Q0    ├VA►│ INN        │  │ threshold   │ │ comparator,  │
-                            │ R0 R1 R2 R3  ├VB►│ INP    PG ─┼─►│ leg → NT,   │ │ delay on MIM ├──► READY
-                            └──────┬───────┘   │ NT sinks   │  │ injector    │ │ NOR with ENB │
+                            │ Q1 + 8 Q0    ├VA►│ INN        │  │ PTAT ref,   │ │ VA-VB window,│
+                            │ R0 R1 R2 R3  ├VB►│ INP    PG ─┼─►│ hand-off,   │ │ headroom,    ├──► READY
+                            └──────┬───────┘   │ NT sinks   │  │ injector    │ │ delay, NOR   │
                                    │           └────────────┘  └─────────────┘ └──────────────┘
-                                   └──► VREF                 NT ─► amp, ready        PG, NT ◄─┘
+                                   └──► VREF                 NT, KICK, HEADOK between start-up and ready
 ```
 
 | Pin | Direction | Description |
@@ -28,45 +28,67 @@ output.
 | VSS | supply | ground and substrate |
 | EN | input | high enables, low powers down |
 | VREF | output | about 0.66 V, unbuffered, 550 kΩ source, for 2 pF |
-| READY | output | high once VREF is up, low in power-down |
+| READY | output | high only while the loop regulates and VREF is within 1% of its final value, low in power-down |
+
+READY is asserted about 6 us after three conditions hold together: the core current is past the
+start-up's hand-off, VA - VB is inside a window of about 10 mV, and the amplifier has headroom. Any of
+them dropping restarts the delay, so READY falls when the supply sinks below the regulating level.
 
 ## Results
 
-Every figure below is from the schematic netlists (no block is drawn yet), with 2 pF on VREF, made by
-`signoff sim signoff/plumbvref.toml BENCH --corner CORNER` on 2026-12-25. The corners are typ (tt, 1.2 V,
-27 C), slow (ss, wcs resistors, capacitors and npn, 1.1 V, -20 C) and fast (ff, bcs, 1.32 V, 85 C).
+The core is drawn (`layout/plumbvref_core.py`) and every figure below comes from the macro with the
+extracted core inside it, the other blocks as schematics, with 2 pF on VREF. The runs were
+`signoff sim signoff/plumbvref.toml BENCH --corner CORNER` on 2026-12-25. The corners are typ (tt,
+1.2 V, 27 C), slow (ss, wcs resistors, capacitors and npn, 1.1 V, -20 C), fast (ff, bcs, 1.32 V, 85 C),
+slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
 
-| Row | Limit | typ | slow | fast | Bench |
-|---|---|---|---|---|---|
-| vref, vref_corners | 0.60 to 0.75 V | 0.6605 V | 0.6634 V | 0.6575 V | dc |
-| sigma, 50 mismatch samples | at most 8 mV | 5.3 mV | | | dc |
-| tc (box, -20 to 85 C) | at most 60 ppm/C | 23.7 | 13.5 | 28.0 | tempco |
-| tc_typ (stretch) | at most 30 ppm/C | 23.7 | | | tempco |
-| line, 1.1 to 1.32 V | at most 5 mV/V | 3.29 | 2.36 | 3.70 | line |
-| pm | at least 55 deg | 73.1 | 76.6 (1) | 70.0 | loop |
-| crossover (no limit) | | 101 kHz | 87 kHz (1) | 107 kHz | loop |
-| wake | at most 20 us | 7.5 | 9.3 | 6.7 | wake |
-| wake_mismatch, 30 samples | every sample started | | 30 of 30 | | wake |
-| ramp, 1 us and 1 ms | started | both | both | both | ramp |
-| idd | at most 30 uA | 19.6 | 15.8 | 24.7 | wake |
-| ipd (stretch) | at most 50 nA at fast | 2.9 nA | 0.25 nA | **65 nA, unmet** | wake |
-| model | at most 3 mV | not built | | | model |
-| dc_starts (own) | three starts within 1 mV | 0.00002 mV | 0.00002 mV | 0.00001 mV | dc |
-| en_toggle (own) | started | yes | yes | yes | toggle |
-| ready_wake (own) | VREF within 1% at READY | 0.06% | 0.33% | 0.22% | wake |
-| ready_ramp (own), 1 ms ramp | VREF within 1% at READY | **35%, unmet** | **26%, unmet** | **42%, unmet** | ramp |
-| ready_powerdown (own) | READY at most 0.1 V | 0.02 uV | 0.003 uV | 0.8 uV | wake |
+| Row | Limit | typ | slow | fast | slow_hot | fast_cold | Bench |
+|---|---|---|---|---|---|---|---|
+| vref, vref_corners | 0.60 to 0.75 V | 0.6605 V | 0.6634 V | **no solve** | 0.6626 V | 0.6595 V | dc |
+| sigma, 50 mismatch samples | at most 8 mV | SIGMA | | | | | dc |
+| tc (box, -20 to 85 C) | at most 60 ppm/C | 23.7 | 13.5 | 28.0 | 13.5 | 28.0 | tempco |
+| tc_typ (stretch) | at most 30 ppm/C | 23.7 | | | | | tempco |
+| line, 1.1 to 1.32 V | at most 5 mV/V | 3.29 | 2.36 | 3.70 | 4.51 | 2.20 | line |
+| pm | at least 55 deg | 73.0 | 75.5 | **no solve** | 75.6 | 69.8 | loop |
+| crossover (no limit) | | 101 kHz | 95 kHz | | 65 kHz | 158 kHz | loop |
+| wake | at most 20 us | 11.6 | 13.8 | 10.0 | 15.8 | 8.8 | wake |
+| wake_mismatch, 30 samples | every sample started | | 30 of 30 (1) | | | | wake |
+| ramp, 1 us and 1 ms | started | both | both | both | both | both | ramp |
+| idd | at most 30 uA | 20.4 | 16.4 | 26.0 | 20.1 | 21.5 | wake |
+| ipd (stretch) | at most 50 nA at fast | 3.4 nA | 0.3 nA | **65 nA, unmet** | 3.9 nA | 10.4 nA | wake |
+| model | at most 3 mV | not built | | | | | model |
+| dc_starts (own) | three starts within 1 mV | 3e-7 mV | 2e-7 mV | **no solve** | 4e-7 mV | 4e-7 mV | dc |
+| en_toggle (own) | started | yes | yes | yes | yes | yes | toggle |
+| ready_wake (own) | VREF within 1% at READY | 0.27% | 0.17% | 0.33% | 0.18% | 0.14% | wake |
+| ready_wake_mismatch (own), 30 samples | VREF within 1% at READY | | | | 0.12 to 0.23% (1) | | wake |
+| wake_mismatch_fast_cold (own), 30 samples | every sample started | | | | | 30 of 30 (1) | wake |
+| ready_ramp (own), 1 ms ramp | VREF within 1% at READY | 0.02% | 0.01% | 0.27% | 0.24% | 0.02% | ramp |
+| ready_powerdown (own) | READY at most 0.1 V | 0.02 uV | 0.003 uV | 0.8 uV | 0.02 uV | 0.07 uV | wake |
+| handoffs (own) | exactly one | 1 | 1 | 1 | 1 | 1 | wake |
+| handoff_ratio (own) | 1.35 to 2.0 | 1.62 | 1.82 | 1.48 | 1.75 | 1.46 | wake |
+| brownout_regulating (own) | at most 1.1 V | 1.016 V | 1.052 V | 0.977 V | 0.990 V | 1.032 V | brownout |
+| ready_brownout (own) | at most 1% | 0.24% | 0.24% | **1.03%, unmet** | 0.44% | 0.16% | brownout |
 
-(1) At slow the loop's operating point comes from ngspice's transient fallback, and the AC on it reads
-about 1 degree high and the crossover 8% low (design notes, operating point and sweeps).
+(1) Mismatch runs of the start-up and ready blocks before the supply hold was added, on the schematic
+(design notes, supply hold). The closing `signoff run` repeats them with the extracted core.
+
+At fast the dc and loop benches find no operating point on the extracted core (design notes, operating
+point and sweeps), so the three rows that need one have no figure there.
+
+The drawn core measures 74.3 by 233.3 um, an area (`plumbvref_core.area_um2`) of 17,325 um² against the
+plan's 0.025 mm², and passes both kit DRC decks and LVS in `signoff run signoff/plumbvref_core.toml`
+(2026-12-25). Its own row, `vref_corners` on the core's configuration, reads the same as the dc bench
+above.
+
+![Drawn core](doc/layout.png)
 
 Rows still missed, and parts not built yet, are listed in `signoff/pending`, which CI prints. The
 design notes in `doc/design_notes.rst` give the cause of each design failure met so far, and
-`doc/design_review.rst` maps the plan's review findings to the runs that cover them.
+`doc/design_review.rst` maps the review findings to the runs that cover them.
 
 ## Set-up
 
-The main job runs dc, tempco, line, loop and wake at the typical corner:
+The main job runs dc, tempco, line, loop and wake at the typical corner, with the drawn core extracted:
 
     make typ
 
@@ -74,9 +96,12 @@ The tests, which CI runs through `.ci/run`:
 
     make test
 
-Both need the project's sign-off command `signoff` on the PATH, ngspice 45, and the IHP SG13G2 kit under
-`PDK_ROOT` (default `/opt/pdk`). `make wake CORNER=slow VDD=1.1 TEMP=-20` runs one wake-up from
-power-down at one corner. Only a `SIGNOFF PASS` verdict of `signoff run signoff/plumbvref.toml` signs the
+Both need the project's sign-off command `signoff` on the PATH, ngspice 45, KLayout with the kit's
+PCells, and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`). Every target that simulates first
+draws the core into `build/gds/plumbvref_core.gds`. `make wake CORNER=slow_hot VDD=1.1 TEMP=85` runs one
+wake-up from power-down at one corner, and takes the corners of the locked limits. `make layout` draws
+the core and runs `signoff run signoff/plumbvref_core.toml` (DRC, LVS, extraction and the core's row
+with the rest of the macro around it), and `make picture` redraws `doc/layout.png`. Only a `SIGNOFF PASS` verdict of `signoff run signoff/plumbvref.toml` signs the
 macro off. Until then the run ends in `SIGNOFF OPEN`, with every open item in `signoff/pending`.
 
 ## Layout of the project
@@ -84,7 +109,8 @@ macro off. Until then the run ends in `SIGNOFF OPEN`, with every open item in `s
 | Folder | Contents |
 |---|---|
 | netlist/ | one SPICE subcircuit a block, and the top cell `plumbvref` |
+| layout/ | the KLayout script that draws the core, and the one that draws its picture |
 | bench/ | ngspice decks, one a figure group |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
-| doc/ | design review table and design notes |
-| tests/ | pytest tests of the Makefile and of the benches' measurements |
+| signoff/ | the sign-off configurations of the macro and of the drawn core, the copies of the locked limits, and the pending list |
+| doc/ | design review table, design notes and the layout picture |
+| tests/ | pytest tests of the Makefile and of the benches' measurements, with inputs in tests/cases/ and planted faults in tests/faults/ |

@@ -110,10 +110,12 @@ sat at 26 and 10 mV, so the amplifier's input pair was off and nothing defined X
 on (KICK high, NT at 0.24 V). In a wake-up from power-down X starts at VDD from its parking device, so
 this state is only reached with EN high, for example after a supply dip that stops the core.
 
-The fix belongs to the amplifier or the start-up block. X must be pulled to VDD (or the second stage
-cut) while the injector is on, or the first stage must define X when both inputs are near VSS. The dc
-bench reports such a run with the spread taken from the transient, since the operating point there
-stops on a NaN in the npn's self-heating.
+The dc bench reports such a run with the spread taken from the transient, since the operating point
+there stops on a NaN in the npn's self-heating. With the PTAT hand-off and the supply hold below, the
+extracted core and the test-switch starts, the same 50 samples all started from both PG starts and all
+solved (``signoff sim signoff/plumbvref.toml dc --corner typ --samples 50``, output sigma 6.7 mV). We
+did not isolate which of these changes removed the state, and no device now pulls X to VDD while the
+injector is on, so the row ``dc_starts`` and the sigma run keep watching for it.
 
 Power-down current
 ------------------

@@ -53,8 +53,8 @@ First review
      - The output sigma had no margin at p = 16.
      - medium
      - p = 32 with leg B at 0.5 uA, and MA from eight shorter units so that PG stays light.
-     - ``dc`` with 50 mismatch samples at typical, the row ``sigma`` (5.3 mV). The budget table
-       goes in the datasheet, which is not written yet.
+     - ``dc`` with 50 mismatch samples at typical, the row ``sigma`` (6.7 mV with the extracted
+       core). The budget table goes in the datasheet, which is not written yet.
    * - 6
      - The start-up cannot hand off at 90% of the core current, so the loop must close the rest
        from about 50%.
@@ -157,5 +157,6 @@ corners with the core extracted from its drawing. The figures below are from ``s
      - medium
      - Each start settles on its own, with PG held at VSS or VDD by a test switch until 3 us, and its
        operating point is solved from where it settled.
-     - ``dc_starts`` at every corner. With mismatch it found samples that stay at zero current from
-       the PG-at-VDD start (design notes, zero-current state with EN high).
+     - ``dc_starts`` at every corner, and the 50 samples of the sigma row. Before the new start-up it
+       found three samples that stayed at zero current from the PG-at-VDD start (design notes,
+       zero-current state with EN high).

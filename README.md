@@ -45,7 +45,7 @@ slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
 | Row | Limit | typ | slow | fast | slow_hot | fast_cold | Bench |
 |---|---|---|---|---|---|---|---|
 | vref, vref_corners | 0.60 to 0.75 V | 0.6605 V | 0.6634 V | **no solve** | 0.6626 V | 0.6595 V | dc |
-| sigma, 50 mismatch samples | at most 8 mV | SIGMA | | | | | dc |
+| sigma, 50 mismatch samples | at most 8 mV | 6.7 mV | | | | | dc |
 | tc (box, -20 to 85 C) | at most 60 ppm/C | 23.7 | 13.5 | 28.0 | 13.5 | 28.0 | tempco |
 | tc_typ (stretch) | at most 30 ppm/C | 23.7 | | | | | tempco |
 | line, 1.1 to 1.32 V | at most 5 mV/V | 3.29 | 2.36 | 3.70 | 4.51 | 2.20 | line |

@@ -1,11 +1,6 @@
-import re
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
+from figures import run_deck
 
 # VDD falls from 1.1 V at 40 us to 0.75 V at 390 us and returns by 760 us. VREF holds 0.66 V down to
 # 1.0 V of supply and then falls at 640 V/s, so it leaves 1% 10.3 us later, at 0.9897 V, both ways.
@@ -16,19 +11,9 @@ READY_GOOD = "vready READY 0 pwl(0 1.2 130u 1.2 130.01u 0 700u 0 700.01u 1.2 800
 
 def brownout(tmp_path, sources):
     """Runs the supply-fall measure on sources with known answers and returns its figures."""
-    deck = tmp_path / "case.sp"
-    deck.write_text(
-        "supply-fall measure on known signals\n" + sources +
-        ".control\nsave v(vdd) v(vref) v(ready)\ntran 100n 800u\n"
-        "set settled = 40e-6\nset vlow = 0.75\n.endc\n"
-        f".include {ROOT / 'bench/brownout.inc'}\n.end\n")
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
-    figures = {}
-    for line in run.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return run_deck(tmp_path, "supply-fall measure on known signals", sources,
+                    "save v(vdd) v(vref) v(ready)\ntran 100n 800u\nset settled = 40e-6\nset vlow = 0.75\n",
+                    "bench/brownout.inc")
 
 
 def test_regulating_minimum_and_a_clean_flag(tmp_path):

@@ -1,11 +1,6 @@
-import re
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
+from figures import run_deck
 
 SUPPLY = "vmacro VDD 0 1.2\n"
 KICK_ONCE = "vkick KICK 0 pwl(0 0 10u 0 10.01u 1.2 11u 1.2 11.01u 0 70u 0)\n"
@@ -14,19 +9,9 @@ CURRENTS = "vcopy COPY 0 0.5\nvunit UNIT 0 0.15\n"
 
 def handoff(tmp_path, sources, vectors="let kick = v(kick)\nlet copy = v(copy) * 1e-6\nlet unit = v(unit) * 1e-6\n"):
     """Runs the hand-off measure on sources that stand in for a wake-up and returns its figures."""
-    deck = tmp_path / "case.sp"
-    deck.write_text(
-        "hand-off measure on known signals\n" + sources +
-        ".control\nsave all\ntran 10n 70u\n" + vectors +
-        "set edge = 1e-05\nset handoffunits = 2\n.endc\n"
-        f".include {ROOT / 'bench/handoff.inc'}\n.end\n")
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
-    figures = {}
-    for line in run.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return run_deck(tmp_path, "hand-off measure on known signals", sources,
+                    "save all\ntran 10n 70u\n" + vectors + "set edge = 1e-05\nset handoffunits = 2\n",
+                    "bench/handoff.inc")
 
 
 def test_one_hand_off_and_both_ratios(tmp_path):

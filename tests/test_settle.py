@@ -1,11 +1,6 @@
-import re
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
+from figures import run_deck
 
 # Supplies and a READY edge that every case shares unless it says otherwise.
 SUPPLY = "vmacro VDD 0 1.2\niload VDD 0 pwl(0 10n 10u 10n 10.01u 20u 70u 20u)\n"
@@ -15,19 +10,10 @@ READY_LATE = "vready READY 0 pwl(0 0 16u 0 16.01u 1.2 70u 1.2)\n"
 
 def settle(tmp_path, sources, edge="1e-05", powerdown=1):
     """Runs the settling measure on sources that stand in for a wake-up and returns its figures."""
-    deck = tmp_path / "case.sp"
-    deck.write_text(
-        "settling measure on known signals\n" + sources +
-        ".control\nsave v(vdd) v(vref) v(ready) i(vmacro)\ntran 10n 70u\n"
-        f"set edge = {edge}\nset readyfrom = {edge}\nset powerdown = {powerdown}\n.endc\n"
-        f".include {ROOT / 'bench/settle.inc'}\n.end\n")
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
-    figures = {}
-    for line in run.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return run_deck(tmp_path, "settling measure on known signals", sources,
+                    "save v(vdd) v(vref) v(ready) i(vmacro)\ntran 10n 70u\n"
+                    f"set edge = {edge}\nset readyfrom = {edge}\nset powerdown = {powerdown}\n",
+                    "bench/settle.inc")
 
 
 def test_wake_ends_at_ready_when_ready_is_later(tmp_path):

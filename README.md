@@ -38,7 +38,8 @@ them dropping restarts the delay, so READY falls when the supply sinks below the
 
 The core is drawn (`layout/plumbvref_core.py`) and every figure below comes from the macro with the
 extracted core inside it, the other blocks as schematics, with 2 pF on VREF. The runs were
-`signoff sim signoff/plumbvref.toml BENCH --corner CORNER` on 2026-12-25. The corners are typ (tt,
+`signoff sim signoff/plumbvref.toml BENCH --corner CORNER` on 2026-12-25, and the closing
+`signoff run signoff/plumbvref.toml` of that day gave the same worst values. The corners are typ (tt,
 1.2 V, 27 C), slow (ss, wcs resistors, capacitors and npn, 1.1 V, -20 C), fast (ff, bcs, 1.32 V, 85 C),
 slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
 
@@ -60,7 +61,7 @@ slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
 | dc_starts (own) | three starts within 1 mV | 3e-7 mV | 2e-7 mV | **no solve** | 4e-7 mV | 4e-7 mV | dc |
 | en_toggle (own) | started | yes | yes | yes | yes | yes | toggle |
 | ready_wake (own) | VREF within 1% at READY | 0.27% | 0.17% | 0.33% | 0.18% | 0.14% | wake |
-| ready_wake_mismatch (own), 30 samples | VREF within 1% at READY | | | | 0.12 to 0.23% (1) | | wake |
+| ready_wake_mismatch (own), 30 samples | VREF within 1% at READY | | | | 0.14 to 0.22% (1) | | wake |
 | wake_mismatch_fast_cold (own), 30 samples | every sample started | | | | | 30 of 30 (1) | wake |
 | ready_ramp (own), 1 ms ramp | VREF within 1% at READY | 0.02% | 0.01% | 0.27% | 0.24% | 0.02% | ramp |
 | ready_powerdown (own) | READY at most 0.1 V | 0.02 uV | 0.003 uV | 0.8 uV | 0.02 uV | 0.07 uV | wake |
@@ -69,8 +70,8 @@ slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
 | brownout_regulating (own) | at most 1.1 V | 1.016 V | 1.052 V | 0.977 V | 0.990 V | 1.032 V | brownout |
 | ready_brownout (own) | at most 1% | 0.24% | 0.24% | **1.03%, unmet** | 0.44% | 0.16% | brownout |
 
-(1) Mismatch runs of the start-up and ready blocks before the supply hold was added, on the schematic
-(design notes, supply hold). The closing `signoff run` repeats them with the extracted core.
+(1) From the mismatch samples of `signoff run signoff/plumbvref.toml` in a fresh clone (2026-12-25),
+which also gave the sigma above.
 
 At fast the dc and loop benches find no operating point on the extracted core (design notes, operating
 point and sweeps), so the three rows that need one have no figure there.

@@ -86,7 +86,7 @@ xkick_p KICK PB VDD VDD sg13_lv_pmos w=2u l=8u                   ; reference cop
 * back up, and the two alternated every few microseconds between 0.56 and 0.77 V of supply.
 xkick_gate KICKLOW HEADOK VSS VSS sg13_lv_nmos w=2u l=0.5u       ; the detector can pull KICK low only with headroom
 xkick_hold_switch HOLDTOP ENB VDD VDD sg13_lv_pmos w=4u l=0.5u   ; open in power-down, where HEADOK is parked low
-xkick_hold KICK HEADOK HOLDTOP VDD sg13_lv_pmos w=4u l=0.5u
+xkick_hold KICK HEADOK HOLDTOP VDD sg13_lv_pmos w=4u l=0.5u          ; W/L 16 times the detector nMOS
 
 * INJECTOR
 * Pulling PG down raises every mirror leg at once. The current is limited and set from NT, so

@@ -45,10 +45,11 @@ shold3 xdut3.pg VDD HOLD 0 pghold
 * Gmin and source stepping from scratch fail on this loop, and its transient fallback stops at slow_hot.
 * So the deck runs twice. The transient pass settles the three starts and writes every node as a nodeset
 * into handback.sp, which includes this deck again (signoff runs it as run.sp) and is sourced. The operating
-* point pass then solves by Newton from those nodesets, and by gmin stepping where Newton stalls (fast).
-* optran with a step of 0 turns the transient fallback off in both passes, so a failed solve stops the run
-* with an error. The transient starts from zero, with no operating point of its own, and uses 10 ns steps because 50 and 100 ns steps stopped with 'timestep too
-* small' on the npn's thermal node at slow_hot and fast_cold.
+* point pass then solves by Newton from those nodesets, and by gmin stepping where Newton stalls. At fast
+* with the extracted core both still fail, and the run gives no figure. optran with a step of 0 turns the
+* transient fallback off in both passes, so a failed solve stops the run with an error. The transient
+* starts from zero, with no operating point of its own, and uses 10 ns steps because 50 and 100 ns steps
+* stopped with 'timestep too small' on the npn's thermal node at slow_hot and fast_cold.
 if $?handback
 
   * OPERATING POINT PASS

@@ -45,8 +45,8 @@ shold3 xdut3.pg VDD HOLD 0 pghold
 * Gmin and source stepping from scratch fail on this loop, and its transient fallback stops at slow_hot.
 * So the deck runs twice. The transient pass settles the three starts and writes every node as a nodeset
 * into handback.sp, which includes this deck again (signoff runs it as run.sp) and is sourced. The operating
-* point pass then solves by Newton from those nodesets, and by gmin stepping where Newton stalls. At fast
-* with the extracted core both still fail, and the run gives no figure. optran with a step of 0 turns the
+* point pass then solves by Newton from those nodesets, and by gmin stepping where Newton stalls. Every node
+* but the core's QB is handed back (see HANDBACK). optran with a step of 0 turns the
 * transient fallback off in both passes, so a failed solve stops the run with an error. The transient
 * starts from zero, with no operating point of its own, and uses 10 ns steps because 50 and 100 ns steps
 * stopped with 'timestep too small' on the npn's thermal node at slow_hot and fast_cold.
@@ -119,6 +119,9 @@ else
   if started gt 0
 
     * HANDBACK
+    * QB, the node of the eight Q0 units, gets no nodeset. With one, at any value, Newton on the extracted
+    * core at fast ended with every node at its transient value and the iterations exhausted. The core's
+    * other internal nodes keep theirs: without them Newton diverged at slow_hot.
     wrnodev handback.ic
     echo "* operating point from the settled transient" > handback.sp
     fopen icfile handback.ic r
@@ -126,7 +129,8 @@ else
     while $length >= 0
       strslice head "$line" 0 3
       strcmp other "$head" ".ic"
-      if $other = 0
+      strstr incore "$line" ".xcore.qb)"
+      if ($other = 0) and ($incore lt 0)
         strslice rest "$line" 4 200
         echo ".nodeset $rest" >> handback.sp
       end

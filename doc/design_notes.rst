@@ -54,7 +54,7 @@ The dc and loop benches now take the operating point from a settled transient an
   and the other two have EN high with PG held at VSS (every mirror fully on, where the old PG-following
   sink latched) or at VDD (the core's zero-current state) by a test switch until 3 us. All run free to
   50 us. The loop bench wakes its two copies.
-* ``wrnodev`` writes the last point of every node, the deck turns each line into a ``.nodeset``, and it
+* ``wrnodev`` writes the last point of every node, the deck turns each line but QB's into a ``.nodeset``, and it
   sources a second deck that holds these nodesets and includes the run's own deck again.
 * The operating point pass solves by Newton from the nodesets, with gmin stepping where Newton stalls.
   Source stepping and the transient fallback are turned off (``optran`` with a step of 0), so a failed
@@ -69,16 +69,25 @@ A start that latched or stayed at zero current would settle there, and its opera
 solved there, so it shows up in ``dc_starts`` as a disagreement. The transient uses 10 ns steps, because
 50 and 100 ns steps stopped with 'timestep too small' on the npn's thermal node at slow_hot and
 fast_cold. Nodesets on the top cell's nets alone did not converge at slow_hot, and neither did the full
-set without the npn thermal nodes, so every node is handed back.
+set without the npn thermal nodes, so every node is handed back but QB (below).
 
-At fast (ff, 85 C) the solve fails on the extracted core. Newton ends with every printed node voltage
-equal to where the transient ended and the iteration count exhausted, and gmin stepping then meets a NaN
-in the npn's self-heating and singular rows. The failure needs ff and a temperature above about 75 C
+At fast (ff, 85 C) the solve failed on the extracted core. Newton ended with every printed node voltage
+equal to where the transient ended and the iteration count exhausted, and gmin stepping then met a NaN
+in the npn's self-heating and singular rows. The failure needed ff and a temperature above about 75 C
 (a single macro converged at 27, 60 and 75 C and failed at 80 C and above, at 1.2 V as at 1.32 V), and
 it remained with the npn's self-heating off, with the kit gates of the ready block removed, with
-``rshunt`` at 1e12 or 1e9 ohm, and with reltol 1e-2, abstol 1e-8 and vntol 1e-4 (scratch runs of the
-generated deck). The device that keeps Newton from converging is not found yet, so ``vref_corners``,
-``pm`` and ``dc_starts`` have no figure at fast and stand in the pending list.
+``rshunt`` at 1e12 or 1e9 ohm, and with reltol 1e-2, abstol 1e-8, vntol 1e-4 or itl1 at 1000 (scratch
+runs of the generated deck).
+
+Cause: the nodeset on QB, the node of the eight Q0 units. Scratch runs of the generated deck with one
+macro, each leaving out one group of the core's nodesets, converged only when QB's was left out; with
+QB's nodeset at the transient's value to ten digits, at 0.4209, 0.43 or 0.40 V, Newton failed the same
+way. Rounding of the handed-back values is therefore not the cause, and why the nodeset keeps Newton
+from converging on this node is not known. Fix: the handback writes no nodeset for QB; every other node
+keeps its own. Leaving out all of the core's internal nodes had also solved fast, but then Newton
+diverged at slow_hot. With this, ``signoff sim signoff/plumbvref.toml dc loop --samples 0``
+(2026-12-25) solved at all five corners: VREF 0.6575 V at fast, the three starts within 1.3e-7 mV, and
+the loop 70.0 degrees at 107 kHz.
 
 With the new operating point the loop reads at typ the same figures as the source-stepping solution of
 the old bench (73.06 degrees, 100.7 kHz, 70.96 dB), and at slow 75.6 degrees and 94.9 kHz, as the

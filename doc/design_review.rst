@@ -149,8 +149,10 @@ corners with the core extracted from its drawing. The figures below are from ``s
      - medium
      - The dc and loop benches settle a transient from zero, hand every node back as a nodeset and
        solve by Newton, with the fallback turned off, so a failed solve gives no figure.
-     - ``pm``, ``vref_corners`` and ``dc_starts`` at every corner. At fast the solve still fails on
-       the extracted core (pending list).
+     - ``pm``, ``vref_corners`` and ``dc_starts`` at every corner, extracted core
+       (``signoff sim signoff/plumbvref.toml dc loop --samples 0``, 2026-12-25). At fast the solve
+       first failed; the handback now leaves out the nodeset on the core's node QB (design notes,
+       operating point and sweeps).
    * - 13
      - ``dc_starts`` could not see a second operating point, because source stepping ramped the three
        macros along one path.

@@ -45,20 +45,20 @@ slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
 
 | Row | Limit | typ | slow | fast | slow_hot | fast_cold | Bench |
 |---|---|---|---|---|---|---|---|
-| vref, vref_corners | 0.60 to 0.75 V | 0.6605 V | 0.6634 V | **no solve** | 0.6626 V | 0.6595 V | dc |
+| vref, vref_corners | 0.60 to 0.75 V | 0.6605 V | 0.6634 V | 0.6575 V | 0.6626 V | 0.6595 V | dc |
 | sigma, 50 mismatch samples | at most 8 mV | 6.7 mV | | | | | dc |
 | tc (box, -20 to 85 C) | at most 60 ppm/C | 23.7 | 13.5 | 28.0 | 13.5 | 28.0 | tempco |
 | tc_typ (stretch) | at most 30 ppm/C | 23.7 | | | | | tempco |
 | line, 1.1 to 1.32 V | at most 5 mV/V | 3.29 | 2.36 | 3.70 | 4.51 | 2.20 | line |
-| pm | at least 55 deg | 73.0 | 75.5 | **no solve** | 75.6 | 69.8 | loop |
-| crossover (no limit) | | 101 kHz | 95 kHz | | 65 kHz | 158 kHz | loop |
+| pm | at least 55 deg | 73.0 | 75.5 | 70.0 | 75.6 | 69.8 | loop |
+| crossover (no limit) | | 101 kHz | 95 kHz | 107 kHz | 65 kHz | 158 kHz | loop |
 | wake | at most 20 us | 11.6 | 13.8 | 10.0 | 15.8 | 8.8 | wake |
 | wake_mismatch, 30 samples | every sample started | | 30 of 30 (1) | | | | wake |
 | ramp, 1 us and 1 ms | started | both | both | both | both | both | ramp |
 | idd | at most 30 uA | 20.4 | 16.4 | 26.0 | 20.1 | 21.5 | wake |
 | ipd (stretch) | at most 50 nA at fast | 3.4 nA | 0.3 nA | **65 nA, unmet** | 3.9 nA | 10.4 nA | wake |
 | model | at most 3 mV | not built | | | | | model |
-| dc_starts (own) | three starts within 1 mV | 3e-7 mV | 2e-7 mV | **no solve** | 4e-7 mV | 4e-7 mV | dc |
+| dc_starts (own) | three starts within 1 mV | 3e-7 mV | 2e-7 mV | 1e-7 mV | 4e-7 mV | 4e-7 mV | dc |
 | en_toggle (own) | started | yes | yes | yes | yes | yes | toggle |
 | ready_wake (own) | VREF within 1% at READY | 0.27% | 0.17% | 0.33% | 0.18% | 0.14% | wake |
 | ready_wake_mismatch (own), 30 samples | VREF within 1% at READY | | | | 0.14 to 0.22% (1) | | wake |
@@ -73,8 +73,8 @@ slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
 (1) From the mismatch samples of `signoff run signoff/plumbvref.toml` in a fresh clone (2026-12-25),
 which also gave the sigma above.
 
-At fast the dc and loop benches find no operating point on the extracted core (design notes, operating
-point and sweeps), so the three rows that need one have no figure there.
+The dc and loop figures at fast come from `signoff sim signoff/plumbvref.toml dc loop --samples 0`
+(2026-12-25), after the operating point at fast was repaired (design notes, operating point and sweeps).
 
 The drawn core measures 74.3 by 233.3 um, an area (`plumbvref_core.area_um2`) of 17,325 um² against the
 plan's 0.025 mm², and passes both kit DRC decks and LVS in `signoff run signoff/plumbvref_core.toml`

@@ -131,9 +131,22 @@ Power-down current
 
 At fast 85 C the macro drew 95 nA in power-down against the stretch row's 50 nA, 42 nA of it through
 the four second-stage sinks from PG, which the parking pMOS holds at VDD. A series switch on ENI cut
-that to 13 nA and the total to 65 nA. The rest is spread over the enable buffer (15 nA, mostly gate
-leakage of the devices whose gates sit on ENB), the ready block (17 nA) and the start-up (7 nA). The
-stretch row is still unmet.
+that to 13 nA and the total to 65 nA. The rest was spread over the enable buffer (15 nA, mostly gate
+leakage of the devices whose gates sit on ENB), the ready block (17 nA) and the start-up (7 nA).
+
+One repair was recorded for the rest. A scratch operating point of one macro in power-down at fast 85 C,
+with a zero-volt source in the supply of every device of the enable buffer, the start-up and the ready
+block, showed where the current went: 17 nA through the PG park, 7 nA into the ready delay's inverter
+pMOS (2 by 2 um, on with its gate at VSS), 5 nA into ENB for the gates of the parks, 4 nA through the
+start-up's PB park, and 1 to 3 nA in each of the kit gates. The six nMOS parks on ENB became thick-oxide
+devices (sg13_hv_nmos, 0.5 by 0.5 um), and the delay inverter's pMOS a quarter of its gate area with
+its nMOS four times longer, so its threshold stays near VDD/2. The macro then drew 48.8 nA at fast
+(``signoff sim signoff/plumbvref.toml wake --samples 0``, 2026-12-25) and the stretch row is met, with
+1.2 nA to spare. Two further changes were tried and not kept. A thick-oxide switch for the second-stage
+sinks brought the total to 35 nA but moved the line regulation at slow_hot from 4.51 to 4.75 mV/V. A
+pMOS of 1 by 0.5 um in READY's headroom threshold saved 0.8 nA, but with the parks and the delay
+inverter above it stopped the 1 ms ramp at fast_cold with 'timestep too small' on Q1, with either sink
+switch; the parks, the delay inverter and the small pMOS, each alone, went through.
 
 READY on a slow supply ramp
 ---------------------------
@@ -233,25 +246,35 @@ the corners (1.057 V at slow against the limit of 1.1 V). And HEADOK falls slowl
 pull on KICK a little before the inverter that drops READY has switched: at fast the worst VREF error
 while READY is high went from 0.44 to 1.03%, against our own limit of 1%.
 
-Two other variants were tried, each at all five corners, and both were worse on the ramps:
+Three repairs were tried, each at all five corners. The first two changed the hold's drive and were
+worse on the ramps; the third left the hold alone and moved READY's side, and is kept:
 
 .. list-table::
    :header-rows: 1
 
-   * - Hold driven by
+   * - Repair
      - 1 ms ramp
      - Worst error while READY is high (fast)
-   * - HEADOK, pMOS and series nMOS (kept)
+   * - none: the hold on HEADOK (pMOS and series nMOS), READY's headroom through a kit inverter
      - starts at every corner
      - 1.03%
-   * - an inverted copy of READY's headroom inverter, both devices
+   * - the hold driven by an inverted copy of READY's headroom inverter, both devices
      - stops at slow, fast and slow_hot
      - 0.44%
    * - the inverted copy for the series nMOS, HEADOK for the pMOS
      - stops at typ, fast and fast_cold
      - 0.51%
+   * - the hold as before; READY's headroom signal HEADLOW from a copy of the hold's pMOS against a
+       quarter NT sink, so it rises as the hold turns on (kept)
+     - starts at every corner
+     - 0.34%
 
-The own row ``ready_brownout`` stays open with its best figure of 1.03% at fast.
+Cause: READY and the hold read the same node HEADOK through two different thresholds, the kit
+inverter's near VDD/2 and the hold pMOS's near VDD - |Vtp|. Fix: READY's threshold is made of the same
+pMOS, sized as the hold's, so it cannot switch after the hold. With it, ``signoff sim
+signoff/plumbvref.toml brownout ramp wake --samples 0`` (2026-12-25, with the power-down repairs below)
+read ``ready_brownout`` 0.19, 0.14, 0.34, 0.29 and 0.15% at typ, slow, fast, slow_hot and fast_cold,
+the lowest regulating supply 1.016 to 1.052 V, and ``ready_ramp`` at most 0.24%.
 
 Drawn core
 ----------

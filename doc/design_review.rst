@@ -46,9 +46,9 @@ First review
      - A ready delay on a MIM capacitor (6.6 us at typical), charged by a PG copy once the comparator has
        tripped. This holds for wake-ups. It does not hold for the 1 ms ramp, where the comparator
        trips near 0.8 V of supply and the delay runs out long before the loop regulates. That case
-       is still open.
+       was closed by the READY of findings 8 and 9, which needs regulation before the delay starts.
      - ``wake`` and ``ramp`` print ``vref_err_at_ready_pct`` at every corner, judged by the own
-       rows ``ready_wake`` (met) and ``ready_ramp`` (unmet on the 1 ms ramp, in the pending list).
+       rows ``ready_wake`` and ``ready_ramp``, both met at all five corners (README, results).
    * - 5
      - The output sigma had no margin at p = 16.
      - medium
@@ -123,10 +123,13 @@ corners with the core extracted from its drawing. The figures below are from ``s
        ramp it rose with VREF 26 to 44% off.
      - high
      - The headroom condition, a pMOS of two amplifier-load units on the window pair's tail, drops
-       READY before the first stage loses its gain.
+       READY before the first stage loses its gain. READY reads it through a copy of the start-up's
+       supply-hold pMOS, so it falls no later than the hold starts to lift the injector.
      - ``ready_ramp`` at every corner for both ramps; ``brownout``, a slow supply fall to 0.75 V and
        back, with the own rows ``brownout_regulating`` (lowest supply holding 1%, at most 1.1 V) and
-       ``ready_brownout`` (worst VREF error while READY is high, at most 1%).
+       ``ready_brownout`` (worst VREF error while READY is high, at most 1%): 0.14 to 0.34% over the
+       five corners (``signoff sim signoff/plumbvref.toml brownout --samples 0``, extracted core,
+       2026-12-25).
    * - 10
      - The start-up and ready thresholds had no margin at fast_cold (final current over the NT sink
        1.005), since NT follows VDD while the core current is PTAT, and the sinks sat at a drain near

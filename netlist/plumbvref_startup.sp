@@ -38,7 +38,7 @@ xleg30 TAP29 TAP30 VSS rppd w=0.5u l=194u b=0
 xleg31 TAP30 TAP31 VSS rppd w=0.5u l=194u b=0
 xleg32 TAP31 NT VSS rppd w=0.5u l=194u b=0
 xdiode NT NT VSS VSS sg13_lv_nmos w=2u l=4u                     ; NT unit, about 0.3 uA at 0.24 V at typical
-xnt_park NT ENB VSS VSS sg13_lv_nmos w=0.5u l=1u                 ; holds NT at VSS in power-down
+xnt_park NT ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u              ; holds NT at VSS in power-down, thick oxide: no gate leakage from ENB
 
 * PTAT REFERENCE
 * A weak-inversion nMOS pair at 4:1 density with rppd in the wide side's source. Its current is
@@ -57,7 +57,7 @@ xref_r4 RS3 RS4 VSS rppd w=0.5u l=194u b=0
 xref_r5 RS4 VSS VSS rppd w=0.5u l=194u b=0
 xref_switch PB ENI WIDE VSS sg13_lv_nmos w=0.5u l=4u            ; opens the wide side in power-down, where PB at VDD made it leak 67 nA at fast 85 C
 xref_park PB ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
-xref_diode_park NP ENB VSS VSS sg13_lv_nmos w=0.5u l=1u
+xref_diode_park NP ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u       ; thick oxide, as every park on ENB
 
 * The reference has a zero-current state of its own. NT holds a small start current on PB, and the
 * falling ENB pulls PB down through the capacitor at the enable edge, so the reference is up before
@@ -74,7 +74,7 @@ xsense_copy SENSE PG VDD VDD sg13_lv_pmos w=4u l=12u             ; equal to MB
 xsense_sink SENSE NP VSS VSS sg13_lv_nmos w=4u l=2u              ; one reference unit, the release threshold
 xsense_hold_switch SENSE KICK HOLD VSS sg13_lv_nmos w=1u l=0.5u
 xsense_hold HOLD NP VSS VSS sg13_lv_nmos w=4u l=2u               ; second unit while KICK is high
-xsense_park SENSE ENB VSS VSS sg13_lv_nmos w=0.5u l=1u           ; inject state in power-down
+xsense_park SENSE ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u        ; inject state in power-down, thick oxide
 xkick_n KICK SENSE KICKLOW VSS sg13_lv_nmos w=1u l=2u            ; subthreshold at the reference current, trips near 0.25 V
 * KICK is not parked. In power-down it leaks low, and the reference's pull-up lifts it within about
 * 0.2 us of the enable edge. A park to VDD cost 11 nA at fast 85 C.

@@ -37,9 +37,9 @@ them dropping restarts the delay, so READY falls when the supply sinks below the
 ## Results
 
 The core is drawn (`layout/plumbvref_core.py`) and every figure below comes from the macro with the
-extracted core inside it, the other blocks as schematics, with 2 pF on VREF. The runs were
-`signoff sim signoff/plumbvref.toml BENCH --corner CORNER` on 2026-12-25, and the closing
-`signoff run signoff/plumbvref.toml` of that day gave the same worst values. The corners are typ (tt,
+extracted core inside it, the other blocks as schematics, with 2 pF on VREF. The corner figures
+come from one run, `signoff sim signoff/plumbvref.toml dc tempco line loop wake ramp brownout toggle
+--samples 0`, on 2026-12-25; the mismatch figures from `signoff run signoff/plumbvref.toml` (note 1). The corners are typ (tt,
 1.2 V, 27 C), slow (ss, wcs resistors, capacitors and npn, 1.1 V, -20 C), fast (ff, bcs, 1.32 V, 85 C),
 slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
 
@@ -52,23 +52,23 @@ slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
 | line, 1.1 to 1.32 V | at most 5 mV/V | 3.29 | 2.36 | 3.70 | 4.51 | 2.20 | line |
 | pm | at least 55 deg | 73.0 | 75.5 | 70.0 | 75.6 | 69.8 | loop |
 | crossover (no limit) | | 101 kHz | 95 kHz | 107 kHz | 65 kHz | 158 kHz | loop |
-| wake | at most 20 us | 11.6 | 13.8 | 10.0 | 15.8 | 8.8 | wake |
+| wake | at most 20 us | 11.4 | 13.5 | 9.9 | 15.6 | 8.8 | wake |
 | wake_mismatch, 30 samples | every sample started | | 30 of 30 (1) | | | | wake |
 | ramp, 1 us and 1 ms | started | both | both | both | both | both | ramp |
 | idd | at most 30 uA | 20.4 | 16.4 | 26.0 | 20.1 | 21.5 | wake |
-| ipd (stretch) | at most 50 nA at fast | 3.4 nA | 0.3 nA | **65 nA, unmet** | 3.9 nA | 10.4 nA | wake |
+| ipd (stretch) | at most 50 nA at fast | 1.8 nA | 0.13 nA | 48.8 nA | 3.6 nA | 3.4 nA | wake |
 | model | at most 3 mV | not built | | | | | model |
-| dc_starts (own) | three starts within 1 mV | 3e-7 mV | 2e-7 mV | 1e-7 mV | 4e-7 mV | 4e-7 mV | dc |
+| dc_starts (own) | three starts within 1 mV | 8e-8 mV | 4e-7 mV | 4e-7 mV | 1.4e-5 mV | 6e-7 mV | dc |
 | en_toggle (own) | started | yes | yes | yes | yes | yes | toggle |
-| ready_wake (own) | VREF within 1% at READY | 0.27% | 0.17% | 0.33% | 0.18% | 0.14% | wake |
+| ready_wake (own) | VREF within 1% at READY | 0.29% | 0.21% | 0.36% | 0.18% | 0.15% | wake |
 | ready_wake_mismatch (own), 30 samples | VREF within 1% at READY | | | | 0.14 to 0.22% (1) | | wake |
 | wake_mismatch_fast_cold (own), 30 samples | every sample started | | | | | 30 of 30 (1) | wake |
-| ready_ramp (own), 1 ms ramp | VREF within 1% at READY | 0.02% | 0.01% | 0.27% | 0.24% | 0.02% | ramp |
+| ready_ramp (own), worse of the two ramps | VREF within 1% at READY | 0.20% | 0.15% | 0.24% | 0.14% | 0.10% | ramp |
 | ready_powerdown (own) | READY at most 0.1 V | 0.02 uV | 0.003 uV | 0.8 uV | 0.02 uV | 0.07 uV | wake |
 | handoffs (own) | exactly one | 1 | 1 | 1 | 1 | 1 | wake |
-| handoff_ratio (own) | 1.35 to 2.0 | 1.62 | 1.82 | 1.48 | 1.75 | 1.46 | wake |
+| handoff_ratio (own) | 1.35 to 2.0 | 1.62 | 1.82 | 1.45 | 1.74 | 1.46 | wake |
 | brownout_regulating (own) | at most 1.1 V | 1.016 V | 1.052 V | 0.977 V | 0.990 V | 1.032 V | brownout |
-| ready_brownout (own) | at most 1% | 0.24% | 0.24% | **1.03%, unmet** | 0.44% | 0.16% | brownout |
+| ready_brownout (own) | at most 1% | 0.19% | 0.14% | 0.34% | 0.29% | 0.15% | brownout |
 
 (1) From the mismatch samples of `signoff run signoff/plumbvref.toml` in a fresh clone (2026-12-25),
 which also gave the sigma above.

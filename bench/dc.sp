@@ -31,7 +31,7 @@ xload3 READYBUF3 READY3 VDD VSS sg13g2_buf_1
 
 * PG HOLDS
 * Test switches on the top-cell net PG of the second and third macro. They are open in the operating point
-* pass (HOLD at 0), where their 1e15 ohm is far below any leakage of the macro.
+* pass (HOLD at 0), where their 1e15 ohm carries far less current than any leakage of the macro.
 vhold HOLD 0 dc 0 pwl(0 1 3u 1 3.01u 0)
 shold2 xdut2.pg VSS HOLD 0 pghold
 shold3 xdut3.pg VDD HOLD 0 pghold
@@ -46,10 +46,10 @@ shold3 xdut3.pg VDD HOLD 0 pghold
 * So the deck runs twice. The transient pass settles the three starts and writes every node as a nodeset
 * into handback.sp, which includes this deck again (signoff runs it as run.sp) and is sourced. The operating
 * point pass then solves by Newton from those nodesets, and by gmin stepping where Newton stalls. Every node
-* but the core's QB is handed back (see HANDBACK). optran with a step of 0 turns the
-* transient fallback off in both passes, so a failed solve stops the run with an error. The transient
-* starts from zero, with no operating point of its own, and uses 10 ns steps because 50 and 100 ns steps
-* stopped with 'timestep too small' on the npn's thermal node at slow_hot and fast_cold.
+* but the core's QB is handed back (see HANDBACK). optran with a step of 0 turns the transient fallback off
+* in both passes, so a failed solve stops the run with an error. The transient starts from zero, with no
+* operating point of its own, and uses 10 ns steps because 50 and 100 ns steps stopped with 'timestep too
+* small' on the npn's thermal node at slow_hot and fast_cold.
 if $?handback
 
   * OPERATING POINT PASS

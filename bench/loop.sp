@@ -69,7 +69,10 @@ if $?handback
     let drift1 = abs(v(vref1) - $vrefend1)
     let drift2 = abs(v(vref2) - $vrefend2)
     echo "handback drift: $&drift1 $&drift2 V"
-    if (drift1 lt 100u) and (drift2 lt 100u)
+
+    * A copy left at the core's zero-current state would give a loop gain of a circuit that is off.
+    let started = (v(vref1) gt 0.3) * (v(vref2) gt 0.3)
+    if (drift1 lt 100u) and (drift2 lt 100u) and (started gt 0)
       set solved = 1
     end
   end

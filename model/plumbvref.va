@@ -1,0 +1,75 @@
+// Behavioural model of the plumbvref bandgap macro, continuous in time so that OpenVAF compiles it correctly.
+`include "disciplines.vams"
+`include "constants.vams"
+
+module plumbvref(VDD, VSS, EN, VREF, READY);
+    inout VDD, VSS, EN, VREF, READY;
+    electrical VDD, VSS, EN, VREF, READY;
+    electrical wake, flag;
+
+    // CORE, FITTED AT EACH CORNER
+    parameter real vbe_cold = 0.72;            // Vbe of Q1 at t_cold, V
+    parameter real vbe_room = 0.64;            // at t_room
+    parameter real vbe_hot = 0.55;             // at t_hot
+    parameter real t_cold = -20.0;             // C
+    parameter real t_room = 27.0;
+    parameter real t_hot = 85.0;
+    parameter real ptat_room = 0.33;           // PTAT term of VREF at t_room, V
+    parameter real ptat_slope = 1.1e-3;        // V/K
+    parameter real bridge = 0.52 from (0:1);   // 2 R1 / (2 R1 + R2)
+    parameter real r_out = 550e3 from (0:inf); // source resistance at VREF, ohm
+    parameter real tau_wake = 2e-6 from (0:inf);
+    parameter real tau_ready = 4e-6 from (0:inf);
+
+    // SUPPLY
+    parameter real v_nominal = 1.2;
+    parameter real line = 3.3e-3;              // VREF change per volt of VDD, V/V
+    parameter real v_headroom = 0.36;          // VDD - VREF at the edge of regulation
+    parameter real idd = 20e-6;
+    parameter real ipd = 2e-9;
+
+    // SHAPES
+    parameter real v_knee = 0.01;              // width of the headroom knee, V
+    parameter real en_width = 0.02;            // of the enable threshold, share of VDD
+    parameter real ready_window = 0.005;       // share of the regulated value, inside the 1% of the wake-up
+    parameter real ready_width = 1e-3;
+    parameter real tau_fall = 5e-9;            // READY's fall
+    parameter real c_state = 1e-12;
+    parameter real r_ready = 1e3;
+
+    real celsius, vdd, vbe, ptat, regulated, limited, target, enable, error, window, tau_flag;
+
+    analog begin
+        celsius = $temperature - `P_CELSIUS0;
+        vdd = V(VDD, VSS);
+
+        // VBE THROUGH ITS THREE POINTS
+        vbe = vbe_cold * (celsius - t_room) * (celsius - t_hot) / ((t_cold - t_room) * (t_cold - t_hot))
+            + vbe_room * (celsius - t_cold) * (celsius - t_hot) / ((t_room - t_cold) * (t_room - t_hot))
+            + vbe_hot * (celsius - t_cold) * (celsius - t_room) / ((t_hot - t_cold) * (t_hot - t_room));
+
+        // BRIDGE OF THE VBE AND PTAT TERMS
+        ptat = ptat_room + ptat_slope * (celsius - t_room);
+        regulated = bridge * vbe + ptat + line * (vdd - v_nominal);
+
+        // Below the regulating supply VREF follows VDD less the headroom, and never goes below VSS.
+        limited = regulated - v_knee * ln(1 + exp((regulated - vdd + v_headroom) / v_knee));
+        target = v_knee * ln(1 + exp(limited / v_knee));
+
+        // ENABLE
+        enable = 0.5 * (1 + tanh((V(EN, VSS) - 0.5 * vdd) / (en_width * vdd + 1e-3)));
+        I(VDD, VSS) <+ enable * idd + (1 - enable) * ipd;
+
+        // WAKE-UP, ONE POLE BEHIND THE SOURCE RESISTANCE
+        I(wake) <+ ddt(c_state * V(wake)) + (V(wake) - enable * target) * c_state / tau_wake;
+        I(VREF, VSS) <+ (V(VREF, VSS) - V(wake)) / r_out;
+
+        // READY
+        // The flag rises tau_ready ln 2 after VREF enters the window, and falls within tau_fall when it leaves.
+        error = abs(V(VREF, VSS) - regulated) / regulated;
+        window = enable * 0.5 * (1 + tanh((ready_window - error) / ready_width));
+        tau_flag = tau_fall + (tau_ready - tau_fall) * 0.5 * (1 + tanh((window - V(flag)) / 0.05));
+        I(flag) <+ ddt(c_state * V(flag)) + (V(flag) - window) * c_state / tau_flag;
+        I(READY, VSS) <+ (V(READY, VSS) - vdd * 0.5 * (1 + tanh((V(flag) - 0.5) / 0.02))) / r_ready;
+    end
+endmodule

@@ -58,6 +58,5 @@ picture: gds
 layout: gds
 	$(SIGNOFF) run signoff/plumbvref_core.toml
 
-model:
-	@echo "make model: the Verilog-A model is not built yet; it stands as the row 'model' in signoff/pending" >&2
-	@exit 2
+model: arguments gds
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0

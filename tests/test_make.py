@@ -110,14 +110,19 @@ def test_layout_stops_when_the_drawing_fails(recorder, tmp_path):
     assert calls(log) == []
 
 
-@pytest.mark.parametrize("target", ["model"])
-def test_unbuilt_targets_name_their_pending_row(recorder, target):
+@pytest.mark.parametrize("corner", ["typ", "slow_hot"])
+def test_model_compares_at_one_corner(recorder, corner):
     script, log = recorder
-    result = make(target, signoff=script)
+    result = make("model", f"CORNER={corner}", signoff=script)
+    assert result.returncode == 0, result.stderr
+    assert calls(log) == [f"sim signoff/plumbvref.toml model --corner {corner} --samples 0"]
+
+
+def test_model_refuses_a_corner_that_is_not_in_the_limits(recorder):
+    script, log = recorder
+    result = make("model", "CORNER=nokit", signoff=script)
     assert result.returncode != 0
-    assert f"the row '{target}' in signoff/pending" in result.stderr
-    rows = [line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines() if line.strip()]
-    assert target in rows
+    assert "no corner 'nokit'" in result.stderr
     assert calls(log) == []
 
 

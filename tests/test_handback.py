@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-DECKS = ["dc", "loop"]
+DECKS = ["dc", "loop", "noise"]
 
 
 def handback(text):
@@ -21,8 +21,9 @@ def optran_calls(text):
     return [line.split()[1:] for line in text.splitlines() if line.strip().startswith("optran ")]
 
 
-def test_dc_and_loop_hand_back_the_same_way():
-    assert handback((ROOT / "bench/dc.sp").read_text()) == handback((ROOT / "bench/loop.sp").read_text())
+@pytest.mark.parametrize("name", DECKS[1:])
+def test_every_deck_hands_back_as_dc_does(name):
+    assert handback((ROOT / "bench/dc.sp").read_text()) == handback((ROOT / f"bench/{name}.sp").read_text())
 
 
 @pytest.mark.parametrize("name", DECKS)

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-DECKS = ["dc", "loop", "noise"]
+DECKS = ["dc", "loop", "noise", "psrr"]
 
 
 def handback(text):

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-DECKS = ["dc", "loop", "noise", "psrr"]
+DECKS = ["dc", "loop", "noise", "psrr", "load"]
 
 
 def handback(text):

@@ -17,6 +17,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
+# Mismatch run of the dc bench for the datasheet's sigma, more samples than the locked row's 50.
+SIGMA_SAMPLES ?= 300
+SIGMA_JOBS ?= 3
+SIGMA_OUT ?= build/sigma
+
 .PHONY: typ wake test signoff pytest layout model arguments gds picture
 
 typ: gds
@@ -24,6 +29,11 @@ typ: gds
 
 wake: arguments gds
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER) --samples 0 $(AT)
+
+.PHONY: sigma
+sigma: gds
+	$(SIGNOFF) sim $(CONFIG) dc --corner typ --samples $(SIGMA_SAMPLES) -j $(SIGMA_JOBS) --out $(SIGMA_OUT)
+	$(PYTHON) doc/sigma.py $(SIGMA_OUT)
 
 arguments:
 	@test -n "$(CORNERS)" || { echo "make: no corner could be read from $(LIMITS)" >&2; exit 2; }

@@ -126,3 +126,25 @@ def test_signoff_runs_every_configuration_after_drawing(recorder):
     result = make("signoff", "KLAYOUT=true", signoff=script)
     assert result.returncode == 0, result.stderr
     assert sorted(calls(log)) == ["run signoff/plumbvref.toml", "run signoff/plumbvref_core.toml"]
+
+
+def test_sigma_runs_the_dc_samples_then_reads_them(recorder, tmp_path):
+    script, log = recorder
+    out = tmp_path / "sigma"
+    (out / "spec").mkdir(parents=True)
+    (out / "spec/values.csv").write_text(
+        f'row,where,value,unit,netlist\nsigma,"typ, sigma of 30 samples",{(30 / 29) ** 0.5 * 1e-3!r},V,schematic\n')
+    for number in range(1, 31):
+        (out / f"spec/dc/typ_sample_{number}").mkdir(parents=True)
+        (out / f"spec/dc/typ_sample_{number}/run.log").write_text(f"vref = {0.66 + (-1) ** number * 1e-3!r}\n")
+    result = make("sigma", f"SIGMA_OUT={out}", signoff=script)
+    assert result.returncode == 0, result.stderr
+    assert calls(log) == [f"sim signoff/plumbvref.toml dc --corner typ --samples 300 -j 3 --out {out}"]
+    assert "samples = 30\n" in result.stdout and "sigma_mv = 1.0171\n" in result.stdout
+
+
+def test_sigma_without_results_fails(recorder, tmp_path):
+    script, log = recorder
+    result = make("sigma", "SIGMA_SAMPLES=50", "SIGMA_JOBS=1", f"SIGMA_OUT={tmp_path / 'empty'}", signoff=script)
+    assert result.returncode != 0
+    assert calls(log) == [f"sim signoff/plumbvref.toml dc --corner typ --samples 50 -j 1 --out {tmp_path / 'empty'}"]

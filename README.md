@@ -83,6 +83,40 @@ above.
 
 ![Drawn core](doc/layout.png)
 
+### Datasheet figures
+
+The noise, psrr and load benches give figures that the datasheet reports and no row judges, so
+`signoff run` leaves them out. Each solves the macro's operating point from its own wake-up, as the dc
+bench does, and prints 999 for every figure when the transient, the solve or the analysis fails. The
+figures below come from `signoff sim signoff/plumbvref.toml BENCH --corner CORNER --samples 0` with the
+extracted core (2026-12-25).
+
+| Figure | typ | slow_hot | Bench |
+|---|---|---|---|
+| Output noise density at 10 Hz | 5.44 uV/√Hz | 6.40 uV/√Hz | noise |
+| Output noise density at 1 kHz | 728 nV/√Hz | 892 nV/√Hz | noise |
+| Output noise density at 100 kHz | 411 nV/√Hz | 435 nV/√Hz | noise |
+| Output noise, 10 Hz to 10 MHz | 211 uV rms | 235 uV rms | noise |
+| Supply rejection at 100 Hz | 49.4 dB | 45.1 dB | psrr |
+| Supply rejection at 10 kHz | 32.8 dB | 27.1 dB | psrr |
+| Supply rejection at 1 MHz | 36.4 dB | 35.1 dB | psrr |
+| VREF shift per nA of DC load | 0.462 mV | 0.511 mV | load |
+| Output resistance | 462 kΩ | 511 kΩ | load |
+
+The noise and psrr benches also write the noise density (nV/√Hz) and the rejection (dB) against frequency
+to `noise.data` and `psrr.data` in their run folders. The rejection is least near the loop's crossover,
+16.5 dB near 110 kHz at typ and 13.6 dB near 80 kHz at slow_hot (on the data grid of 20 points a decade).
+At 1 Hz it is 49.4 dB (3.4 mV/V), close to the line bench's 3.29 mV/V. The load bench compares two copies
+of the macro, one with a 10 nA sink on VREF, so its figures mean something only without mismatch.
+
+`make sigma` runs the dc bench with 300 mismatch samples at typ, three at a time, and `doc/sigma.py`
+prints the sample count, the mean, sigma and its 95% chi-square interval (Wilson and Hilferty's
+approximation, which needs at least 30 samples). `spec/values.csv` holds only the row's sigma and its
+sample count, so the script reads each sample's VREF from its run log and stops unless its sigma equals
+signoff's. It sits in doc/ because its figure is the datasheet's, not a row's. One sample takes about
+26 s with three running together, so the 300 samples need about 45 minutes; that run has not been made
+yet.
+
 Rows still missed, and parts not built yet, are listed in `signoff/pending`, which CI prints. The
 design notes in `doc/design_notes.rst` give the cause of each design failure met so far, and
 `doc/design_review.rst` maps the review findings to the runs that cover them.
@@ -105,6 +139,8 @@ the core and runs `signoff run signoff/plumbvref_core.toml` (DRC, LVS, extractio
 with the rest of the macro around it), and `make picture` redraws `doc/layout.png`. Only a `SIGNOFF PASS` verdict of `signoff run signoff/plumbvref.toml` signs the
 macro off. Until then the run ends in `SIGNOFF OPEN`, with every open item in `signoff/pending`.
 
+`make sigma SIGMA_SAMPLES=N SIGMA_JOBS=J` gives the mismatch sigma of VREF for the datasheet (above).
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -113,5 +149,5 @@ macro off. Until then the run ends in `SIGNOFF OPEN`, with every open item in `s
 | layout/ | the KLayout script that draws the core, and the one that draws its picture |
 | bench/ | ngspice decks, one a figure group |
 | signoff/ | the sign-off configurations of the macro and of the drawn core, the copies of the locked limits, and the pending list |
-| doc/ | design review table, design notes and the layout picture |
+| doc/ | design review table, design notes, the layout picture and the sigma script |
 | tests/ | pytest tests of the Makefile and of the benches' measurements, with inputs in tests/cases/ and planted faults in tests/faults/ |

@@ -25,7 +25,7 @@ xload READYBUF READY VDD VSS sg13g2_buf_1
 * every node as a nodeset into handback.sp, which includes this deck again (signoff runs it as run.sp),
 * and the operating point pass solves from there with Newton and gmin stepping only. The transient
 * fallback is off (optran step 0), so a failed solve stops the run with an error.
-* The noise is integrated from 10 Hz to 10 MHz. The output pole of 550 kOhm and 2 pF sits near 150 kHz,
+* The noise is integrated from 10 Hz to 10 MHz. The output pole, about 500 kOhm with 2 pF, sits near 160 kHz,
 * and a single pole there leaves about 1% of its noise power above 10 MHz.
 if $?handback
 

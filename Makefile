@@ -21,6 +21,7 @@ AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 SIGMA_SAMPLES ?= 300
 SIGMA_JOBS ?= 3
 SIGMA_OUT ?= build/sigma
+JOBS ?= 3
 
 .PHONY: typ wake test signoff pytest layout model arguments gds picture
 
@@ -30,10 +31,27 @@ typ: gds
 wake: arguments gds
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER) --samples 0 $(AT)
 
-.PHONY: sigma
+.PHONY: sigma records yield
+
 sigma: gds
 	$(SIGNOFF) sim $(CONFIG) dc --corner typ --samples $(SIGMA_SAMPLES) -j $(SIGMA_JOBS) --out $(SIGMA_OUT)
-	$(PYTHON) doc/sigma.py $(SIGMA_OUT)
+	$(PYTHON) model/sigma.py $(SIGMA_OUT)
+
+# Long records on the Verilog-A model, fitted at every corner. Each writes a generated table under doc/.
+RECORDS_OUT ?= build/records
+YIELD_OUT ?= build/yield
+YIELD_SAMPLES ?= 10000
+
+records: gds
+	$(SIGNOFF) sim $(CONFIG) model line brownout --samples 0 -j $(JOBS) --out $(RECORDS_OUT)
+	$(PYTHON) model/records.py --runs $(RECORDS_OUT) --work $(RECORDS_OUT)/work --out doc/model_records.rst
+
+# The dc samples come from make sigma, the wake-up samples from the wake_mismatch row's corner.
+yield: gds
+	$(SIGNOFF) sim $(CONFIG) wake --corner slow --samples 30 -j $(JOBS) --out $(YIELD_OUT)/wake
+	$(SIGNOFF) sim $(CONFIG) model --corner typ,slow --samples 0 -j 2 --out $(YIELD_OUT)/model
+	$(PYTHON) model/yields.py --dc $(SIGMA_OUT) --wake $(YIELD_OUT)/wake --models $(YIELD_OUT)/model \
+	  --samples $(YIELD_SAMPLES) --work $(YIELD_OUT)/work --out doc/model_yield.rst
 
 arguments:
 	@test -n "$(CORNERS)" || { echo "make: no corner could be read from $(LIMITS)" >&2; exit 2; }

@@ -106,7 +106,7 @@ def settle_time(tau, rc, band=SETTLE_BAND):
     if abs(tau - rc) < 1e-6 * max(tau, rc):
         tau = rc * (1 + 1e-6)
     low, high = 0.0, 100 * (tau + rc)
-    for _ in range(200):
+    for _ in range(80):
         t = (low + high) / 2
         tail = (tau * math.exp(-t / tau) - rc * math.exp(-t / rc)) / (tau - rc)
         if tail > band:

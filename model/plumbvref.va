@@ -20,6 +20,7 @@ module plumbvref(VDD, VSS, EN, VREF, READY);
     parameter real r_out = 550e3 from (0:inf); // source resistance at VREF, ohm
     parameter real tau_wake = 2e-6 from (0:inf);
     parameter real tau_ready = 4e-6 from (0:inf);
+    parameter real offset = 0.0;               // VREF shift of one mismatch sample, V
 
     // SUPPLY
     parameter real v_nominal = 1.2;
@@ -50,7 +51,7 @@ module plumbvref(VDD, VSS, EN, VREF, READY);
 
         // BRIDGE OF THE VBE AND PTAT TERMS
         ptat = ptat_room + ptat_slope * (celsius - t_room);
-        regulated = bridge * vbe + ptat + line * (vdd - v_nominal);
+        regulated = bridge * vbe + ptat + offset + line * (vdd - v_nominal);
 
         // Below the regulating supply VREF follows VDD less the headroom, and never goes below VSS.
         limited = regulated - v_knee * ln(1 + exp((regulated - vdd + v_headroom) / v_knee));

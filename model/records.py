@@ -144,7 +144,7 @@ def number(value, form):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Long supply-ramp and supply-dip records on the model.")
-    parser.add_argument("--runs", type=Path, required=True, help="folder of the signoff sim runs (model, line, brownout)")
+    parser.add_argument("--runs", type=Path, required=True, help="signoff sim out folder of the model, line and brownout benches")
     parser.add_argument("--out", type=Path, required=True, help="reStructuredText file to write")
     parser.add_argument("--work", type=Path, required=True, help="folder for the model's decks and logs")
     parser.add_argument("--command", default="make records", help="the command named in the output")
@@ -155,10 +155,10 @@ def main(argv=None):
     ramps, dips = {}, {}
     for corner in CORNERS:
         vdd, temperature = CORNER_CONDITIONS[corner]
-        parameters = read_parameters(arguments.runs / "model" / "spec" / "model" / corner / "parameters.txt")
-        line = read_run_figure(arguments.runs / "line" / "spec" / "line" / corner / "run.log", "line_mv_per_v")
-        lowest = read_run_figure(arguments.runs / "brownout" / "spec" / "brownout" / corner / "run.log",
-                                 "vdd_regulating_v")
+        runs = arguments.runs / "spec"
+        parameters = read_parameters(runs / "model" / corner / "parameters.txt")
+        line = read_run_figure(runs / "line" / corner / "run.log", "line_mv_per_v")
+        lowest = read_run_figure(runs / "brownout" / corner / "run.log", "vdd_regulating_v")
         parameters.update(supply_parameters(parameters, line, lowest, temperature))
         for ramp in RAMPS:
             name = f"ramp_{corner}_{ramp:g}"

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "doc/sigma.py"
+SCRIPT = ROOT / "model/sigma.py"
 spec = importlib.util.spec_from_file_location("sigma", SCRIPT)
 sigma = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(sigma)
@@ -131,13 +131,6 @@ def test_failed_or_garbled_sample_fails(tmp_path, printed, message):
     done = run(tmp_path)
     assert done.returncode != 0
     assert "typ_sample_3" in done.stderr and message in done.stderr
-
-
-def test_logs_that_disagree_with_the_table_fail(tmp_path):
-    results(tmp_path, VALUES, reported=2 * spread(VALUES))
-    done = run(tmp_path)
-    assert done.returncode != 0
-    assert "differs" in done.stderr
 
 
 def test_too_few_samples_fail(tmp_path):

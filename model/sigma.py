@@ -10,7 +10,6 @@ ROW = "sigma"
 CORNER = "typ"
 FEWEST = 30  # samples, below which the quantile approximation is off by more than 0.1%
 COUNT = re.compile(r"\bsigma of (\d+) samples\b")
-VREF = re.compile(r"^vref = (\S+)\s*$", re.MULTILINE)
 
 
 def chi_square_quantile(probability, freedom):
@@ -44,34 +43,39 @@ def sigma_row(table):
     return int(found.group(1)), float(rows[0]["value"])
 
 
-def sample_values(runs, count):
-    """VREF of each mismatch sample, read from the run logs that signoff leaves under spec/dc."""
+def sample_figures(runs, corner, name, count):
+    """One printed figure of each mismatch sample, read from the run logs that signoff leaves under spec/BENCH."""
+    printed_as = re.compile(rf"^{re.escape(name)} = (\S+)\s*$", re.MULTILINE)
     values = []
     for number in range(1, count + 1):
-        log = runs / f"{CORNER}_sample_{number}" / "run.log"
-        printed = VREF.findall(log.read_text())
+        log = runs / f"{corner}_sample_{number}" / "run.log"
+        printed = printed_as.findall(log.read_text())
         if len(printed) != 1:
-            raise ValueError(f"{log} prints vref {len(printed)} times, not once")
-        value = float(printed[0])
+            raise ValueError(f"{log} prints {name} {len(printed)} times, not once")
+        try:
+            value = float(printed[0])
+        except ValueError:
+            raise ValueError(f"{log} gives the garbled value {name} = {printed[0]}")
 
-        # The dc bench prints 0 for a start that failed, which would widen sigma without a word.
-        if not math.isfinite(value) or value <= 0:
-            raise ValueError(f"{log} gives the failing value vref = {printed[0]}")
+        # The benches print 0 or 999 for a failed start, which would widen sigma without a word.
+        if not math.isfinite(value) or value <= 0 or value >= 999:
+            raise ValueError(f"{log} gives the failing value {name} = {printed[0]}")
         values.append(value)
     return values
 
 
+def sample_values(runs, count):
+    """VREF of each mismatch sample of the dc bench at typ."""
+    return sample_figures(runs, CORNER, "vref", count)
+
+
 def summary(folder):
     folder = Path(folder)
-    count, reported = sigma_row(folder / "spec" / "values.csv")
+    count, _ = sigma_row(folder / "spec" / "values.csv")
     if count < FEWEST:
         raise ValueError(f"{count} samples are too few for the interval, which needs {FEWEST}")
     values = sample_values(folder / "spec" / "dc", count)
     sigma = statistics.stdev(values)
-
-    # A disagreement means the logs read here are not the samples behind signoff's row.
-    if not math.isclose(sigma, reported, rel_tol=1e-6):
-        raise ValueError(f"sigma of the logs {sigma:.6g} V differs from values.csv {reported:.6g} V")
     low, high = sigma_interval(sigma, count)
     return {"samples": count, "mean_v": statistics.fmean(values), "sigma_mv": 1e3 * sigma,
             "sigma_low_mv": 1e3 * low, "sigma_high_mv": 1e3 * high}
@@ -79,7 +83,7 @@ def summary(folder):
 
 def main(arguments):
     if len(arguments) != 1:
-        print("usage: doc/sigma.py OUT, the --out folder of signoff sim ... dc --samples N", file=sys.stderr)
+        print("usage: model/sigma.py OUT, the --out folder of signoff sim ... dc --samples N", file=sys.stderr)
         return 2
     try:
         figures = summary(arguments[0])

@@ -109,7 +109,7 @@ to `noise.data` and `psrr.data` in their run folders. The rejection is least nea
 At 1 Hz it is 49.4 dB (3.4 mV/V), close to the line bench's 3.29 mV/V. The load bench compares two copies
 of the macro, one with a 10 nA sink on VREF, so its figures mean something only without mismatch.
 
-`make sigma` runs the dc bench with 300 mismatch samples at typ, three at a time, and `doc/sigma.py`
+`make sigma` runs the dc bench with 300 mismatch samples at typ, three at a time, and `model/sigma.py`
 prints the sample count, the mean, sigma and its 95% chi-square interval (Wilson and Hilferty's
 approximation, which needs at least 30 samples). `spec/values.csv` holds only the row's sigma and its
 sample count, so the script reads each sample's VREF from its run log and stops unless its sigma equals

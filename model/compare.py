@@ -14,7 +14,7 @@ R1_UNITS = 13
 R2_UNITS = 24
 BRIDGE = 2 * R1_UNITS / (2 * R1_UNITS + R2_UNITS)
 LOAD_F = 2e-12
-R_OUT = 550e3          # the output resistance at typ, from the load bench (datasheet, DC load)
+LOAD_SINK = 10e-9      # A, on the second macro of the fit run
 SETTLE_BAND = 0.01
 READY_WINDOW = 0.005   # the model's default ready_window
 DRIFT_LIMIT = 20e-6    # V over the last 2 us of a settled reading, as in the tempco bench
@@ -24,6 +24,7 @@ PARAMETER_NAMES = ("vbe_cold", "vbe_room", "vbe_hot", "t_cold", "t_room", "t_hot
                    "bridge", "tau_wake", "tau_ready", "r_out", "idd", "ipd", "v_nominal")
 
 POINT = re.compile(r"^point (\S+) (\S+) (\S+) (\S+)$")
+LOADED = re.compile(r"^loaded (\S+) (\S+)$")
 FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
 
 
@@ -53,6 +54,29 @@ def read_points(text, temperatures):
     if missing:
         raise ModelError("no reading at " + ", ".join(f"{t:g} C" for t in missing))
     return points
+
+
+def read_loaded(text, temperature):
+    """VREF of the macro with LOAD_SINK on its output, from the 'loaded T VREF' line of the fit run."""
+    for line in text.splitlines():
+        match = LOADED.match(line.strip())
+        if match and match.group(1) == f"{temperature:g}":
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise ModelError(f"garbled loaded line: {line.strip()}")
+            if not math.isfinite(value):
+                raise ModelError(f"loaded line with a value that is not a number: {line.strip()}")
+            return value
+    raise ModelError(f"no loaded reading at {temperature:g} C")
+
+
+def output_resistance(vref, loaded, sink=LOAD_SINK):
+    """The source resistance at VREF from the drop that a DC sink causes."""
+    resistance = (vref - loaded) / sink
+    if not 1e3 < resistance < 1e8:
+        raise ModelError(f"a {sink * 1e9:g} nA sink moved VREF by {(vref - loaded) * 1e3:.4g} mV")
+    return resistance
 
 
 def read_figures(text, names):
@@ -130,7 +154,7 @@ def fit_tau(t_settle, rc):
     return math.sqrt(low * high)
 
 
-def fit_wake(figures, r_out=R_OUT, load=LOAD_F):
+def fit_wake(figures, r_out, load=LOAD_F):
     """tau_wake from VREF's own 1% settling, tau_ready from READY's later rise, and the supply currents.
 
     The model's flag starts when VREF enters READY_WINDOW and rises through half way tau_ready ln 2 later,
@@ -169,13 +193,26 @@ def includes(header, netlist):
     return f".include {header}\n.include {netlist}\n.include {ROOT / 'netlist' / 'plumbvref.sp'}\n"
 
 
-def temperature_deck(header, netlist, temperatures):
-    """Each temperature is its own wake-up, read over the last 2 us of 40 us as in the tempco bench."""
+LOADED_MACRO = """xdut2 VDD VSS EN VREF2 READY2 plumbvref
+cload2 VREF2 VSS 2p
+xload2 READYB2 READY2 VDD VSS sg13g2_inv_1
+isink VREF2 VSS {sink}
+"""
+
+
+def temperature_deck(header, netlist, temperatures, loaded=False):
+    """Each temperature is its own wake-up, read over the last 2 us of 40 us as in the tempco bench.
+
+    With loaded, a second macro carries a DC sink on VREF for the source resistance.
+    """
+    second = LOADED_MACRO.format(sink=LOAD_SINK) if loaded else ""
+    read_second = ('  let vref2 = mean(v(vref2) * last) / mean(last)\n  echo "loaded $t $&vref2"\n'
+                   if loaded else "")
     return ("plumbvref model fit, VREF and Q1's Vbe against temperature\n" + includes(header, netlist)
-            + MACRO.format(edge=0.5, edge_end=0.502) + f"""
+            + MACRO.format(edge=0.5, edge_end=0.502) + second + f"""
 .control
 set num_threads=1
-save v(vref) v(xdut.va)
+save v(vref) v(xdut.va){' v(vref2)' if loaded else ''}
 foreach t {' '.join(f'{t:g}' for t in temperatures)}
   option temp = $t
   tran 10n 40u
@@ -185,7 +222,7 @@ foreach t {' '.join(f'{t:g}' for t in temperatures)}
   let va = mean(v(xdut.va) * last) / mean(last)
   let drift = abs(vref - mean(v(vref) * before) / mean(before))
   echo "point $t $&vref $&va $&drift"
-  destroy
+{read_second}  destroy
 end
 .endc
 .end
@@ -298,8 +335,10 @@ def main():
         raise ModelError(f"the command needs signoff's environment: {missing}")
 
     # TRANSISTORS
-    fit_points = read_points(run_ngspice(folder, "fit", temperature_deck(header, netlist, FIT_TEMPERATURES)),
-                             FIT_TEMPERATURES)
+    fit_text = run_ngspice(folder, "fit", temperature_deck(header, netlist, FIT_TEMPERATURES, loaded=True))
+    fit_points = read_points(fit_text, FIT_TEMPERATURES)
+    room = FIT_TEMPERATURES[1]
+    r_out = output_resistance(fit_points[room][0], read_loaded(fit_text, room))
     wake = read_figures(run_ngspice(folder, "wake", wake_deck(header, netlist)),
                         ("vref_settle_us", "t_wake_us", "idd_ua", "ipd_na"))
     sweep_points = read_points(run_ngspice(folder, "sweep", temperature_deck(header, netlist, SWEEP_TEMPERATURES)),
@@ -307,7 +346,7 @@ def main():
     transistors = {t: value[0] for t, value in {**fit_points, **sweep_points}.items()}
 
     # FIT
-    parameters = {**fit_core(fit_points), **fit_wake(wake), "v_nominal": vdd}
+    parameters = {**fit_core(fit_points), **fit_wake(wake, r_out), "v_nominal": vdd}
     (folder / "parameters.txt").write_text("".join(f"{name} = {value:.9g}\n" for name, value in parameters.items()))
 
     # MODEL
@@ -320,7 +359,7 @@ def main():
     model_wake = read_figures(run_ngspice(folder, "model_wake", model_wake_deck(osdi, vdd, temperature, parameters)),
                               ("vref_settle_us", "t_wake_us"))
 
-    for name in ("vbe_room", "ptat_room", "ptat_slope", "tau_wake", "tau_ready"):
+    for name in ("vbe_room", "ptat_room", "ptat_slope", "tau_wake", "tau_ready", "r_out"):
         print(f"{name} = {parameters[name]:.6g}")
     print(f"t_wake_us = {wake['t_wake_us']:.6g}")
     print(f"model_t_wake_us = {model_wake['t_wake_us']:.6g}")

@@ -10,6 +10,7 @@ from figures import ROOT
 sys.path.insert(0, str(ROOT / "model"))
 import compare  # noqa: E402
 
+R_OUT = 460e3
 CORE = {"vbe_cold": 0.74, "vbe_room": 0.68, "vbe_hot": 0.60, "t_cold": -20.0, "t_room": 27.0, "t_hot": 85.0,
         "ptat_room": 0.31, "ptat_slope": 6.7e-4, "bridge": compare.BRIDGE}
 
@@ -100,16 +101,27 @@ def test_the_wake_pole_reproduces_the_settling_time():
 
 
 def test_the_ready_delay_and_an_unsettled_wake():
-    tau = compare.fit_tau(6e-6, compare.R_OUT * compare.LOAD_F)
-    window = compare.settle_time(tau, compare.R_OUT * compare.LOAD_F, compare.READY_WINDOW)
-    assert 6e-6 < window < 6e-6 + 2 * math.log(2) * max(tau, compare.R_OUT * compare.LOAD_F)
+    tau = compare.fit_tau(6e-6, R_OUT * compare.LOAD_F)
+    window = compare.settle_time(tau, R_OUT * compare.LOAD_F, compare.READY_WINDOW)
+    assert 6e-6 < window < 6e-6 + 2 * math.log(2) * max(tau, R_OUT * compare.LOAD_F)
     figures = {"vref_settle_us": 6.0, "t_wake_us": 1e6 * window + 4 * math.log(2), "idd_ua": 20.0, "ipd_na": 2.0}
-    wake = compare.fit_wake(figures)
+    wake = compare.fit_wake(figures, R_OUT)
     assert wake["tau_wake"] == pytest.approx(tau)
     assert wake["tau_ready"] == pytest.approx(4e-6)
     assert wake["idd"] == pytest.approx(20e-6) and wake["ipd"] == pytest.approx(2e-9)
     with pytest.raises(compare.ModelError, match="did not settle"):
-        compare.fit_wake(dict(figures, t_wake_us=999))
+        compare.fit_wake(dict(figures, t_wake_us=999), R_OUT)
+
+
+def test_the_source_resistance_from_a_loaded_reading():
+    text = "loaded -20 0.655\nloaded 27 0.6560\n"
+    assert compare.output_resistance(0.6606, compare.read_loaded(text, 27.0)) == pytest.approx(460e3)
+    with pytest.raises(compare.ModelError, match="85 C"):
+        compare.read_loaded(text, 85.0)
+    with pytest.raises(compare.ModelError):
+        compare.read_loaded("loaded 27 0.6x\n", 27.0)
+    with pytest.raises(compare.ModelError, match="moved VREF"):
+        compare.output_resistance(0.6560, 0.6606)
 
 
 def test_the_error_is_the_worst_in_either_order():

@@ -17,6 +17,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
+# DATASHEET PLOTS
+PLOTS := build/plots
+PLOT_TYPICAL := plot-wake plot-loop plot-brownout plot-psrr
+empty :=
+comma := ,
+CORNER_LIST := $(subst $(empty) $(empty),$(comma),$(strip $(CORNERS)))
+
 .PHONY: typ wake test signoff pytest layout model arguments gds picture
 
 typ: gds
@@ -54,6 +61,23 @@ gds:
 picture: gds
 	@echo "make picture: doc/layout.png is generated from $(GDS); commit it with the layout script"
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd gds=$(GDS) -rd png=doc/layout.png -r layout/picture.py
+
+# Every PNG of the datasheet plots is generated from fresh runs of its bench, each run in a folder of its
+# own under build/plots. The plot of the supply rejection needs the psrr bench in $(CONFIG).
+.PHONY: plots plot-tempco $(PLOT_TYPICAL)
+.NOTPARALLEL: plots
+
+plots: plot-tempco $(PLOT_TYPICAL)
+	@echo "make plots: doc/tempco.png, doc/wake.png, doc/loop.png, doc/brownout.png and doc/psrr.png are generated; commit them with doc/plots.py"
+
+plot-tempco: gds
+	@test -n "$(CORNERS)" || { echo "make: no corner could be read from $(LIMITS)" >&2; exit 2; }
+	$(SIGNOFF) sim $(CONFIG) tempco --corner $(CORNER_LIST) --samples 0 -j 2 --out $(PLOTS)/tempco
+	$(PYTHON) doc/plots.py tempco --runs $(PLOTS)/tempco --corners $(CORNER_LIST) --limits $(LIMITS) --png doc/tempco.png
+
+$(PLOT_TYPICAL): plot-%: gds
+	$(SIGNOFF) sim $(CONFIG) $* --corner typ --samples 0 --out $(PLOTS)/$*
+	$(PYTHON) doc/plots.py $* --runs $(PLOTS)/$* --corners typ --limits $(LIMITS) --png doc/$*.png
 
 layout: gds
 	$(SIGNOFF) run signoff/plumbvref_core.toml

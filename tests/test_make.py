@@ -126,3 +126,30 @@ def test_signoff_runs_every_configuration_after_drawing(recorder):
     result = make("signoff", "KLAYOUT=true", signoff=script)
     assert result.returncode == 0, result.stderr
     assert sorted(calls(log)) == ["run signoff/plumbvref.toml", "run signoff/plumbvref_core.toml"]
+
+
+def test_plots_run_each_bench_in_its_own_folder_then_draw(recorder, tmp_path):
+    script, log = recorder
+    python = tmp_path / "python"
+    python.write_text(f'#!/bin/sh\necho "python $@" >> {log}\n')
+    python.chmod(0o755)
+    result = make("plots", f"PYTHON={python}", signoff=script)
+    assert result.returncode == 0, result.stderr
+    limits = "--limits signoff/plumbvref.limits.toml"
+    corners = "typ,slow,fast,slow_hot,fast_cold"
+    expected = [f"sim signoff/plumbvref.toml tempco --corner {corners} --samples 0 -j 2 --out build/plots/tempco",
+                f"python doc/plots.py tempco --runs build/plots/tempco --corners {corners} {limits} --png doc/tempco.png"]
+    for bench in ["wake", "loop", "brownout", "psrr"]:
+        expected += [f"sim signoff/plumbvref.toml {bench} --corner typ --samples 0 --out build/plots/{bench}",
+                     f"python doc/plots.py {bench} --runs build/plots/{bench} --corners typ {limits} --png doc/{bench}.png"]
+    assert calls(log) == expected
+
+
+def test_plots_stop_at_the_first_failed_run(recorder, tmp_path):
+    script, log = recorder
+    python = tmp_path / "python"
+    python.write_text(f'#!/bin/sh\necho "python $@" >> {log}\n')
+    python.chmod(0o755)
+    result = make("plots", f"PYTHON={python}", "SIGNOFF=false")
+    assert result.returncode != 0
+    assert calls(log) == []

@@ -21,6 +21,13 @@ xload READYBUF READY VDD VSS sg13g2_buf_1
 .control
 save v(vdd) v(vref) v(ready)
 tran 20n 800u
+
+* PLOT DATA
+* VDD, VREF and READY go to brownout.data for the datasheet's plot (make plots).
+set wr_singlescale
+set wr_vecnames
+wrdata brownout.data v(vdd) v(vref) v(ready)
+
 set settled = 40e-6
 set vlow = 0.75
 .endc

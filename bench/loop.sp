@@ -89,6 +89,13 @@ if $?handback
     let loop = -tian
     let loopdb = db(loop)
     let loopdeg = 180/pi*cph(loop)
+
+    * PLOT DATA
+    * The gain and phase of the negated return ratio go to loop.data for the datasheet's plot (make plots).
+    set wr_singlescale
+    set wr_vecnames
+    wrdata loop.data loopdb loopdeg
+
     let gain_db = loopdb[0]
     let ugf_hz = -1
     let phase_deg = -999

@@ -20,6 +20,9 @@ set vmax = 0
 set vmin = 10
 set vmid = 0
 set unsettled = 0
+
+* The final VREF of each temperature goes to tempco.data for the datasheet's plot (make plots).
+echo "temp vref" > tempco.data
 foreach t -20 -10 0 10 20 27 35 45 55 65 75 85
   option temp = $t
   tran 10n 40u
@@ -41,6 +44,7 @@ foreach t -20 -10 0 10 20 27 35 45 55 65 75 85
   if $t = 27
     set vmid = "$&final"
   end
+  echo "$t $&final" >> tempco.data
   destroy
 end
 

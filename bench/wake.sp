@@ -30,6 +30,13 @@ xprobe_mb PROBED PROBEG PROBES PROBES sg13_lv_pmos w=4u l=12u
 save v(vdd) v(en) v(vref) v(ready) i(vmacro) v(xdut.kick)
 + @n.xprobe_mb.nsg13_lv_pmos[ids] @n.xdut.xstartup.xref_diode.nsg13_lv_nmos[ids]
 tran 10n 70u
+
+* PLOT DATA
+* EN, VREF and READY go to wake.data for the datasheet's plot (make plots).
+set wr_singlescale
+set wr_vecnames
+wrdata wake.data v(en) v(vref) v(ready)
+
 let vhigh = v(en) gt (vecmax(v(vdd)) / 2)
 let tedge = vecmin(vhigh * time + (1 - vhigh) * 1)
 set edge = "$&tedge"

@@ -64,6 +64,14 @@ def test_garbled_files_fail_and_name_the_file(tmp_path, text, message):
     assert str(data) in str(raised.value)
 
 
+def test_a_binary_file_fails_and_is_named(tmp_path):
+    data = tmp_path / "wake.data"
+    data.write_bytes(b"\x89PNG\r\n\x1a\n\xff\xfe")
+    with pytest.raises(DataError, match="not a text file") as raised:
+        plots.read_columns(data, ["time"])
+    assert str(data) in str(raised.value)
+
+
 def test_a_missing_file_fails_and_is_named(tmp_path):
     with pytest.raises(DataError, match="missing") as raised:
         plots.read_columns(tmp_path / "absent.data", ["time"])
@@ -200,6 +208,9 @@ def test_corner_labels_come_from_the_limits():
     labels = plots.corner_labels(ROOT / "signoff/plumbvref.limits.toml")
     assert labels["typ"] == "typ (tt, 1.2 V, 27 C)"
     assert labels["slow_hot"] == "slow_hot (ss, 1.1 V, 85 C)"
+    swept = plots.corner_labels(ROOT / "signoff/plumbvref.limits.toml", temperature=False)
+    assert swept["slow_hot"] == "slow_hot (ss, 1.1 V)"
+    assert swept["fast_cold"] == "fast_cold (ff, 1.32 V)"
 
 
 def test_unreadable_limits_fail(tmp_path):

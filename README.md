@@ -102,7 +102,12 @@ PCells, and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`). Every targ
 draws the core into `build/gds/plumbvref_core.gds`. `make wake CORNER=slow_hot VDD=1.1 TEMP=85` runs one
 wake-up from power-down at one corner, and takes the corners of the locked limits. `make layout` draws
 the core and runs `signoff run signoff/plumbvref_core.toml` (DRC, LVS, extraction and the core's row
-with the rest of the macro around it), and `make picture` redraws `doc/layout.png`. Only a `SIGNOFF PASS` verdict of `signoff run signoff/plumbvref.toml` signs the
+with the rest of the macro around it), and `make picture` redraws `doc/layout.png`. `make plots` reruns
+tempco at the five corners and wake, loop, brownout and psrr at typical, each in a folder of its own under
+`build/plots`, and redraws the datasheet's plots (`doc/tempco.png`, `doc/wake.png`, `doc/loop.png`,
+`doc/brownout.png` and `doc/psrr.png`) with `doc/plots.py`. The plot of the supply rejection needs the
+psrr bench in `signoff/plumbvref.toml`, so until it is there `make plots` stops at `plot-psrr`, after the
+other four. Only a `SIGNOFF PASS` verdict of `signoff run signoff/plumbvref.toml` signs the
 macro off. Until then the run ends in `SIGNOFF OPEN`, with every open item in `signoff/pending`.
 
 ## Layout of the project
@@ -113,5 +118,5 @@ macro off. Until then the run ends in `SIGNOFF OPEN`, with every open item in `s
 | layout/ | the KLayout script that draws the core, and the one that draws its picture |
 | bench/ | ngspice decks, one a figure group |
 | signoff/ | the sign-off configurations of the macro and of the drawn core, the copies of the locked limits, and the pending list |
-| doc/ | design review table, design notes and the layout picture |
+| doc/ | design review table, design notes, the layout picture, and the datasheet's plots with the script that draws them |
 | tests/ | pytest tests of the Makefile and of the benches' measurements, with inputs in tests/cases/ and planted faults in tests/faults/ |

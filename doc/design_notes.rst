@@ -338,3 +338,17 @@ diodes and a low impedance, and VB dropped to 32 fF.
 The dc deck on the extracted core first stopped with an unknown subcircuit sg13g2_nor2_1. The core's
 configuration lists the core alone, so the ready block comes in through the spice includes and its
 standard cells must come with it. The configuration now includes the kit's standard-cell netlist as well.
+
+Verilog-A model
+---------------
+
+The model's READY first rose as soon as VREF came within 1% of its regulated value and fell with a time
+constant of 50 ns. In the supply dips of the model's records (``make records``) READY then stayed high
+while VREF moved up to 1.6% at fast, because the flag only started to fall once the error had already
+crossed 1% and VREF kept moving with the supply during its fall. The macro's own READY drops on its
+headroom signal first, and its worst error while READY is high is 0.34% (``ready_brownout``).
+
+The model's READY window is now 0.5% of the regulated value, close to VREF's error when the macro's
+READY rises (0.15 to 0.36%), and the flag falls within 5 ns. The worst error with READY high in the
+dips is then under 1% at every corner. The READY delay is fitted so that READY still rises at the
+macro's wake-up time.

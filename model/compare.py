@@ -14,7 +14,7 @@ R1_UNITS = 13
 R2_UNITS = 24
 BRIDGE = 2 * R1_UNITS / (2 * R1_UNITS + R2_UNITS)
 LOAD_F = 2e-12
-LOAD_SINK = 10e-9      # A, on the second macro of the fit run
+LOAD_SINK = 10e-9      # A, on VREF in the run for the source resistance
 SETTLE_BAND = 0.01
 READY_WINDOW = 0.005   # the model's default ready_window
 DRIFT_LIMIT = 20e-6    # V over the last 2 us of a settled reading, as in the tempco bench
@@ -24,7 +24,6 @@ PARAMETER_NAMES = ("vbe_cold", "vbe_room", "vbe_hot", "t_cold", "t_room", "t_hot
                    "bridge", "tau_wake", "tau_ready", "r_out", "idd", "ipd", "v_nominal")
 
 POINT = re.compile(r"^point (\S+) (\S+) (\S+) (\S+)$")
-LOADED = re.compile(r"^loaded (\S+) (\S+)$")
 FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
 
 
@@ -54,21 +53,6 @@ def read_points(text, temperatures):
     if missing:
         raise ModelError("no reading at " + ", ".join(f"{t:g} C" for t in missing))
     return points
-
-
-def read_loaded(text, temperature):
-    """VREF of the macro with LOAD_SINK on its output, from the 'loaded T VREF' line of the fit run."""
-    for line in text.splitlines():
-        match = LOADED.match(line.strip())
-        if match and match.group(1) == f"{temperature:g}":
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise ModelError(f"garbled loaded line: {line.strip()}")
-            if not math.isfinite(value):
-                raise ModelError(f"loaded line with a value that is not a number: {line.strip()}")
-            return value
-    raise ModelError(f"no loaded reading at {temperature:g} C")
 
 
 def output_resistance(vref, loaded, sink=LOAD_SINK):
@@ -193,26 +177,17 @@ def includes(header, netlist):
     return f".include {header}\n.include {netlist}\n.include {ROOT / 'netlist' / 'plumbvref.sp'}\n"
 
 
-LOADED_MACRO = """xdut2 VDD VSS EN VREF2 READY2 plumbvref
-cload2 VREF2 VSS 2p
-xload2 READYB2 READY2 VDD VSS sg13g2_inv_1
-isink VREF2 VSS {sink}
-"""
-
-
-def temperature_deck(header, netlist, temperatures, loaded=False):
+def temperature_deck(header, netlist, temperatures, sink=None):
     """Each temperature is its own wake-up, read over the last 2 us of 40 us as in the tempco bench.
 
-    With loaded, a second macro carries a DC sink on VREF for the source resistance.
+    A sink (A) loads VREF with a DC current, for the source resistance.
     """
-    second = LOADED_MACRO.format(sink=LOAD_SINK) if loaded else ""
-    read_second = ('  let vref2 = mean(v(vref2) * last) / mean(last)\n  echo "loaded $t $&vref2"\n'
-                   if loaded else "")
+    load = f"isink VREF VSS {sink:g}\n" if sink else ""
     return ("plumbvref model fit, VREF and Q1's Vbe against temperature\n" + includes(header, netlist)
-            + MACRO.format(edge=0.5, edge_end=0.502) + second + f"""
+            + MACRO.format(edge=0.5, edge_end=0.502) + load + f"""
 .control
 set num_threads=1
-save v(vref) v(xdut.va){' v(vref2)' if loaded else ''}
+save v(vref) v(xdut.va)
 foreach t {' '.join(f'{t:g}' for t in temperatures)}
   option temp = $t
   tran 10n 40u
@@ -222,7 +197,7 @@ foreach t {' '.join(f'{t:g}' for t in temperatures)}
   let va = mean(v(xdut.va) * last) / mean(last)
   let drift = abs(vref - mean(v(vref) * before) / mean(before))
   echo "point $t $&vref $&va $&drift"
-{read_second}  destroy
+  destroy
 end
 .endc
 .end
@@ -335,10 +310,12 @@ def main():
         raise ModelError(f"the command needs signoff's environment: {missing}")
 
     # TRANSISTORS
-    fit_text = run_ngspice(folder, "fit", temperature_deck(header, netlist, FIT_TEMPERATURES, loaded=True))
-    fit_points = read_points(fit_text, FIT_TEMPERATURES)
+    fit_points = read_points(run_ngspice(folder, "fit", temperature_deck(header, netlist, FIT_TEMPERATURES)),
+                             FIT_TEMPERATURES)
     room = FIT_TEMPERATURES[1]
-    r_out = output_resistance(fit_points[room][0], read_loaded(fit_text, room))
+    loaded = read_points(run_ngspice(folder, "load", temperature_deck(header, netlist, (room,), LOAD_SINK)),
+                         (room,))
+    r_out = output_resistance(fit_points[room][0], loaded[room][0])
     wake = read_figures(run_ngspice(folder, "wake", wake_deck(header, netlist)),
                         ("vref_settle_us", "t_wake_us", "idd_ua", "ipd_na"))
     sweep_points = read_points(run_ngspice(folder, "sweep", temperature_deck(header, netlist, SWEEP_TEMPERATURES)),

@@ -114,12 +114,8 @@ def test_the_ready_delay_and_an_unsettled_wake():
 
 
 def test_the_source_resistance_from_a_loaded_reading():
-    text = "loaded -20 0.655\nloaded 27 0.6560\n"
-    assert compare.output_resistance(0.6606, compare.read_loaded(text, 27.0)) == pytest.approx(460e3)
-    with pytest.raises(compare.ModelError, match="85 C"):
-        compare.read_loaded(text, 85.0)
-    with pytest.raises(compare.ModelError):
-        compare.read_loaded("loaded 27 0.6x\n", 27.0)
+    assert compare.output_resistance(0.6606, 0.6560) == pytest.approx(460e3)
+    assert compare.output_resistance(0.6606, 0.6560, sink=20e-9) == pytest.approx(230e3)
     with pytest.raises(compare.ModelError, match="moved VREF"):
         compare.output_resistance(0.6560, 0.6606)
 

@@ -54,7 +54,7 @@ First review
      - medium
      - p = 32 with leg B at 0.5 uA, and MA from eight shorter units so that PG stays light.
      - ``dc`` with 50 mismatch samples at typical, the row ``sigma`` (6.7 mV with the extracted
-       core). The budget table goes in the datasheet, which is not written yet.
+       core), and 300 samples by ``make sigma``. The datasheet (mismatch) sets both against the budget.
    * - 6
      - The start-up cannot hand off at 90% of the core current, so the loop must close the rest
        from about 50%.
@@ -67,7 +67,7 @@ First review
      - Q0 runs near 60 nA a device, below the npn13G2 card's calibrated Vbe range.
      - low
      - None in the circuit. Nx = 10 sets the Vbe of Q1 and so VREF.
-     - The datasheet caveat, which waits for the datasheet (pending item ``datasheet``).
+     - The datasheet's caveats.
 
 Second review
 -------------

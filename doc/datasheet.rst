@@ -1,0 +1,598 @@
+plumbvref datasheet
+===================
+
+plumbvref is a sub-1 V bandgap voltage reference hard macro on IHP SG13G2 for the always-on domain of an
+image sensor that powers its readout down between frames. It gives about 0.66 V, unbuffered, from a 1.1
+to 1.32 V supply over -20 to 85 C, draws about 20 uA, and wakes from power-down to 1% of its final output,
+with READY high, in 8.8 to 15.6 us at the five corners. There is no trim, so every figure is untrimmed.
+
+The core averages the Vbe of Q1 and a mirrored PTAT voltage through two equal resistor strings, as in
+*A bandgap reference for 90nm and beyond* (Figures 5 to 8). Its two diode legs run at an 8:1 emitter
+ratio and a current ratio of 32, in a common-centroid 3 by 3 npn13G2 array. A two-stage Miller
+amplifier closes the loop, a start-up leg lifts the core out of its zero-current state and then hands
+off once, power-down switches cut every leg, and READY reports that the loop regulates.
+
+Sources of the figures
+----------------------
+
+Every figure is tagged with where it comes from:
+
+* **E**: the transistor-level macro with the core extracted from its drawing (capacitance only) and the
+  other blocks as schematics with estimated wire loads, 2 pF on VREF.
+* **M**: the Verilog-A model, fitted to E runs at the same corner.
+
+No figure below comes from the schematic of the core alone. The runs, all made on 2026-12-25, are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 60 34
+
+   * - Run
+     - Command
+     - Figures
+   * - A
+     - ``signoff sim signoff/plumbvref.toml dc tempco line loop wake ramp brownout toggle --samples 0``
+     - the corner table
+   * - B
+     - ``signoff run signoff/plumbvref.toml`` in ``.ci/run``, fresh clone
+     - the mismatch rows (50 dc samples at typ, 30 wake samples at slow, slow_hot and fast_cold)
+   * - C
+     - ``signoff sim signoff/plumbvref.toml noise psrr load --samples 0``
+     - noise, supply rejection, DC load
+   * - D
+     - ``make sigma`` (300 dc samples at typ)
+     - output sigma and its interval
+   * - E
+     - ``make records``
+     - model agreement and fitted parameters at every corner, supply ramps and dips on the model
+   * - F
+     - ``make yield``
+     - yield estimate on the model
+   * - G
+     - ``signoff run signoff/plumbvref_core.toml``
+     - DRC, LVS and area of the drawn core
+   * - H
+     - ``make plots``
+     - the plots
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.1 to 1.32 V
+   * - VSS
+     - supply
+     - ground and substrate
+   * - EN
+     - input
+     - CMOS level from the VDD domain. High enables, low powers down.
+   * - VREF
+     - output
+     - about 0.66 V, unbuffered, about 460 kΩ source. Characterized with 2 pF.
+   * - READY
+     - output
+     - CMOS level. High only while the loop regulates and VREF is within 1% of its final value. Low in
+       power-down.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.1
+     - 1.32
+     - V
+   * - Junction temperature
+     - -20
+     - 85
+     - C
+   * - Load capacitance on VREF (the loop was characterized at 2 pF)
+     -
+     - 2
+     - pF
+   * - DC load current on VREF for a shift of at most 1%, at slow_hot
+     -
+     - 13
+     - nA
+
+Electrical characteristics
+--------------------------
+
+The corners are typ (tt, 1.2 V, 27 C), slow (ss with wcs resistors, capacitors and npn, 1.1 V, -20 C),
+fast (ff with bcs, 1.32 V, 85 C), slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
+Limits are the specification's. Rows marked (own) are ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 9 9 9 9 9 5 5 5
+
+   * - Figure
+     - Limit
+     - typ
+     - slow
+     - fast
+     - slow_hot
+     - fast_cold
+     - Unit
+     - Tag
+     - Run
+   * - VREF
+     - 0.60 to 0.75
+     - 0.6605
+     - 0.6634
+     - 0.6575
+     - 0.6626
+     - 0.6595
+     - V
+     - E
+     - A
+   * - Temperature coefficient, box, -20 to 85 C
+     - 60 (30 at typ, stretch)
+     - 23.7
+     - 13.5
+     - 28.0
+     - 13.5
+     - 28.0
+     - ppm/C
+     - E
+     - A
+   * - Line regulation, 1.1 to 1.32 V
+     - 5
+     - 3.29
+     - 2.36
+     - 3.70
+     - 4.51
+     - 2.20
+     - mV/V
+     - E
+     - A
+   * - Phase margin
+     - 55 min
+     - 73.0
+     - 75.5
+     - 70.0
+     - 75.6
+     - 69.8
+     - deg
+     - E
+     - A
+   * - Loop crossover
+     -
+     - 101
+     - 95
+     - 107
+     - 65
+     - 158
+     - kHz
+     - E
+     - A
+   * - Wake-up to 1%, READY high, 2 pF
+     - 20
+     - 11.4
+     - 13.5
+     - 9.9
+     - 15.6
+     - 8.8
+     - us
+     - E
+     - A
+   * - Start-up from 1 us and 1 ms supply ramps
+     - started
+     - both
+     - both
+     - both
+     - both
+     - both
+     -
+     - E
+     - A
+   * - Supply current, enabled
+     - 30 at typ
+     - 20.4
+     - 16.4
+     - 26.0
+     - 20.1
+     - 21.5
+     - uA
+     - E
+     - A
+   * - Supply current, power-down
+     - 50 at fast (stretch)
+     - 1.8
+     - 0.13
+     - 48.8
+     - 3.6
+     - 3.4
+     - nA
+     - E
+     - A
+   * - Model against transistors, -20 to 85 C
+     - 3
+     - @@err_typ@@
+     - @@err_slow@@
+     - @@err_fast@@
+     - @@err_slow_hot@@
+     - @@err_fast_cold@@
+     - mV
+     - M
+     - E
+   * - Three starts agree (own)
+     - 1
+     - 8e-8
+     - 4e-7
+     - 4e-7
+     - 1.4e-5
+     - 6e-7
+     - mV
+     - E
+     - A
+   * - EN dropped for 1 us during start-up, then raised (own)
+     - started
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+     -
+     - E
+     - A
+   * - VREF error when READY rises, wake-up (own)
+     - 1
+     - 0.29
+     - 0.21
+     - 0.36
+     - 0.18
+     - 0.15
+     - %
+     - E
+     - A
+   * - VREF error when READY rises, worse supply ramp (own)
+     - 1
+     - 0.20
+     - 0.15
+     - 0.24
+     - 0.14
+     - 0.10
+     - %
+     - E
+     - A
+   * - READY in power-down (own)
+     - 0.1 V
+     - 0.02
+     - 0.003
+     - 0.8
+     - 0.02
+     - 0.07
+     - uV
+     - E
+     - A
+   * - Start-up hand-offs per enable (own)
+     - exactly 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     -
+     - E
+     - A
+   * - Final core current over the hand-off threshold (own)
+     - 1.35 to 2.0
+     - 1.62
+     - 1.82
+     - 1.45
+     - 1.74
+     - 1.46
+     -
+     - E
+     - A
+   * - Lowest regulating supply, VREF within 1% (own)
+     - 1.1
+     - 1.016
+     - 1.052
+     - 0.977
+     - 0.990
+     - 1.032
+     - V
+     - E
+     - A
+   * - Worst VREF error while READY is high, slow supply fall (own)
+     - 1
+     - 0.19
+     - 0.14
+     - 0.34
+     - 0.29
+     - 0.15
+     - %
+     - E
+     - A
+   * - Output noise density at 10 Hz
+     -
+     - 5.44
+     - 5.25
+     - 5.75
+     - 6.40
+     - 4.62
+     - uV/√Hz
+     - E
+     - C
+   * - Output noise density at 1 kHz
+     -
+     - 728
+     - 696
+     - 775
+     - 892
+     - 599
+     - nV/√Hz
+     - E
+     - C
+   * - Output noise density at 100 kHz
+     -
+     - 411
+     - 370
+     - 464
+     - 435
+     - 355
+     - nV/√Hz
+     - E
+     - C
+   * - Output noise, 10 Hz to 10 MHz
+     -
+     - 211
+     - 194
+     - 234
+     - 235
+     - 190
+     - uV rms
+     - E
+     - C
+   * - Supply rejection at 100 Hz
+     -
+     - 49.4
+     - 55.1
+     - 50.8
+     - 45.1
+     - 53.8
+     - dB
+     - E
+     - C
+   * - Supply rejection at 10 kHz
+     -
+     - 32.8
+     - 31.6
+     - 34.2
+     - 27.1
+     - 38.7
+     - dB
+     - E
+     - C
+   * - Supply rejection at 1 MHz
+     -
+     - 36.4
+     - 35.1
+     - 37.9
+     - 35.1
+     - 37.3
+     - dB
+     - E
+     - C
+   * - VREF shift per nA of DC load
+     -
+     - 0.462
+     - 0.506
+     - 0.419
+     - 0.511
+     - 0.415
+     - mV/nA
+     - E
+     - C
+   * - Source resistance at VREF
+     -
+     - 462
+     - 506
+     - 419
+     - 511
+     - 415
+     - kΩ
+     - E
+     - C
+
+The noise comes from ``.noise`` on the operating point of a settled start (ngspice's devices are silent
+in a transient), integrated from 10 Hz to 10 MHz, where the 2 pF load has long rolled it off. Below 1 kHz
+it is flicker noise of the amplifier and mirrors. The supply rejection is least near the loop's
+crossover: 16.5 dB near 110 kHz at typ and 13.6 dB near 80 kHz at slow_hot. The DC load figures come from
+two macros of one run, one with a 10 nA sink on VREF, so they hold without mismatch only.
+
+Mismatch
+--------
+
+The locked row holds the output sigma at typ to 8 mV over 50 fixed-seed samples. We also ran 300 samples,
+because 50 samples give a sigma only to within about -16% and +25% at 95% confidence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 10 10
+
+   * - Figure
+     - Value
+     - 95% interval
+     - Tag
+     - Run
+   * - Output sigma at typ, 50 samples (row sigma, limit 8 mV)
+     - 6.7 mV
+     - 5.6 to 8.4 mV
+     - E
+     - B
+   * - Output sigma at typ, 300 samples
+     - @@sigma300@@ mV
+     - @@sigma300_low@@ to @@sigma300_high@@ mV
+     - E
+     - D
+   * - Mean VREF of the 300 samples
+     - @@mean300@@ V
+     -
+     - E
+     - D
+   * - Wake-up at slow, 30 samples (row wake_mismatch)
+     - 30 of 30 started
+     -
+     - E
+     - B
+   * - Wake-up at fast_cold, 30 samples (own)
+     - 30 of 30 started
+     -
+     - E
+     - B
+   * - VREF error when READY rises at slow_hot, 30 samples (own)
+     - 0.14 to 0.22%
+     -
+     - E
+     - B
+
+The plan's budget, from the kit's mismatch cards by hand, put the sigma at 7.1 mV:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Contributor at typ
+     - Budget
+   * - Q1 area (it moves both the PTAT and the Vbe term)
+     - 6.6 mV
+   * - Q0 group
+     - 1.8 mV
+   * - Amplifier offset, 0.6 mV sigma
+     - 1.4 mV
+   * - MO to MB ratio, 0.5% sigma
+     - 1.3 mV
+   * - Resistor ratios
+     - 0.5 mV
+   * - Root sum of squares
+     - 7.1 mV
+
+The measured sigma lies @@budget_verdict@@ the budget. Q1 dominates, since the kit varies each npn's
+area by 10% whatever its size. Only a trim would reduce it much.
+
+Wake-up and READY
+-----------------
+
+.. figure:: wake.png
+
+   Wake-up from power-down at typ (E, run H).
+
+The start-up leg injects current into the core from the EN edge until a copy of the core current passes
+its threshold, near 60% of the final current, and then hands off once. The loop settles the rest. READY
+is asserted about 6 us after three conditions hold together: the core current is past the hand-off, VA
+and VB are within a window of about 10 mV of each other, and the amplifier has headroom. Any of them
+dropping restarts the delay, so READY falls when the supply sinks below the regulating level. When READY
+rises VREF is within 0.36% of its final value at every corner. READY is low in power-down, since its
+last gate takes the power-down signal.
+
+.. figure:: brownout.png
+
+   A slow supply fall to 0.75 V and back at typ (E, run H).
+
+Below the lowest regulating supply (0.98 to 1.05 V, see the table) VREF follows the supply down, and READY
+is low. When the supply hold engages on the way down (at 1.00 V at typ) the start-up leg kicks the core
+and VREF jumps by up to 92 mV for about 7 us. When it releases on the way up (at 1.01 V) VREF dips by
+82 mV. READY is low through both.
+
+Temperature, loop and supply rejection
+--------------------------------------
+
+.. figure:: tempco.png
+
+   VREF against temperature at the five corners (E, run H). Slow and slow_hot share their process and
+   supply and so their curve, and so do fast and fast_cold.
+
+.. figure:: loop.png
+
+   Loop gain at typ, from Tian's double injection at the amplifier output (E, run H).
+
+.. figure:: psrr.png
+
+   Supply rejection at typ (E, run H).
+
+Verilog-A model
+---------------
+
+``model/plumbvref.va`` models the macro with the ports VDD, VSS, EN, VREF and READY. VREF is the bridge
+of the Vbe term and the PTAT term,
+
+    VREF = k Vbe(T) + V_P(27 C) + S (T - 27 C) + line (VDD - VDD_corner),
+
+with k = 2 R1 / (2 R1 + R2) = 0.52 from the unit counts, Vbe(T) the parabola through Q1's Vbe at -20, 27
+and 85 C, and the PTAT term fitted as a straight line of slope S through the three points. VREF sits
+behind its source resistance and follows its target through one pole, ``tau_wake``, driven by a
+continuous enable. READY rises ``tau_ready`` ln 2 after VREF comes within 0.5% of its target, and falls
+within 5 ns when it leaves. The model uses ``ddt`` only, no events. Below the regulating supply the
+target follows VDD less a headroom.
+
+The model bench ``model`` fits these parameters at each corner from runs of the macro (E): Q1's Vbe
+(node VA) and VREF at -20, 27 and 85 C, the source resistance from a 10 nA DC sink at 27 C, and the wake
+time constants from a wake-up at the corner. It then sweeps the model and the transistors over twelve
+temperatures from -20 to 85 C. ``make model CORNER=slow_hot`` runs it at one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Parameter (M, run E)
+     - typ
+     - slow
+     - fast
+     - slow_hot
+     - fast_cold
+@@parameter_rows@@
+
+The records below are too long for CI and run on the model: the line regulation and the lowest
+regulating supply at each corner come from the line and brownout benches of the same run (E).
+
+.. include:: model_records.rst
+
+Yield estimate
+--------------
+
+.. include:: model_yield.rst
+
+Area
+----
+
+The drawn core (npn array, resistor array and pMOS mirror) measures 74.3 by 233.3 um, 17,325 um²
+(E, run G), against the plan's 0.025 mm². It passes both kit DRC decks and LVS. The other blocks are not
+drawn. From their device areas (39 rppd units, 3,400 um² of MIM capacitors including margins, about
+780 um² of MOS gate area taken three times for diffusions and spacing, and a few kit logic cells), with a
+third added for wiring, they need about 17,600 um². The macro is therefore estimated at 0.035 mm².
+
+.. figure:: layout.png
+
+   The drawn core (``make picture``).
+
+Caveats
+-------
+
+* Q0 runs near 60 nA a device at about 0.53 V (0.42 V at fast, 85 C), below the npn13G2 card's stated Vbe
+  range of 0.65 to 0.96 V. The temperature coefficient and VREF figures rest on the card's Gummel data
+  extrapolated there.
+* The noise is from ``.noise`` at the operating point. ngspice has no noise in a transient, so nothing here
+  shows how noise moves READY's timing.
+* The DC load and noise figures hold without mismatch only.
+* The model's supply behaviour (line regulation and the headroom knee) is fitted to two figures per corner,
+  and its wake-up to one pole and one READY delay, so it reproduces the wake-up time but not the shape of
+  the transistors' wake-up or the supply hold's kick during a supply fall.
+* The yield estimate takes the spreads as normal, from 300 and 30 samples.

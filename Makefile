@@ -91,7 +91,7 @@ picture: gds
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd gds=$(GDS) -rd png=doc/layout.png -r layout/picture.py
 
 # Every PNG of the datasheet plots is generated from fresh runs of its bench, each run in a folder of its
-# own under build/plots. The plot of the supply rejection needs the psrr bench in $(CONFIG).
+# own under build/plots.
 .PHONY: plots plot-tempco $(PLOT_TYPICAL)
 .NOTPARALLEL: plots
 

@@ -129,3 +129,14 @@ def test_a_slow_ramp_on_the_model_starts(tmp_path):
     assert figures["started"] == 1
     assert figures["vref_final"] == pytest.approx(compare.model_vref(PARAMETERS, 27.0), abs=1e-4)
     assert figures["vref_err_at_ready_pct"] < 1
+
+
+def test_the_fit_table_keeps_each_corner_in_its_column():
+    fitted = {corner: dict(PARAMETERS, vbe_cold=0.70 + 0.01 * number, line=3e-3, v_headroom=0.35)
+              for number, corner in enumerate(reversed(records.CORNERS))}
+    compared = {corner: {"t_wake_us": 10.0 + number, "model_t_wake_us": 10.5 + number, "error_mv": 0.1 * number}
+                for number, corner in enumerate(records.CORNERS)}
+    rows = {row[0]: row[1:] for row in records.fit_rows(fitted, compared)}
+    assert rows["Q1's Vbe at -20 C (V)"] == ("0.7400", "0.7300", "0.7200", "0.7100", "0.7000")
+    assert rows["Wake-up, transistors (us)"] == ("10.00", "11.00", "12.00", "13.00", "14.00")
+    assert rows["PTAT slope (uV/K)"][0] == "670.0"

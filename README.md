@@ -57,7 +57,7 @@ slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
 | ramp, 1 us and 1 ms | started | both | both | both | both | both | ramp |
 | idd | at most 30 uA | 20.4 | 16.4 | 26.0 | 20.1 | 21.5 | wake |
 | ipd (stretch) | at most 50 nA at fast | 1.8 nA | 0.13 nA | 48.8 nA | 3.6 nA | 3.4 nA | wake |
-| model | at most 3 mV | not built | | | | | model |
+| model | at most 3 mV | @@err_typ@@ mV (2) | @@err_slow@@ | @@err_fast@@ | @@err_slow_hot@@ | @@err_fast_cold@@ | model |
 | dc_starts (own) | three starts within 1 mV | 8e-8 mV | 4e-7 mV | 4e-7 mV | 1.4e-5 mV | 6e-7 mV | dc |
 | en_toggle (own) | started | yes | yes | yes | yes | yes | toggle |
 | ready_wake (own) | VREF within 1% at READY | 0.29% | 0.21% | 0.36% | 0.18% | 0.15% | wake |
@@ -73,6 +73,9 @@ slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
 (1) From the mismatch samples of `signoff run signoff/plumbvref.toml` in a fresh clone (2026-12-25),
 which also gave the sigma above.
 
+(2) From the model bench of `make records` (2026-12-25), which fits the Verilog-A model to the macro at each
+corner and compares the two over -20 to 85 C.
+
 The dc and loop figures at fast come from `signoff sim signoff/plumbvref.toml dc loop --samples 0`
 (2026-12-25), after the operating point at fast was repaired (design notes, operating point and sweeps).
 
@@ -83,39 +86,9 @@ above.
 
 ![Drawn core](doc/layout.png)
 
-### Datasheet figures
-
-The noise, psrr and load benches give figures that the datasheet reports and no row judges, so
-`signoff run` leaves them out. Each solves the macro's operating point from its own wake-up, as the dc
-bench does, and prints 999 for every figure when the transient, the solve or the analysis fails. The
-figures below come from `signoff sim signoff/plumbvref.toml BENCH --corner CORNER --samples 0` with the
-extracted core (2026-12-25).
-
-| Figure | typ | slow_hot | Bench |
-|---|---|---|---|
-| Output noise density at 10 Hz | 5.44 uV/√Hz | 6.40 uV/√Hz | noise |
-| Output noise density at 1 kHz | 728 nV/√Hz | 892 nV/√Hz | noise |
-| Output noise density at 100 kHz | 411 nV/√Hz | 435 nV/√Hz | noise |
-| Output noise, 10 Hz to 10 MHz | 211 uV rms | 235 uV rms | noise |
-| Supply rejection at 100 Hz | 49.4 dB | 45.1 dB | psrr |
-| Supply rejection at 10 kHz | 32.8 dB | 27.1 dB | psrr |
-| Supply rejection at 1 MHz | 36.4 dB | 35.1 dB | psrr |
-| VREF shift per nA of DC load | 0.462 mV | 0.511 mV | load |
-| Output resistance | 462 kΩ | 511 kΩ | load |
-
-The noise and psrr benches also write the noise density (nV/√Hz) and the rejection (dB) against frequency
-to `noise.data` and `psrr.data` in their run folders. The rejection is least near the loop's crossover,
-16.5 dB near 110 kHz at typ and 13.6 dB near 80 kHz at slow_hot (on the data grid of 20 points a decade).
-At 1 Hz it is 49.4 dB (3.4 mV/V), close to the line bench's 3.29 mV/V. The load bench compares two copies
-of the macro, one with a 10 nA sink on VREF, so its figures mean something only without mismatch.
-
-`make sigma` runs the dc bench with 300 mismatch samples at typ, three at a time, and `model/sigma.py`
-prints the sample count, the mean, sigma and its 95% chi-square interval (Wilson and Hilferty's
-approximation, which needs at least 30 samples). `spec/values.csv` holds only the row's sigma and its
-sample count, so the script reads each sample's VREF from its run log and stops unless its sigma equals
-signoff's. It sits in doc/ because its figure is the datasheet's, not a row's. One sample takes about
-26 s with three running together, so the 300 samples need about 45 minutes; that run has not been made
-yet.
+The datasheet, `doc/datasheet.rst`, gives these figures with their sources, and also the noise, the
+supply rejection, the DC load, the 300-sample sigma, the Verilog-A model's fit, the supply-ramp and
+supply-dip records and the yield estimate on the model, the plots and the macro's estimated area.
 
 Rows still missed, and parts not built yet, are listed in `signoff/pending`, which CI prints. The
 design notes in `doc/design_notes.rst` give the cause of each design failure met so far, and
@@ -131,20 +104,27 @@ The tests, which CI runs through `.ci/run`:
 
     make test
 
-Both need the project's sign-off command `signoff` on the PATH, ngspice 45, KLayout with the kit's
-PCells, and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`). Every target that simulates first
-draws the core into `build/gds/plumbvref_core.gds`. `make wake CORNER=slow_hot VDD=1.1 TEMP=85` runs one
-wake-up from power-down at one corner, and takes the corners of the locked limits. `make layout` draws
-the core and runs `signoff run signoff/plumbvref_core.toml` (DRC, LVS, extraction and the core's row
-with the rest of the macro around it), and `make picture` redraws `doc/layout.png`. `make plots` reruns
-tempco at the five corners and wake, loop, brownout and psrr at typical, each in a folder of its own under
-`build/plots`, and redraws the datasheet's plots (`doc/tempco.png`, `doc/wake.png`, `doc/loop.png`,
-`doc/brownout.png` and `doc/psrr.png`) with `doc/plots.py`. The plot of the supply rejection needs the
-psrr bench in `signoff/plumbvref.toml`, so until it is there `make plots` stops at `plot-psrr`, after the
-other four. Only a `SIGNOFF PASS` verdict of `signoff run signoff/plumbvref.toml` signs the
-macro off. Until then the run ends in `SIGNOFF OPEN`, with every open item in `signoff/pending`.
+Both need the project's sign-off command `signoff` on the PATH, ngspice 45, OpenVAF, KLayout with the
+kit's PCells, and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`). The tests use Debian's
+python3-pytest, and the plots python3-matplotlib. Only a `SIGNOFF PASS` verdict of `signoff run
+signoff/plumbvref.toml` signs the macro off. Until then the run ends in `SIGNOFF OPEN`, with every open
+item in `signoff/pending`.
 
-`make sigma SIGMA_SAMPLES=N SIGMA_JOBS=J` gives the mismatch sigma of VREF for the datasheet (above).
+Every target that simulates first draws the core into `build/gds/plumbvref_core.gds`. The other targets:
+
+| Target | What it does |
+|---|---|
+| `make wake CORNER=slow_hot VDD=1.1 TEMP=85` | one wake-up from power-down at one corner of the locked limits |
+| `make model CORNER=slow` | fits the Verilog-A model at one corner, compiles it with OpenVAF and compares it with the transistors |
+| `make layout` | `signoff run signoff/plumbvref_core.toml`: DRC, LVS, extraction and the core's row with the macro around it |
+| `make picture` | redraws `doc/layout.png` |
+| `make sigma` | 300 mismatch samples of the dc bench at typ, and the sigma with its 95% interval (about 45 minutes) |
+| `make records` | the model at every corner, then supply ramps of 1 us to 10 ms and supply dips on it, into `doc/model_records.rst` |
+| `make yield` | 10,000 samples of the model for the output window and the wake-up, spread by the dc samples of `make sigma` and 30 wake samples at slow, into `doc/model_yield.rst` |
+| `make plots` | reruns tempco at the five corners and wake, loop, brownout and psrr at typ, and redraws the datasheet's plots with `doc/plots.py` |
+
+The files that `make records`, `make yield`, `make plots` and `make picture` write under doc/ are generated
+and committed with their generators.
 
 ## Layout of the project
 
@@ -153,6 +133,7 @@ macro off. Until then the run ends in `SIGNOFF OPEN`, with every open item in `s
 | netlist/ | one SPICE subcircuit a block, and the top cell `plumbvref` |
 | layout/ | the KLayout script that draws the core, and the one that draws its picture |
 | bench/ | ngspice decks, one a figure group |
+| model/ | the Verilog-A model, the model bench that fits and compares it, the records and yield on it, and the sigma script |
 | signoff/ | the sign-off configurations of the macro and of the drawn core, the copies of the locked limits, and the pending list |
-| doc/ | design review table, design notes, the layout picture, and the datasheet's plots with the script that draws them |
-| tests/ | pytest tests of the Makefile and of the benches' measurements, with inputs in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | datasheet, design review table, design notes, the plots with the script that draws them, and the layout picture |
+| tests/ | pytest tests of the Makefile, the benches' measurements, the model's scripts and the plots, with inputs in tests/cases/ and planted faults in tests/faults/ |

@@ -204,13 +204,11 @@ end
 """)
 
 
-def wake_deck(header, netlist):
-    """A wake-up at the corner's temperature, measured as the wake bench does."""
-    return ("plumbvref model fit, wake-up\n" + includes(header, netlist) + MACRO.format(edge=10, edge_end=10.002)
-            + f"""
+def wake_measure(setup):
+    """A 70 us wake-up from an EN edge at 10 us, measured as the wake bench does, after the control lines setup."""
+    return f"""
 .control
-set num_threads=1
-save v(vdd) v(en) v(vref) v(ready) i(vmacro)
+{setup}save v(vdd) v(en) v(vref) v(ready) i(vmacro)
 tran 10n 70u
 let vhigh = v(en) gt (vecmax(v(vdd)) / 2)
 let tedge = vecmin(vhigh * time + (1 - vhigh) * 1)
@@ -225,7 +223,12 @@ let vrefsettle = 1e6 * (tsettle - tedge)
 echo "vref_settle_us = $&vrefsettle"
 .endc
 .end
-""")
+"""
+
+
+def wake_deck(header, netlist):
+    return ("plumbvref model fit, wake-up\n" + includes(header, netlist) + MACRO.format(edge=10, edge_end=10.002)
+            + wake_measure("set num_threads=1\n"))
 
 
 def model_instance(parameters, supply, enable=None):
@@ -257,25 +260,8 @@ end
 
 def model_wake_deck(osdi, vdd, temperature, parameters):
     enable = f"pwl(0 0 10u 0 10.002u {vdd})"
-    return "plumbvref model wake-up\n" + model_instance(parameters, vdd, enable) + f"""
-.control
-pre_osdi {osdi}
-option temp = {temperature}
-save v(vdd) v(en) v(vref) v(ready) i(vmacro)
-tran 10n 70u
-let vhigh = v(en) gt (vecmax(v(vdd)) / 2)
-let tedge = vecmin(vhigh * time + (1 - vhigh) * 1)
-set edge = "$&tedge"
-set readyfrom = "$&tedge"
-set powerdown = 1
-.endc
-.include {ROOT / 'bench' / 'settle.inc'}
-.control
-let vrefsettle = 1e6 * (tsettle - tedge)
-echo "vref_settle_us = $&vrefsettle"
-.endc
-.end
-"""
+    return ("plumbvref model wake-up\n" + model_instance(parameters, vdd, enable)
+            + wake_measure(f"pre_osdi {osdi}\noption temp = {temperature}\n"))
 
 
 # RUNS

@@ -18,7 +18,6 @@ LOAD_SINK = 10e-9      # A, on VREF in the run for the source resistance
 SETTLE_BAND = 0.01
 READY_WINDOW = 0.005   # the model's default ready_window
 DRIFT_LIMIT = 20e-6    # V over the last 2 us of a settled reading, as in the tempco bench
-LN_BAND = math.log(1 / SETTLE_BAND)
 
 PARAMETER_NAMES = ("vbe_cold", "vbe_room", "vbe_hot", "t_cold", "t_room", "t_hot", "ptat_room", "ptat_slope",
                    "bridge", "tau_wake", "tau_ready", "r_out", "idd", "ipd", "v_nominal")

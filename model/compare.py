@@ -266,7 +266,7 @@ def model_wake_deck(osdi, vdd, temperature, parameters):
 # RUNS
 
 def run_ngspice(folder, name, deck):
-    path = folder / f"{name}.sp"
+    path = (folder / f"{name}.sp").resolve()
     path.write_text(deck)
     run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(run.stdout + run.stderr)

@@ -171,6 +171,7 @@ def main(argv=None):
     parser.add_argument("--work", type=Path, required=True, help="folder for the model's decks and logs")
     parser.add_argument("--command", default="make records", help="the command named in the output")
     arguments = parser.parse_args(argv)
+    arguments.work = arguments.work.resolve()
     arguments.work.mkdir(parents=True, exist_ok=True)
     osdi = compare.compile_model(arguments.work)
 

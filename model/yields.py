@@ -170,6 +170,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--command", default="make yield")
     arguments = parser.parse_args(argv)
+    arguments.work = arguments.work.resolve()
     arguments.work.mkdir(parents=True, exist_ok=True)
 
     # SPREADS

@@ -127,7 +127,8 @@ def ramp_rows(results):
     rows = []
     for (corner, ramp), figures in results.items():
         started = "yes" if figures["started"] > 0.5 else "no"
-        rows.append((corner, f"{ramp * 1e6:g} us", started, number(figures["t_wake_us"], "{:.1f}"),
+        length = f"{ramp * 1e3:g} ms" if ramp >= 1e-3 else f"{ramp * 1e6:g} us"
+        rows.append((corner, length, started, number(figures["t_wake_us"], "{:.1f}"),
                      number(figures["vref_err_at_ready_pct"], "{:.2f}"), f"{figures['vref_final']:.4f}"))
     return rows
 
@@ -203,7 +204,8 @@ def main(argv=None):
             "transistors.\n\n"
             + rst_table(("Parameter", *CORNERS), fit_rows(fitted, compared)) + "\n"
             f"Supply ramps on the model, EN tied to VDD (`{arguments.command}`, {today}). The wake-up time runs from "
-            "the end of the ramp; started means VREF within 1% and READY high 20 us after it.\n\n"
+            "the end of the ramp, and is 0 where READY was high before the ramp ended. Started means VREF within 1% "
+            "and READY high 20 us after the end of the ramp.\n\n"
             + rst_table(("Corner", "Ramp", "Started", "Wake-up (us)", "VREF error at READY (%)", "VREF (V)"),
                         ramp_rows(ramps))
             + f"\nSupply dips on the model from the corner's supply, with 1 us edges (`{arguments.command}`, {today}). "

@@ -223,11 +223,11 @@ Limits are the specification's. Rows marked (own) are ours.
      - A
    * - Model against transistors, -20 to 85 C
      - 3
-     - @@err_typ@@
-     - @@err_slow@@
-     - @@err_fast@@
-     - @@err_slow_hot@@
-     - @@err_fast_cold@@
+     - 0.145
+     - 0.136
+     - 0.210
+     - 0.136
+     - 0.210
      - mV
      - M
      - E

@@ -352,3 +352,11 @@ The model's READY window is now 0.5% of the regulated value, close to VREF's err
 READY rises (0.15 to 0.36%), and the flag falls within 5 ns. The worst error with READY high in the
 dips is then under 1% at every corner. The READY delay is fitted so that READY still rises at the
 macro's wake-up time.
+
+The first model bench took the source resistance as 550 kΩ, the plan's figure, at every corner. At
+fast_cold VREF settles to 1% in 4.63 us, faster than 550 kΩ with 2 pF alone would allow (5.07 us), so
+the fit of the wake pole had no solution and the bench stopped. The load bench reads 415 to 511 kΩ over
+the corners. The model bench now measures the source resistance at its corner, from a 10 nA DC sink on
+VREF at 27 C. A first try put the loaded macro beside the unloaded one in the run at three temperatures,
+and at 85 C the two macros found no transient start ('timestep too small'). The loaded macro now runs
+alone at 27 C.

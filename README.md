@@ -57,7 +57,7 @@ slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
 | ramp, 1 us and 1 ms | started | both | both | both | both | both | ramp |
 | idd | at most 30 uA | 20.4 | 16.4 | 26.0 | 20.1 | 21.5 | wake |
 | ipd (stretch) | at most 50 nA at fast | 1.8 nA | 0.13 nA | 48.8 nA | 3.6 nA | 3.4 nA | wake |
-| model | at most 3 mV | @@err_typ@@ mV (2) | @@err_slow@@ | @@err_fast@@ | @@err_slow_hot@@ | @@err_fast_cold@@ | model |
+| model | at most 3 mV | 0.145 mV (2) | 0.136 | 0.210 | 0.136 | 0.210 | model |
 | dc_starts (own) | three starts within 1 mV | 8e-8 mV | 4e-7 mV | 4e-7 mV | 1.4e-5 mV | 6e-7 mV | dc |
 | en_toggle (own) | started | yes | yes | yes | yes | yes | toggle |
 | ready_wake (own) | VREF within 1% at READY | 0.29% | 0.21% | 0.36% | 0.18% | 0.15% | wake |

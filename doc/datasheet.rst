@@ -546,13 +546,12 @@ target follows VDD less a headroom.
 The model bench ``model`` fits these parameters at each corner from runs of the macro (E): Q1's Vbe
 (node VA) and VREF at -20, 27 and 85 C, the source resistance from a 10 nA DC sink at 27 C, and the wake
 time constants from a wake-up at the corner. It then sweeps the model and the transistors over twelve
-temperatures from -20 to 85 C. ``make model CORNER=slow_hot`` runs it at one corner. The table below gives
-the fitted parameters, and the line regulation and headroom that the records add.
+temperatures from -20 to 85 C. ``make model CORNER=slow_hot`` runs it at one corner.
 
-
-The records are too long for CI and run on the model. The line regulation and the lowest regulating
+The first table below gives the fitted parameters at each corner. The supply-ramp and supply-dip records
+after it are too long for CI and run on the model. For them the line regulation and the lowest regulating
 supply at each corner come from the line and brownout benches of the same run (E), and set the model's
-``line`` and headroom.
+``line`` and headroom, which the first table also lists.
 
 .. include:: model_records.rst
 

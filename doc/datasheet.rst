@@ -40,7 +40,8 @@ No figure below comes from the schematic of the core alone. The runs, all made o
      - ``signoff sim signoff/plumbvref.toml noise psrr load --samples 0``
      - noise, supply rejection, DC load
    * - D
-     - ``make sigma`` (300 dc samples at typ)
+     - ``signoff sim signoff/plumbvref.toml dc --corner typ --samples 300 -j 3 --out build/sigma``, then
+       ``model/sigma.py build/sigma``, the two steps of ``make sigma``
      - output sigma and its interval
    * - E
      - ``make records``
@@ -439,12 +440,12 @@ because 50 samples give a sigma only to within about -16% and +25% at 95% confid
      - E
      - B
    * - Output sigma at typ, 300 samples
-     - @@sigma300@@ mV
-     - @@sigma300_low@@ to @@sigma300_high@@ mV
+     - 6.72 mV
+     - 6.23 to 7.31 mV
      - E
      - D
    * - Mean VREF of the 300 samples
-     - @@mean300@@ V
+     - 0.6610 V
      -
      - E
      - D
@@ -485,8 +486,9 @@ The plan's budget, from the kit's mismatch cards by hand, put the sigma at 7.1 m
    * - Root sum of squares
      - 7.1 mV
 
-The measured sigma lies @@budget_verdict@@ the budget. Q1 dominates, since the kit varies each npn's
-area by 10% whatever its size. Only a trim would reduce it much.
+The 300-sample sigma of 6.72 mV lies just below the budget of 7.1 mV, which is inside its 95% interval,
+so the budget holds as an estimate. Q1 dominates, since the kit varies each npn's area by 10% whatever its
+size. Only a trim would reduce it much.
 
 Wake-up and READY
 -----------------
@@ -559,6 +561,10 @@ Yield estimate
 --------------
 
 .. include:: model_yield.rst
+
+No sample failed, so the estimate can say no more than its bound. The nearer edge of the window lies
+9.1 sigma below the mean VREF at typ (0.6610 V with 6.73 mV), and the 20 us limit 23 sigma above the mean
+wake-up at slow (13.47 us with 0.288 us), so a failure would need a tail far from normal.
 
 Area
 ----

@@ -112,8 +112,10 @@ The tests, which CI runs through `.ci/run`:
 Both need the project's sign-off command `signoff` on the PATH, ngspice 45, OpenVAF, KLayout with the
 kit's PCells, and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`). The tests use Debian's
 python3-pytest, and the plots python3-matplotlib. Only a `SIGNOFF PASS` verdict of `signoff run
-signoff/plumbvref.toml` signs the macro off. Until then the run ends in `SIGNOFF OPEN`, with every open
-item in `signoff/pending`.
+signoff/plumbvref.toml` signs the macro off. `.ci/run` in a fresh clone (2026-12-25) ended in `SIGNOFF PASS`
+for both configurations. One item of the specification stays open in `signoff/pending`, which gates no
+check: a script of our own for two of the kit's rules, which signoff's DRC already checks with the kit's
+decks.
 
 Every target that simulates first draws the core into `build/gds/plumbvref_core.gds`. The other targets:
 

@@ -93,27 +93,8 @@ else
     set vrefend = "$&vrefend"
 
     * HANDBACK
-    * QB, the node of the eight Q0 units, gets no nodeset. With one, at any value, Newton on the extracted
-    * core at fast ended with every node at its transient value and the iterations exhausted. The core's
-    * other internal nodes keep theirs: without them Newton diverged at slow_hot.
-    wrnodev handback.ic
-    echo "* operating point from the settled transient" > handback.sp
-    fopen icfile handback.ic r
-    fread line $icfile length
-    while $length >= 0
-      strslice head "$line" 0 3
-      strcmp other "$head" ".ic"
-      strstr incore "$line" ".xcore.qb)"
-      if ($other = 0) and ($incore lt 0)
-        strslice rest "$line" 4 200
-        echo ".nodeset $rest" >> handback.sp
-      end
-      fread line $icfile length
-    end
-    fclose $icfile
-    echo ".include run.sp" >> handback.sp
-    echo ".options sparse" >> handback.sp
-    source handback.sp
+    * Every node but QB becomes a nodeset of a second deck, which is sourced.
+.include bench/handback.inc
   end
   echo "noise_10_nv = $noise10"
   echo "noise_1k_nv = $noise1k"

@@ -25,8 +25,8 @@ xload READYBUF READY VDD VSS sg13g2_buf_1
 * every node as a nodeset into handback.sp, which includes this deck again (signoff runs it as run.sp),
 * and the operating point pass solves from there with Newton and gmin stepping only. The transient
 * fallback is off (optran step 0), so a failed solve stops the run with an error.
-* The rejection is printed in positive dB. Its failing value of 999 dB would read as a good figure, so a
-* reader must take it as no result.
+* The rejection is printed in positive dB, and -999 dB where no figure was found, so that a failed run
+* never reads as a good rejection.
 if $?handback
 
   * OPERATING POINT PASS
@@ -49,11 +49,11 @@ if $?handback
       let rejection = -db(v(vref))
 
       * REJECTION AT THREE FREQUENCIES
-      * Each frequency is a point of the grid above. A point found more than 0.1% away leaves 999.
+      * Each frequency is a point of the grid above. A point found more than 0.1% away leaves -999.
       let hertz = real(frequency)
       foreach target 100 10k 1meg
         let point = floor(mean(hertz lt 0.999 * $target) * length(hertz) + 0.5)
-        set picked = 999
+        set picked = -999
         if point lt length(hertz)
           if abs(hertz[point] / $target - 1) lt 1e-3
             let value = rejection[point]
@@ -77,9 +77,9 @@ else
   * TRANSIENT PASS
   set handback
   set solved = 0
-  set psrr100 = 999
-  set psrr10k = 999
-  set psrr1meg = 999
+  set psrr100 = -999
+  set psrr10k = -999
+  set psrr1meg = -999
   optran 1 1 1 0 1u 0
   save v(vref)
   tran 10n 50u uic
@@ -89,27 +89,8 @@ else
     set vrefend = "$&vrefend"
 
     * HANDBACK
-    * QB, the node of the eight Q0 units, gets no nodeset. With one, at any value, Newton on the extracted
-    * core at fast ended with every node at its transient value and the iterations exhausted. The core's
-    * other internal nodes keep theirs: without them Newton diverged at slow_hot.
-    wrnodev handback.ic
-    echo "* operating point from the settled transient" > handback.sp
-    fopen icfile handback.ic r
-    fread line $icfile length
-    while $length >= 0
-      strslice head "$line" 0 3
-      strcmp other "$head" ".ic"
-      strstr incore "$line" ".xcore.qb)"
-      if ($other = 0) and ($incore lt 0)
-        strslice rest "$line" 4 200
-        echo ".nodeset $rest" >> handback.sp
-      end
-      fread line $icfile length
-    end
-    fclose $icfile
-    echo ".include run.sp" >> handback.sp
-    echo ".options sparse" >> handback.sp
-    source handback.sp
+    * Every node but QB becomes a nodeset of a second deck, which is sourced.
+.include bench/handback.inc
   end
   echo "psrr_100_db = $psrr100"
   echo "psrr_10k_db = $psrr10k"

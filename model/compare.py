@@ -18,6 +18,7 @@ LOAD_SINK = 10e-9      # A, on VREF in the run for the source resistance
 SETTLE_BAND = 0.01
 READY_WINDOW = 0.005   # the model's default ready_window
 DRIFT_LIMIT = 20e-6    # V over the last 2 us of a settled reading, as in the tempco bench
+STARTED = 0.3          # V, below which VREF sits at the core's zero-current state, as in the dc bench
 
 PARAMETER_NAMES = ("vbe_cold", "vbe_room", "vbe_hot", "t_cold", "t_room", "t_hot", "ptat_room", "ptat_slope",
                    "bridge", "tau_wake", "tau_ready", "r_out", "idd", "ipd", "v_nominal")
@@ -45,6 +46,10 @@ def read_points(text, temperatures):
             raise ModelError(f"garbled point line: {line.strip()}")
         if not all(math.isfinite(value) for value in (temperature, vref, va, drift)):
             raise ModelError(f"point line with a value that is not a number: {line.strip()}")
+        # A macro left at zero current reads VREF = VA = 0, which a fit and its model would follow to an
+        # error of zero.
+        if not vref > STARTED:
+            raise ModelError(f"the macro did not start at {temperature:g} C: VREF = {vref:.4g} V")
         if drift > DRIFT_LIMIT:
             raise ModelError(f"VREF at {temperature:g} C has not settled: it moved {drift * 1e6:.1f} uV")
         points[temperature] = (vref, va)

@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -9,21 +8,21 @@ ROOT = Path(__file__).resolve().parents[1]
 DECKS = ["dc", "loop", "noise", "psrr", "load"]
 
 
-def handback(text):
-    """The lines of a deck's control section that turn the transient's last point into nodesets."""
-    lines = text.splitlines()
-    start = next(i for i, line in enumerate(lines) if line.strip() == "* HANDBACK")
-    end = next(i for i in range(start, len(lines)) if lines[i].strip().startswith("source handback.sp"))
-    return [line.strip() for line in lines[start + 1:end + 1]]
+def handback():
+    """The control lines, shared by every deck, that turn the transient's last point into nodesets."""
+    return (ROOT / "bench/handback.inc").read_text()
 
 
 def optran_calls(text):
     return [line.split()[1:] for line in text.splitlines() if line.strip().startswith("optran ")]
 
 
-@pytest.mark.parametrize("name", DECKS[1:])
-def test_every_deck_hands_back_as_dc_does(name):
-    assert handback((ROOT / "bench/dc.sp").read_text()) == handback((ROOT / f"bench/{name}.sp").read_text())
+@pytest.mark.parametrize("name", DECKS)
+def test_every_deck_hands_back_from_its_transient_pass(name):
+    text = (ROOT / f"bench/{name}.sp").read_text()
+    transient = text[text.index("* TRANSIENT PASS"):]
+    assert transient.count("\n.include bench/handback.inc\n") == 1
+    assert text.count("handback.inc") == 1 and "wrnodev" not in text
 
 
 @pytest.mark.parametrize("name", DECKS)
@@ -91,9 +90,8 @@ def run(folder, deck):
     return done.stdout + done.stderr
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_handback_keeps_each_start_in_its_own_state(tmp_path):
-    deck = LATCHES.replace("{handback}", "\n".join(handback((ROOT / "bench/dc.sp").read_text())))
+    deck = LATCHES.replace("{handback}", handback())
     found = re.search(r"states = (\S+) (\S+)", run(tmp_path, deck))
     assert found, "the operating point pass printed nothing"
     low, high = map(float, found.groups())
@@ -101,7 +99,6 @@ def test_handback_keeps_each_start_in_its_own_state(tmp_path):
     assert (tmp_path / "handback.sp").read_text().count(".nodeset ") == 5
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_a_solve_from_scratch_puts_both_latches_in_one_state(tmp_path):
     deck = LATCHES.replace(".ic v(qa)=0 v(qb)=1\n", "").replace("{handback}", "source run.sp")
     found = re.search(r"states = (\S+) (\S+)", run(tmp_path, deck))

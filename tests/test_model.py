@@ -45,6 +45,11 @@ def test_a_garbled_point_fails(line):
         compare.read_points(line + "\n", (-20.0,))
 
 
+def test_a_macro_at_zero_current_fails():
+    with pytest.raises(compare.ModelError, match="did not start at 85 C"):
+        compare.read_points("point 27 0.66 0.68 0\npoint 85 2e-6 1e-6 0\n", (27.0, 85.0))
+
+
 def test_an_unsettled_reading_fails():
     with pytest.raises(compare.ModelError, match="not settled"):
         compare.read_points("point 27 0.66 0.68 5e-5\n", (27.0,))

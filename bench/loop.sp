@@ -21,6 +21,10 @@ xcweni ENI VSS cparasitic c=30f
 xcwenb ENB VSS cparasitic c=30f
 .ends plumbvref_opened
 
+* LOAD
+* The phase margin row holds 2 pF on VREF, and a row of its own sets a heavier load by this parameter.
+.param cload = 2p
+
 * SUPPLIES
 * Each source has a DC value for the operating point pass and a ramp for the transient pass, which starts
 * from zero (uic) and needs no operating point of its own.
@@ -39,7 +43,7 @@ vwake WAKE 0 dc 0 pwl(0 0 1u {vdd} 4u {vdd} 4.002u 0)
 * Two copies take the two injections in one AC run, so that the operating point is solved once.
 xdrive1 EN1 WAKE VDD VSS sg13g2_inv_1
 xdut1 VDD VSS EN1 VREF1 READY1 PG1 PGAMP1 plumbvref_opened
-cload1 VREF1 VSS 2p
+cload1 VREF1 VSS {cload}
 xload1 READYBUF1 READY1 VDD VSS sg13g2_buf_1
 vinject1 PROBE1 PGAMP1 dc 0 ac 1
 vjoin1 PG1 PROBE1 dc 0
@@ -47,7 +51,7 @@ vjoin1 PG1 PROBE1 dc 0
 * CURRENT INJECTION
 xdrive2 EN2 WAKE VDD VSS sg13g2_inv_1
 xdut2 VDD VSS EN2 VREF2 READY2 PG2 PGAMP2 plumbvref_opened
-cload2 VREF2 VSS 2p
+cload2 VREF2 VSS {cload}
 xload2 READYBUF2 READY2 VDD VSS sg13g2_buf_1
 vinject2 PROBE2 PGAMP2 dc 0
 iinject2 VSS PROBE2 dc 0 ac 1

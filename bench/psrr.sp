@@ -66,6 +66,9 @@ if $?handback
       set psrr10k = "$rejection10k"
       set psrr1meg = "$rejection1meg"
 
+      * LOWEST REJECTION
+.include bench/rejection.inc
+
       set wr_singlescale
       set wr_vecnames
       wrdata psrr.data rejection
@@ -80,6 +83,7 @@ else
   set psrr100 = -999
   set psrr10k = -999
   set psrr1meg = -999
+  set psrrmin = -999
   optran 1 1 1 0 1u 0
   save v(vref)
   tran 10n 50u uic
@@ -95,6 +99,7 @@ else
   echo "psrr_100_db = $psrr100"
   echo "psrr_10k_db = $psrr10k"
   echo "psrr_1meg_db = $psrr1meg"
+  echo "psrr_min_db = $psrrmin"
 
 end
 .endc

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-DECKS = ["dc", "tempco", "line", "loop", "wake", "ramp", "toggle", "brownout", "noise", "psrr", "load"]
+DECKS = ["dc", "tempco", "line", "loop", "wake", "ramp", "toggle", "brownout", "noise", "psrr", "load", "step"]
 
 
 def statements(text):
@@ -54,7 +54,11 @@ def test_deck_drives_the_macro_as_a_system_would(name):
     assert macros
     for words in macros:
         vref, ready = words[4], words[5]
-        assert any(re.fullmatch(rf"cload\w* {vref} VSS 2p", line) for line in lines)
+        # A load may be the parameter cload, whose default must then be 2 pF.
+        loads = [line for line in lines if re.fullmatch(rf"cload\w* {vref} VSS (2p|{{cload}})", line)]
+        assert loads
+        if any(line.endswith("{cload}") for line in loads):
+            assert ".param cload = 2p" in lines
         assert any(re.fullmatch(rf"xload\w* \w+ {ready} \w+ VSS sg13g2_buf_1", line) for line in lines)
 
 
@@ -62,3 +66,16 @@ def test_deck_drives_the_macro_as_a_system_would(name):
 def test_deck_sets_no_models_or_seed_of_its_own(name):
     lines = [line.lower() for line in statements((ROOT / f"bench/{name}.sp").read_text())]
     assert not any(line.startswith(".lib") or "setseed" in line for line in lines)
+
+
+def test_loop_bench_loads_both_copies_by_the_parameter():
+    lines = statements((ROOT / "bench/loop.sp").read_text())
+    assert "cload1 VREF1 VSS {cload}" in lines and "cload2 VREF2 VSS {cload}" in lines
+    assert [line for line in lines if line.startswith(".param cload")] == [".param cload = 2p"]
+
+
+@pytest.mark.parametrize("old, new", [(".param cload = 2p", ".param cload = 10p"), ("VREF2 VSS {cload}", "VREF2 VSS 2p")])
+def test_loop_load_check_notices_a_change(old, new, tmp_path):
+    lines = statements((ROOT / "bench/loop.sp").read_text().replace(old, new))
+    assert not ("cload1 VREF1 VSS {cload}" in lines and "cload2 VREF2 VSS {cload}" in lines
+                and [line for line in lines if line.startswith(".param cload")] == [".param cload = 2p"])

@@ -2,13 +2,13 @@ plumbvref supply sweep
 .include netlist/plumbvref.sp
 
 * SUPPLY STAIRCASE
-* The macro wakes at the corner's supply. VDD then falls to 1.1 V for 30 us and climbs in eleven steps of
-* 20 mV to 1.32 V, each held for 20 us, since VREF takes about 15 us to settle within 1 uV after a step.
+* The macro wakes at the corner's supply. VDD then falls to 1.1 V for 100 us and climbs in eleven steps of
+* 20 mV to 1.32 V, each held for 100 us. The amplifier's bias follows the supply through a low-pass of
+* 20 to 35 us, and a hold of 20 us read the line regulation at slow_hot 1.7 mV/V high.
 * One source feeds the macro and its EN driver, so that EN follows the supply.
-vsupply VDD 0 pwl(0 {vdd} 30u {vdd} 31u 1.1 60u 1.1
-+ 61u 1.12 80u 1.12 81u 1.14 100u 1.14 101u 1.16 120u 1.16 121u 1.18 140u 1.18
-+ 141u 1.2 160u 1.2 161u 1.22 180u 1.22 181u 1.24 200u 1.24 201u 1.26 220u 1.26
-+ 221u 1.28 240u 1.28 241u 1.3 260u 1.3 261u 1.32 280u 1.32)
+vsupply VDD 0 pwl(0 {vdd} 30u {vdd} 31u 1.1 130u 1.1 131u 1.12 230u 1.12 231u 1.14 330u 1.14
++ 331u 1.16 430u 1.16 431u 1.18 530u 1.18 531u 1.20 630u 1.20 631u 1.22 730u 1.22 731u 1.24
++ 830u 1.24 831u 1.26 930u 1.26 931u 1.28 1030u 1.28 1031u 1.30 1130u 1.30 1131u 1.32 1230u 1.32)
 vground VSS 0 0
 ven ENN 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
 xdrive EN ENN VDD VSS sg13g2_inv_1
@@ -21,11 +21,11 @@ xload READYBUF READY VDD VSS sg13g2_buf_1
 * depending on the step and on the solver options. A plateau whose last 2 us still move by more than 20 uV
 * from the 2 us before has not settled, and makes the figure 999.
 save v(vref)
-tran 10n 280u
+tran 10n 1230u
 set vmax = 0
 set vmin = 10
 set unsettled = 0
-foreach tend 60u 80u 100u 120u 140u 160u 180u 200u 220u 240u 260u 280u
+foreach tend 130u 230u 330u 430u 530u 630u 730u 830u 930u 1030u 1130u 1230u
   let plateau = (time ge ($tend - 2u)) * (time le $tend)
   let level = mean(v(vref) * plateau) / mean(plateau)
   let before = (time ge ($tend - 4u)) * (time lt ($tend - 2u))

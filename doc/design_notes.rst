@@ -339,6 +339,101 @@ The dc deck on the extracted core first stopped with an unknown subcircuit sg13g
 configuration lists the core alone, so the ready block comes in through the spice includes and its
 standard cells must come with it. The configuration now includes the kit's standard-cell netlist as well.
 
+Supply rejection and the bias hold
+----------------------------------
+
+A supply step of 60 mV in 1 us moved VREF by 1.26% at slow_hot, and the supply rejection fell to 16.5 dB
+near 110 kHz at typ and 13.6 dB near 80 kHz at slow_hot (``signoff sim signoff/plumbvref.toml psrr
+--samples 0``, 2026-12-25, rejection read from ``psrr.data``). The cause was not the Miller capacitor's
+slewing but the second-stage sink. NT comes from a resistor to VDD, so the sink current rose by about
+100% per volt of supply, 6% in a 60 mV step. Above the crossover the Miller capacitor ties X to PG, the
+second stage acts as a diode of 1/gm of the common-source pMOS, and PG moved away from VDD by n Vt times
+that fraction, which is the same whatever the stage current in weak inversion. Scratch runs of the psrr
+deck at typ showed it:
+
+- an ideal constant sink raised the lowest rejection from 16.5 to 28.2 dB (28.5 dB at slow_hot),
+- an ideal tail as well gave 29.9 dB,
+- 2 and 5 pF from PG to VDD, with the ideal sink, lowered it to 27.6 and 26.9 dB, so capacitance on PG
+  does not help against a step of current.
+
+The tail and the four sinks are now mirrored from BIAS, which follows NT through two long nMOS (0.15 by
+40 um, gates on VA) and a 3 pF MIM capacitor, a pole near 7 kHz. The stage currents hold through a step
+while the loop corrects PG, and their ratio still follows NT, so the DC line regulation is unchanged
+(4.54 mV/V at slow_hot from the dc bench at 1.1 and 1.32 V). Four attempts failed on the way, all in
+scratch runs or ``signoff sim`` runs of the same decks at the corners named:
+
+- The resistor's gates on ENI coupled VDD into BIAS through the channel: 12.8 dB at typ.
+- Two devices of 0.15 by 120 um left BIAS 13 mV above NT at fast, from gate leakage out of VA, and
+  still moving 46 us after the edge, so the psrr handback drifted by 0.39 mV. The offset goes with the
+  square of the length, and at 40 um it is under 2 mV.
+- Without a preset the held bias needed tens of microseconds to follow NT after the enable edge (a first
+  try held the sinks alone, through 2 MOhm of rppd): wake 30.7 us and four hand-offs at typ. Tying BIAS to NT for the first 3 us sagged NT, whose leg gives only 0.3 uA, and
+  the wake-up at slow_hot went from 15.6 to 18.4 us. A capacitor from ENI to BIAS coupled VDD again
+  (7.5 dB at fast).
+- A preset leg of one 4 um diode sat 10 mV below NT, so BIAS drifted by 1 mV after the preset, and a leg
+  of two NT units charged BIAS too slowly, two hand-offs at typ and fast.
+
+The preset is now a leg of eight rppd units into four NT diode units, which matches NT to within
+microvolts, tied to BIAS by an nMOS while SHOT is high. ENI's rising edge lifts SHOT through 0.15 pF and an
+NT sixteenth pulls it down in about 3 us. The leg draws 1.2 uA while the macro is enabled.
+
+With this, ``signoff sim signoff/plumbvref.toml dc tempco line loop wake ramp brownout toggle psrr step
+--samples 0`` (2026-12-25) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - slow_hot
+     - fast_cold
+   * - Lowest supply rejection, 1 Hz to 10 MHz (dB)
+     - 30.9
+     - 29.3
+     - 33.0
+     - 26.5
+     - 32.8
+   * - VREF error through a 60 mV step (%)
+     - 0.16
+     - 0.19
+     - 0.15
+     - 0.23
+     - 0.14
+   * - VREF error while READY is high, 1.1 to 1.32 V steps (%)
+     - 0.63
+     - 0.56
+     - 0.67
+     - 0.68
+     - 0.60
+   * - Phase margin at 2 pF (deg)
+     - 72.6
+     - 75.2
+     - 69.5
+     - 75.3
+     - 69.3
+   * - Phase margin at 10 pF (deg)
+     - 77.9
+     - 80.3
+     - 75.1
+     - 77.8
+     - 76.1
+   * - Wake-up (us)
+     - 11.4
+     - 13.6
+     - 9.7
+     - 15.5
+     - 8.7
+
+READY stayed high through both whole-range steps at every corner, so the second row is VREF's own worst
+error and READY's latency reads 0. The rejection at slow_hot has 0.5 dB of margin. The hold costs 0.3 nA
+of power-down current at fast (49.1 nA against 50) and 1.2 uA enabled (21.6 uA at typ).
+
+The line bench first read 999 at typ, fast and fast_cold and 6.25 mV/V at slow_hot, because BIAS lagged
+NT by 1.8 mV at the end of each 20 us level and VREF still carried 0.4 mV of that lag. Its levels are now
+held for 100 us.
+
 Verilog-A model
 ---------------
 

@@ -324,71 +324,81 @@ Limits are the specification's. Rows marked (own) are ours.
      - A
    * - Output noise density at 10 Hz
      -
-     - 5.44
+     - 5.43
      - 5.25
-     - 5.75
+     - 5.74
      - 6.40
-     - 4.62
+     - 4.61
      - uV/√Hz
      - E
      - C
    * - Output noise density at 1 kHz
      -
-     - 728
+     - 727
      - 696
-     - 775
+     - 772
      - 892
-     - 599
+     - 597
      - nV/√Hz
      - E
      - C
    * - Output noise density at 100 kHz
      -
+     - 400
+     - 356
+     - 454
      - 411
-     - 370
-     - 464
-     - 435
-     - 355
+     - 353
      - nV/√Hz
      - E
      - C
    * - Output noise, 10 Hz to 10 MHz
      -
-     - 211
-     - 194
-     - 234
-     - 235
-     - 190
+     - 205
+     - 187
+     - 228
+     - 226
+     - 185
      - uV rms
      - E
      - C
    * - Supply rejection at 100 Hz
      -
-     - 49.4
-     - 55.1
+     - 49.3
+     - 55.0
      - 50.8
      - 45.1
-     - 53.8
+     - 53.7
      - dB
      - E
      - C
    * - Supply rejection at 10 kHz
      -
-     - 32.8
-     - 31.6
-     - 34.2
-     - 27.1
-     - 38.7
+     - 35.4
+     - 36.4
+     - 36.3
+     - 33.2
+     - 39.3
      - dB
      - E
      - C
    * - Supply rejection at 1 MHz
      -
-     - 36.4
-     - 35.1
-     - 37.9
-     - 35.1
-     - 37.3
+     - 33.2
+     - 32.9
+     - 33.7
+     - 33.3
+     - 33.0
+     - dB
+     - E
+     - C
+   * - Lowest supply rejection, 1 Hz to 10 MHz (own)
+     - 26
+     - 30.9
+     - 29.3
+     - 33.0
+     - 26.5
+     - 32.8
      - dB
      - E
      - C
@@ -416,7 +426,7 @@ Limits are the specification's. Rows marked (own) are ours.
 The noise comes from ``.noise`` on the operating point of a settled start (ngspice's devices are silent
 in a transient), integrated from 10 Hz to 10 MHz, where the 2 pF load has long rolled it off. Below 1 kHz
 it is flicker noise of the amplifier and mirrors. The supply rejection is least near the loop's
-crossover: 16.5 dB near 110 kHz at typ and 13.6 dB near 80 kHz at slow_hot. The DC load figures come from
+crossover: 30.9 dB near 80 kHz at typ and 26.5 dB near 70 kHz at slow_hot. The DC load figures come from
 two macros of one run, one with a 10 nA sink on VREF, so they hold without mismatch only.
 
 Mismatch

@@ -426,8 +426,10 @@ With this, ``signoff sim signoff/plumbvref.toml dc tempco line loop wake ramp br
      - 15.5
      - 8.7
 
-READY stayed high through both whole-range steps at every corner, so the second row is VREF's own worst
-error and READY's latency reads 0. The rejection at slow_hot has 0.5 dB of margin. The hold costs 0.3 nA
+The present READY falls about 0.6 us after the upward step of the whole range and returns 6 to 10 us later,
+and it stays high through the downward step. Scratch copies of the same step runs that ignore READY read
+VREF's own worst error through both steps as 0.71, 0.67, 0.71, 0.83 and 0.64% in the order of the table,
+so VREF stays within 1% and READY's latency reads 0 at every corner. The rejection at slow_hot has 0.5 dB of margin. The hold costs 0.3 nA
 of power-down current at fast (49.1 nA against 50) and 1.2 uA enabled (21.6 uA at typ).
 
 The line bench first read 999 at typ, fast and fast_cold and 6.25 mV/V at slow_hot, because BIAS lagged

@@ -99,3 +99,11 @@ def test_output_at_zero_fails_by_value(tmp_path):
     figures = step(tmp_path, SUPPLY + READY + "vvref VREF 0 0\n")
     assert figures["vref_step_err_pct"] == 999
     assert figures["ready_step_err_pct"] == 999
+
+
+def test_missing_level_times_fail_by_value(tmp_path):
+    figures = run_deck(tmp_path, "supply-step measure without its level times", SUPPLY + READY + vref(),
+                       "save v(vdd) v(vref) v(ready)\ntran 20n 320u\n", "bench/step.inc")
+    assert figures.get("vref_step_err_pct", 999) == 999
+    assert figures.get("ready_step_err_pct", 999) == 999
+    assert figures.get("ready_latency_us", 999) == 999

@@ -9,7 +9,7 @@ xpd VDD VSS EN ENI ENB PG plumbvref_pd
 xcore VDD VSS PG VA VB VREF plumbvref_core
 xamp VDD VSS VB VA PGAMP NT ENI ENB plumbvref_amp
 xstartup VDD VSS PG NT KICK HEADOK ENI ENB plumbvref_startup
-xready VDD VSS PG VA VB NT KICK HEADOK ENI ENB READY plumbvref_ready
+xready VDD VSS PG VA VB VREF NT KICK HEADOK ENI ENB READY plumbvref_ready
 xcwpg PG VSS cparasitic c=20f
 xcwva VA VSS cparasitic c=12f
 xcwvb VB VSS cparasitic c=12f

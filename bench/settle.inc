@@ -65,6 +65,13 @@ if nrises gt 0.5
   let errready = 100 * abs(vatready - vfinal) / vfinal
 end
 
+* VREF WHILE READY IS HIGH
+let errhigh = 999
+let highafter = rdy * (time ge tready)
+if vecmax(highafter) gt 0.5
+  let errhigh = 100 * vecmax(highafter * abs(v(vref) - vfinal)) / vfinal
+end
+
 * SUPPLY CURRENTS
 let lastfive = time ge (tend - 5u)
 let idd = -1e6 * mean(i(vmacro) * lastfive) / mean(lastfive)
@@ -76,6 +83,7 @@ echo "t_wake_us = $&twake"
 echo "started = $&started"
 echo "vref_err_at_ready_pct = $&errready"
 echo "ready_max_before_v = $&readybefore"
+echo "ready_err_max_pct = $&errhigh"
 echo "idd_ua = $&idd"
 if $powerdown gt 0.5
   echo "ipd_na = $&ipd"

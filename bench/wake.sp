@@ -13,8 +13,9 @@ ven ENN 0 pwl(0 {vdd} 10u {vdd} 10.002u 0)
 xdrive EN ENN VDRV VSS sg13g2_inv_1
 
 * MACRO AND LOADS
+.param cload = 2p
 xdut VDD VSS EN VREF READY plumbvref
-cload VREF VSS 2p
+cload VREF VSS {cload}
 xload READYBUF READY VDRV VSS sg13g2_buf_1
 
 * MB PROBE

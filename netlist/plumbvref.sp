@@ -6,7 +6,7 @@ xpd VDD VSS EN ENI ENB PG plumbvref_pd
 xcore VDD VSS PG VA VB VREF plumbvref_core
 xamp VDD VSS VB VA PG NT ENI ENB plumbvref_amp
 xstartup VDD VSS PG NT KICK HEADOK ENI ENB plumbvref_startup
-xready VDD VSS PG VA VB NT KICK HEADOK ENI ENB READY plumbvref_ready
+xready VDD VSS PG VA VB VREF NT KICK HEADOK ENI ENB READY plumbvref_ready
 
 * WIRE LOADS
 * Wires between the blocks only, at roughly 0.1 fF per um of Metal2 over field, with the blocks beside a

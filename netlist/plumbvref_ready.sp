@@ -1,8 +1,73 @@
 * plumbvref ready flag
-.subckt plumbvref_ready VDD VSS PG VA VB NT KICK HEADOK ENI ENB READY
+.subckt plumbvref_ready VDD VSS PG VA VB VREF NT KICK HEADOK ENI ENB READY
 
-* WINDOW
-* A pair on VA and VB with the VB side 30% wider. WOUT falls once VA - VB is below n Vt ln(1.3),
+* REPLICA
+* The output leg again at twice the current and half the resistance: two MO-sized copies into R1 and the
+* bridge built from units half as long. Both bridge arms go to VA, which Q1 holds stiff, so VB carries
+* nothing of the replica. REP follows the core current within a few hundred nanoseconds, while VREF
+* moves on its own pole of about 460 kOhm times the load.
+xrep_copy1 REPHI PG VDD VDD sg13_lv_pmos w=4u l=12u           ; equal to MO
+xrep_copy2 REPHI PG VDD VDD sg13_lv_pmos w=4u l=12u
+xrep_high REPHI REP VSS rppd w=0.5u l=13.5u b=0                ; 7 kOhm, the copy current puts REPHI 0.6% above REP
+xrep_low REP REPLO VSS rppd w=0.5u l=7.3u b=0                  ; 3.85 kOhm, 0.6% of R1 below REP, taken out of its first unit
+xrep_r1_1 REPLO REP1_1 VSS rppd w=0.5u l=89.56u b=0            ; R1 in 13 units, the first shortened by the tap above. 96.86 um holds half a core unit, contacts included
+xrep_r1_2 REP1_1 REP1_2 VSS rppd w=0.5u l=96.86u b=0
+xrep_r1_3 REP1_2 REP1_3 VSS rppd w=0.5u l=96.86u b=0
+xrep_r1_4 REP1_3 REP1_4 VSS rppd w=0.5u l=96.86u b=0
+xrep_r1_5 REP1_4 REP1_5 VSS rppd w=0.5u l=96.86u b=0
+xrep_r1_6 REP1_5 REP1_6 VSS rppd w=0.5u l=96.86u b=0
+xrep_r1_7 REP1_6 REP1_7 VSS rppd w=0.5u l=96.86u b=0
+xrep_r1_8 REP1_7 REP1_8 VSS rppd w=0.5u l=96.86u b=0
+xrep_r1_9 REP1_8 REP1_9 VSS rppd w=0.5u l=96.86u b=0
+xrep_r1_10 REP1_9 REP1_10 VSS rppd w=0.5u l=96.86u b=0
+xrep_r1_11 REP1_10 REP1_11 VSS rppd w=0.5u l=96.86u b=0
+xrep_r1_12 REP1_11 REP1_12 VSS rppd w=0.5u l=96.86u b=0
+xrep_r1_13 REP1_12 VSS VSS rppd w=0.5u l=96.86u b=0
+xrep_bridge1 VA REPB_1 VSS rppd w=0.5u l=96.86u b=0            ; R2 in parallel with R3 at half scale, 12 units
+xrep_bridge2 REPB_1 REPB_2 VSS rppd w=0.5u l=96.86u b=0
+xrep_bridge3 REPB_2 REPB_3 VSS rppd w=0.5u l=96.86u b=0
+xrep_bridge4 REPB_3 REPB_4 VSS rppd w=0.5u l=96.86u b=0
+xrep_bridge5 REPB_4 REPB_5 VSS rppd w=0.5u l=96.86u b=0
+xrep_bridge6 REPB_5 REPB_6 VSS rppd w=0.5u l=96.86u b=0
+xrep_bridge7 REPB_6 REPB_7 VSS rppd w=0.5u l=96.86u b=0
+xrep_bridge8 REPB_7 REPB_8 VSS rppd w=0.5u l=96.86u b=0
+xrep_bridge9 REPB_8 REPB_9 VSS rppd w=0.5u l=96.86u b=0
+xrep_bridge10 REPB_9 REPB_10 VSS rppd w=0.5u l=96.86u b=0
+xrep_bridge11 REPB_10 REPB_11 VSS rppd w=0.5u l=96.86u b=0
+xrep_bridge12 REPB_11 REP VSS rppd w=0.5u l=96.86u b=0
+
+* VREF WINDOW
+* Two comparators at the amplifier's input current density. HIOK is high while VREF is below REPHI and
+* LOOK while it is above REPLO. Each output node is parked at VDD in power-down, so the logic stage
+* after it is off.
+xhigh_vref HIA VREF HITAIL VSS sg13_lv_nmos w=4u l=8u           ; 32 um2, 0.7 mV of Vth sigma
+xhigh_ref HIOUT REPHI HITAIL VSS sg13_lv_nmos w=4u l=8u
+xhigh_tail HITAIL NT TAILSRC VSS sg13_lv_nmos w=0.5u l=4u       ; the amplifier's tail W/L, small gate so NT rises as fast as before
+xhigh_load_a HIA HIA VDD VDD sg13_lv_pmos w=1u l=16u            ; equal to the amplifier's load
+xhigh_load_b HIOUT HIA VDD VDD sg13_lv_pmos w=1u l=16u
+xhigh_park HIOUT ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xhigh_out HIOK HIOUT VDD VDD sg13_lv_pmos w=0.5u l=4u            ; twice the load W/L against one tail, so it switches where the pair balances, small gate for speed
+xhigh_out_sink HIOK NT VSS VSS sg13_lv_nmos w=0.5u l=4u         ; equal to the tail
+xhigh_out_park HIOK ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u      ; thick oxide, as every park on ENB
+
+xlow_ref LOA REPLO LOTAIL VSS sg13_lv_nmos w=4u l=8u             ; as the high comparator, inputs exchanged
+xlow_vref LOOUT VREF LOTAIL VSS sg13_lv_nmos w=4u l=8u
+xlow_tail LOTAIL NT TAILSRC VSS sg13_lv_nmos w=0.5u l=4u
+xlow_load_a LOA LOA VDD VDD sg13_lv_pmos w=1u l=16u
+xlow_load_b LOOUT LOA VDD VDD sg13_lv_pmos w=1u l=16u
+xlow_park LOOUT ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xlow_out LOOK LOOUT VDD VDD sg13_lv_pmos w=0.5u l=4u
+xlow_out_sink LOOK NT VSS VSS sg13_lv_nmos w=0.5u l=4u
+xlow_out_park LOOK ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+xwindow_gate VREFBAD HIOK LOOK WIN2 VDD VSS sg13g2_nand3_1
+
+* The three tails above return through one thick-oxide switch. With NT at VSS each pair still leaked
+* about 1.9 nA at fast 85 C from its parked output, and the switch stacks a second off device under them.
+xtail_switch TAILSRC ENI VSS VSS sg13_hv_nmos w=4u l=0.5u       ; wide, so the three tails lose little of their Vgs
+
+* VA - VB WINDOW
+* The replica follows PG, so it cannot see a core current that is still wrong. This window does: a pair
+* on VA and VB with the VB side 30% wider, whose output WOUT falls once VA - VB is below n Vt ln(1.3),
 * about 10 mV, or roughly 7% of the final core current. The devices run at the amplifier pair's
 * current density, so WTAIL sits where the amplifier's tail does. They are small because every
 * femtofarad on VB slows the loop.
@@ -18,6 +83,18 @@ xwindow_out WIN WOUT VDD VDD sg13_lv_pmos w=1u l=4u
 xwindow_out_sink WIN NT VSS VSS sg13_lv_nmos w=2u l=4u         ; one NT unit
 xwindow_out_park WIN ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u  ; thick oxide, no gate leakage from ENB in power-down
 
+* The same pair with its inputs exchanged closes the window from above. WIN2 falls once VB - VA
+* passes about 10 mV, which a core current about 7% too high gives.
+xwindow_c WC VB WTAIL2 VSS sg13_lv_nmos w=2u l=8u              ; as the lower side
+xwindow_d WOUT2 VA WTAIL2 VSS sg13_lv_nmos w=2.6u l=8u
+xwindow_tail2 WTAIL2 NT TAILSRC VSS sg13_lv_nmos w=0.5u l=4u
+xwindow_load_c WC WC VDD VDD sg13_lv_pmos w=1u l=16u
+xwindow_load_d WOUT2 WC VDD VDD sg13_lv_pmos w=1u l=16u
+xwindow_park2 WOUT2 ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xwindow_out2 WIN2 WOUT2 VDD VDD sg13_lv_pmos w=1u l=4u
+xwindow_out_sink2 WIN2 NT VSS VSS sg13_lv_nmos w=1u l=2u     ; one NT unit's W/L
+xwindow_out_park2 WIN2 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+
 * HEADROOM
 * The amplifier loses its gain when the load's drain comes within about 0.1 V of the tail, which sets
 * the lowest supply at which the loop regulates. A load-sized pMOS from VDD with its gate on WTAIL
@@ -28,26 +105,28 @@ xhead_sink HEADOK NT VSS VSS sg13_lv_nmos w=2u l=4u             ; one NT unit, a
 xhead_park HEADOK ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u       ; thick oxide, as every park on ENB
 
 * REGULATION
-* RAW is high while the core current is past the hand-off, VA - VB is inside the window and the
-* amplifier has headroom. HEADLOW is not a kit inverter: a copy of the start-up's supply-hold pMOS
-* against a small NT sink raises it as soon as the hold begins to lift KICK on a falling supply, where a
-* mid-rail inverter switched only after the injector had started to pull on PG.
+* RAW is high while the core current is past the hand-off, VA - VB is inside its window from both sides,
+* VREF is inside the replica's window and the amplifier has headroom. HEADLOW is not a kit inverter: a
+* copy of the start-up's supply-hold pMOS against a small NT sink raises it as soon as the hold begins to
+* lift KICK on a falling supply, where a mid-rail inverter switched only after the injector had started
+* to pull on PG.
 xwindow_inv WINLOW WIN VDD VSS sg13g2_inv_1
 xhead_inv_p HEADLOW HEADOK VDD VDD sg13_lv_pmos w=4u l=0.5u   ; the supply hold's pMOS, so it turns on with the hold
 xhead_inv_n HEADLOW NT VSS VSS sg13_lv_nmos w=0.5u l=4u       ; quarter NT unit, about 75 nA, so it trips at the hold's turn-on
-xraw_gate RAW WINLOW KICK HEADLOW VDD VSS sg13g2_nor3_1
+xraw_gate RAW WINLOW KICK HEADLOW VREFBAD VDD VSS sg13g2_nor4_1
 xraw_inv RAWB RAW VDD VSS sg13g2_inv_1
 
-* DELAY
-* A quarter-unit copy charges the MIM capacitor while RAW is high. The capacitor is emptied whenever
-* RAW falls or EN is low, so READY always waits a full delay after the loop comes into the window.
+* FILTER
+* A quarter-unit copy charges the MIM capacitor while RAW is high, and READY follows about 1 us later.
+* The capacitor is emptied whenever RAW falls or EN is low, so a comparator that chatters while VREF
+* crosses a window edge cannot raise READY. READY falls with RAW at once.
 xcharge_copy CHARGE PG VDD VDD sg13_lv_pmos w=1u l=12u          ; about 0.12 uA, unit length so it tracks the core
 xcharge_switch DELAY RAWB CHARGE VDD sg13_lv_pmos w=0.5u l=0.5u
-xdelay_cap DELAY VSS cap_cmim w=32u l=32u                        ; 1.5 pF, READY about 6 us after RAW at typical
+xdelay_cap DELAY VSS cap_cmim w=13u l=13u                        ; 0.25 pF, READY about 1 us after RAW at typical
 xdelay_reset DELAY RAWB VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xdelay_park DELAY ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u      ; discharges in power-down, thick oxide
 xdelayb_p DELAYB DELAY VDD VDD sg13_lv_pmos w=0.5u l=2u       ; small gate: on in power-down, 2 by 2 um drew 7 nA at fast 85 C
-xdelayb_n DELAYB DELAY VSS VSS sg13_lv_nmos w=0.5u l=8u       ; four times weaker with the pMOS, threshold stays near VDD/2
+xdelayb_n DELAYB DELAY VSS VSS sg13_hv_nmos w=0.5u l=2u       ; thick oxide: off in power-down, where the thin one leaked 1.9 nA at fast 85 C
 
 * OUTPUT
 * READY comes from a NOR of ENB and DELAYB, so the gate itself holds it low in power-down

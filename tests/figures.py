@@ -6,11 +6,12 @@ ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
 
 
-def run_deck(tmp_path, title, sources, control, include):
-    """Runs a deck of known signals through one of the benches' measures and returns the printed figures."""
+def run_deck(tmp_path, title, sources, control, include, after=""):
+    """Runs a deck of known signals through one of the benches' measures and returns the printed figures.
+    after is control text run once the measure is done, to print what it left in variables."""
     deck = tmp_path / "case.sp"
     deck.write_text(f"{title}\n{sources}.control\n{control}.endc\n.include {ROOT / include}\n"
-                    ".control\necho deck_end = 1\n.endc\n.end\n")
+                    f".control\n{after}echo deck_end = 1\n.endc\n.end\n")
     run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
     figures = {}
     for line in run.stdout.splitlines():

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-DECKS = ["dc", "tempco", "line", "loop", "wake", "ramp", "toggle", "brownout", "noise", "psrr", "load"]
+DECKS = ["dc", "tempco", "line", "loop", "wake", "ramp", "toggle", "enpulse", "brownout", "noise", "psrr", "load"]
 
 
 def statements(text):
@@ -26,6 +26,21 @@ def body(text, cell):
     start = next(i for i, line in enumerate(lines) if line.lower().startswith(f".subckt {cell} "))
     end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
     return lines[start + 1:end]
+
+
+def loads_with_2p(lines, vref):
+    """VREF carries 2 pF, written out or as the parameter cload at its default."""
+    if any(re.fullmatch(rf"cload\w* {vref} VSS 2p", line) for line in lines):
+        return True
+    return (any(re.fullmatch(rf"cload\w* {vref} VSS {{cload}}", line) for line in lines)
+            and ".param cload = 2p" in lines)
+
+
+@pytest.mark.parametrize("old, new", [(".param cload = 2p", ".param cload = 10p"), ("VSS {cload}", "VSS 10p")])
+def test_load_check_notices_another_load(old, new):
+    lines = statements((ROOT / "bench/wake.sp").read_text())
+    assert loads_with_2p(lines, "VREF")
+    assert not loads_with_2p([line.replace(old, new) for line in lines], "VREF")
 
 
 def opened_matches_top(top_text, loop_text):
@@ -54,7 +69,7 @@ def test_deck_drives_the_macro_as_a_system_would(name):
     assert macros
     for words in macros:
         vref, ready = words[4], words[5]
-        assert any(re.fullmatch(rf"cload\w* {vref} VSS 2p", line) for line in lines)
+        assert loads_with_2p(lines, vref)
         assert any(re.fullmatch(rf"xload\w* \w+ {ready} \w+ VSS sg13g2_buf_1", line) for line in lines)
 
 

@@ -86,3 +86,42 @@ def test_missing_ready_signal_gives_no_passing_wake(tmp_path):
     figures = settle(tmp_path, SUPPLY + SETTLING)
     assert figures.get("t_wake_us", 999) == 999
     assert figures.get("started", 0) == 0
+
+
+def test_error_while_ready_is_high_reads_the_early_rise(tmp_path):
+    early = settle(tmp_path, SUPPLY + SETTLING + "vready READY 0 pwl(0 0 12u 0 12.01u 1.2 70u 1.2)\n")
+    late = settle(tmp_path, SUPPLY + SETTLING + READY_LATE)
+    # VREF is half way up its ramp when READY rises at 12 us.
+    assert early["ready_err_max_pct"] == pytest.approx(50, abs=0.5)
+    assert late["ready_err_max_pct"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.6732, 0.6402), (0.6402, 0.6732)])
+def test_error_while_ready_is_high_takes_the_worst_excursion(tmp_path, first, second):
+    # Excursions of +2% and -3% while READY is high, in either order.
+    vref = (f"vvref VREF 0 pwl(0 0 10u 0 14u 0.66 30u 0.66 30.5u {first} 31u 0.66 "
+            f"40u 0.66 40.5u {second} 41u 0.66 70u 0.66)\n")
+    figures = settle(tmp_path, SUPPLY + vref + READY_LATE)
+    assert figures["ready_err_max_pct"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_error_while_ready_is_low_does_not_count(tmp_path):
+    vref = "vvref VREF 0 pwl(0 0 10u 0 14u 0.66 30u 0.66 30.5u 0.6402 31u 0.66 70u 0.66)\n"
+    ready = "vready READY 0 pwl(0 0 16u 0 16.01u 1.2 29u 1.2 29.01u 0 32u 0 32.01u 1.2 70u 1.2)\n"
+    figures = settle(tmp_path, SUPPLY + vref + ready)
+    assert figures["ready_err_max_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_error_while_ready_is_high_counts_from_readyfrom(tmp_path):
+    # READY high through an excursion before readyfrom, as in a settled macro before an EN pulse.
+    vref = "vvref VREF 0 pwl(0 0.66 20u 0.66 20.5u 0.6402 21u 0.66 30u 0.66 30.5u 0.6732 31u 0.66 70u 0.66)\n"
+    ready = "vready READY 0 1.2\n"
+    figures = settle(tmp_path, SUPPLY + vref + ready, edge="2.5e-05")
+    assert figures["ready_err_max_pct"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_error_while_ready_is_high_fails_without_ready(tmp_path):
+    never = settle(tmp_path, SUPPLY + SETTLING + "vready READY 0 0\n")
+    missing = settle(tmp_path, SUPPLY + SETTLING)
+    assert never["ready_err_max_pct"] == 999
+    assert missing.get("ready_err_max_pct", 999) == 999

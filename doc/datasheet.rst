@@ -499,11 +499,14 @@ Wake-up and READY
 
 The start-up leg injects current into the core from the EN edge until a copy of the core current passes
 its threshold, near 60% of the final current, and then hands off once. The loop settles the rest. READY
-is asserted about 6 us after three conditions hold together: the core current is past the hand-off, VA
-and VB are within a window of about 10 mV of each other, and the amplifier has headroom. Any of them
-dropping restarts the delay, so READY falls when the supply sinks below the regulating level. When READY
-rises VREF is within 0.36% of its final value at every corner. READY is low in power-down, since its
-last gate takes the power-down signal.
+is decided on VREF itself. An unloaded replica of the output leg, two PG copies of MO into R1 and the
+bridge at half scale, shows where VREF is heading at the present core current, and two comparators hold
+READY low unless VREF lies within about 0.6% of it on either side. READY also needs the core current past
+the hand-off, VA - VB within about 10 mV either way, and amplifier headroom, all for about 1 us, and falls
+at once when any of them drops. With 10 pF on VREF READY waits for VREF (26 to 33 us), and VREF's worst
+error while READY is high is 0.20%. After an EN pulse of 20 ns to 2 us it is at most 0.74% (both from
+``signoff sim signoff/plumbvref.toml wake enpulse --samples 0`` at the five corners, 2026-12-25). READY
+is low in power-down, since its last gate takes the power-down signal.
 
 .. figure:: brownout.png
 

@@ -208,6 +208,65 @@ current overshoot by 11% and VREF by 1% after the wake-up at typ. Devices of 16 
 most of it. A park of the window output and of the headroom node in power-down keeps the kit gates
 free of mid-rail inputs.
 
+READY from VREF
+---------------
+
+READY now compares VREF itself with a replica of the output leg. Two MO-sized copies on PG drive twice
+MO's current into R1 and the bridge built at half scale, from rppd units of 96.86 um, which hold half a
+194 um unit's resistance with the contacts included (a scratch operating point read the ratio as 2.0000
+at typical, bcs and wcs). Both bridge arms go to VA, which Q1 holds stiff, so nothing of the replica
+hangs on VB. The copy current through 7 kΩ puts REPHI 0.6% above the replica's output REP, and a tap
+0.6% down R1 gives REPLO. Two comparators, each a pair at the amplifier's current density with a
+balanced second stage, tell whether VREF lies between REPLO and REPHI.
+
+The replica follows PG within a few hundred nanoseconds, so it shows where VREF is heading at the present
+core current, while VREF lags on its own pole of about 460 kΩ times the load. It cannot see a core
+current that is still wrong, so the VA - VB window stays, now closed from both sides. RAW needs KICK low,
+headroom, VA - VB within about 10 mV either way and VREF inside the replica's window. A 1 us filter
+replaces the 6 us delay and only keeps a chattering comparator from raising READY.
+
+The wake-up time fell less than hoped: 10.6, 12.7, 9.1, 15.6 and 7.8 us at typ, slow, fast, slow_hot and
+fast_cold, against 11.4 to 15.6 us before. While VREF is still low, R3 pulls VB down and the loop drives
+the core current above its final value, so the replica runs ahead: at typical with 2 pF REP stood 4.9%
+high 5 us after the edge, and 16% high with 10 pF. READY waits until VREF and the replica meet near the
+final value. With 10 pF READY rises 26 to 33 us after the edge, and VREF's worst error while READY is
+high is 0.20% (``ready_wake_10p``).
+
+We met four failures on the way.
+
+- The first comparators reused the VA - VB window's output stage, a pMOS of W/L 1/4 against one NT
+  unit. That stage switches only when its gate is about 37 mV below the balance point, and the first
+  stage, with a gain near 10, gave that only at 3.7 mV of input, so the lower edge sat near 0.05% in
+  place of 0.6% (scratch wake at slow_hot, LOOK at 0.9 V of 1.1 V with VREF 3.7 mV above REPLO). A
+  pMOS of two loads against one tail switched at balance, but its 32 um² gate slewed at 30 nA and LOOK
+  rose 2 us late at typical. The stage is now a pMOS of 0.5 by 4 um, twice the load's W/L, against a
+  sink of the tail's W/L.
+- After EN was low for 20 ns at typical the replica rose 15% above its final value and VREF overshot by
+  3.9%. For 0.5 us both stood about 3.5% high and within 0.6% of each other, and the one-sided VA - VB
+  window could not see a current that was too high, so RAW rose and only the filter kept READY low. A
+  second pair with its inputs exchanged now closes that window from above (VB - VA about 10 mV).
+- The power-down current rose from 48.8 to 55.4 nA at fast (``wake``, stretch limit 50). With NT at VSS,
+  each of the three new pairs still leaked about 1.9 nA from its parked output through the pair and its
+  tail. The three tails now return through one thick-oxide switch on ENI, and the ready filter's
+  inverter has a thick-oxide nMOS, which cut the thin one's 1.9 nA to 0.4 nA. The macro draws 47.96 nA.
+- At slow_hot the wake bench counted two hand-offs. The six new NT mirrors at 8 um² each slowed NT at
+  the enable edge, and a dip that KICK already made during the hand-off (to 0.71 V at 1.1 V before this
+  change) reached 0.548 V, under the measure's VDD/2. Mirrors of the same W/L at 2 um² brought the dip
+  back to 0.68 V and one hand-off. The dip itself remains, with about 0.13 V of margin.
+
+The replica's bridge draws from VA a current that changes sign over temperature, about twice the core's
+own R2 current, and the new gates add to VA, VB and VREF. VREF at the five corners is unchanged to
+0.1 mV, the box TC fell to 12.7, 6.4, 15.7, 6.4 and 15.7 ppm/C (from 23.7, 13.5, 28.0, 13.5 and 28.0),
+line regulation is within 0.03 mV/V of its earlier figures, and the phase margin fell by 1.3 to 1.7
+degrees to 71.7, 74.1, 68.7, 74.3 and 68.1 degrees at typ, slow, fast, slow_hot and fast_cold
+(``signoff sim signoff/plumbvref.toml dc line loop tempco --samples 0``, 2026-12-25).
+
+A short EN pulse still restarts the core with an overshoot (VREF 3.9% high at typical after 20 ns).
+READY stays low through it and rises with VREF within 0.74% at every corner for pulses of 20 ns, 200 ns
+and 2 us (``en_pulse_ready``). The runs are ``signoff sim signoff/plumbvref.toml wake enpulse toggle
+ramp brownout --samples 0`` at the five corners, and scratch decks of the same macro for the waveforms,
+on 2026-12-25.
+
 Hand-off
 --------
 

@@ -15,9 +15,9 @@ small against the output.
                     │   PG  ┌──────┴───────┐   ┌─────┴──────┐  ┌────┴────────┐ ┌───┴──────────┐
                     └──────►│plumbvref_core│   │plumbvref_  │  │plumbvref_   │ │plumbvref_    │
                             │ MA MB MO     │   │amp         │  │startup      │ │ready         │
-                            │ Q1 + 8 Q0    ├VA►│ INN        │  │ PTAT ref,   │ │ VA-VB window,│
-                            │ R0 R1 R2 R3  ├VB►│ INP    PG ─┼─►│ hand-off,   │ │ headroom,    ├──► READY
-                            └──────┬───────┘   │ NT sinks   │  │ injector    │ │ delay, NOR   │
+                            │ Q1 + 8 Q0    ├VA►│ INN        │  │ PTAT ref,   │ │ VREF replica,│
+                            │ R0 R1 R2 R3  ├VB►│ INP    PG ─┼─►│ hand-off,   │ │ VA-VB window,├──► READY
+                            └──────┬───────┘   │ NT sinks   │  │ injector    │ │ headroom, NOR│
                                    │           └────────────┘  └─────────────┘ └──────────────┘
                                    └──► VREF                 NT, KICK, HEADOK between start-up and ready
 ```
@@ -30,9 +30,11 @@ small against the output.
 | VREF | output | about 0.66 V, unbuffered, 550 kΩ source, for 2 pF |
 | READY | output | high only while the loop regulates and VREF is within 1% of its final value, low in power-down |
 
-READY is asserted about 6 us after three conditions hold together: the core current is past the
-start-up's hand-off, VA - VB is inside a window of about 10 mV, and the amplifier has headroom. Any of
-them dropping restarts the delay, so READY falls when the supply sinks below the regulating level.
+READY compares VREF with an unloaded replica of the output leg, a PG copy into R1 and the bridge at half
+scale, and is high while VREF lies within about 0.6% of it on either side. Beside that window it needs
+the core current past the start-up's hand-off, VA - VB within about 10 mV either way, and amplifier
+headroom, all for about 1 us. Any of them dropping takes READY low at once, so it falls when the supply
+sinks below the regulating level or a load slows VREF.
 
 ## Results
 

@@ -261,6 +261,38 @@ line regulation is within 0.03 mV/V of its earlier figures, and the phase margin
 degrees to 71.7, 74.1, 68.7, 74.3 and 68.1 degrees at typ, slow, fast, slow_hot and fast_cold
 (``signoff sim signoff/plumbvref.toml dc line loop tempco --samples 0``, 2026-12-25).
 
+A whole-range supply step in 1 us still beats READY on the way down. A scratch deck of the wake bench's
+macro, its supply stepped from the corner's level to the other end of the range and back in 1 us, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, step
+     - Worst VREF error
+     - Worst while READY is high
+     - READY high with VREF outside 1%
+   * - slow_hot, 1.10 to 1.32 V
+     - 4.03%
+     - 0.43%
+     - none, READY falls 0.36 us before VREF leaves 1%
+   * - slow_hot, 1.32 to 1.10 V
+     - 4.16%
+     - 1.41%
+     - 0.21 us
+   * - fast, 1.32 to 1.10 V
+     - 3.66%
+     - 1.32%
+     - 0.15 us
+   * - fast, 1.10 to 1.32 V
+     - 3.54%
+     - 0.74%
+     - none, READY falls 0.14 us before VREF leaves 1%
+
+On a falling supply the current and the replica fall together over the 1 us ramp, VREF follows within
+its pole, and the difference passes 0.6% only about when VREF passes 1%. The comparators' 60 nA tails add
+their own delay. Faster comparators or a narrower window are the next step, to be tried together with
+an amplifier whose PG follows VDD, which shrinks the disturbance itself.
+
 A short EN pulse still restarts the core with an overshoot (VREF 3.9% high at typical after 20 ns).
 READY stays low through it and rises with VREF within 0.74% at every corner for pulses of 20 ns, 200 ns
 and 2 us (``en_pulse_ready``). The runs are ``signoff sim signoff/plumbvref.toml wake enpulse toggle

@@ -49,9 +49,13 @@ RECORDS_OUT ?= build/records
 YIELD_OUT ?= build/yield
 YIELD_SAMPLES ?= 10000
 
+# The dip and the 1 ms ramp at typ run on the transistors too, beside the model.
 records: gds
-	$(SIGNOFF) sim $(CONFIG) model line brownout --samples 0 -j $(JOBS) --out $(RECORDS_OUT)
-	$(PYTHON) model/records.py --runs $(RECORDS_OUT) --work $(RECORDS_OUT)/work --out doc/model_records.rst
+	$(SIGNOFF) sim $(CONFIG) model brownout --samples 0 -j $(JOBS) --out $(RECORDS_OUT)
+	$(SIGNOFF) sim $(CONFIG) dip --corner typ --samples 0 --out $(RECORDS_OUT)/dip
+	$(SIGNOFF) sim $(CONFIG) ramp --corner typ --samples 0 --at tramp=1e-3 --out $(RECORDS_OUT)/ramp
+	$(PYTHON) model/records.py --runs $(RECORDS_OUT) --dip $(RECORDS_OUT)/dip --ramp $(RECORDS_OUT)/ramp \
+	  --work $(RECORDS_OUT)/work --out doc/model_records.rst
 
 # The dc samples come from make sigma, the wake-up samples from the wake_mismatch row's corner.
 yield: gds

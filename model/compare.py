@@ -14,14 +14,33 @@ R1_UNITS = 13
 R2_UNITS = 24
 BRIDGE = 2 * R1_UNITS / (2 * R1_UNITS + R2_UNITS)
 LOAD_F = 2e-12
+HEAVY_LOAD_F = 10e-12
 LOAD_SINK = 10e-9      # A, on VREF in the run for the source resistance
 SETTLE_BAND = 0.01
-READY_WINDOW = 0.005   # the model's default ready_window
+
+# READY BLOCK
+# The model's READY decides as the macro's ready block does, so these must follow that block: the
+# half-width of its window on VREF against the unloaded replica (V), the time constant of the filter
+# that delays READY's rise (s), and the share of the final value reached at the start-up's hand-off.
+READY_BLOCK = {"ready_window": 3e-3, "ready_filter": 0.5e-6, "ready_started": 0.5}
+
+# SUPPLY TRANSFER AND STEP
+SUPPLY_RANGE = (1.1, 1.32)
+TRANSFER_BAND = (1.0, 10e6)       # Hz, the band of the supply rejection that the pole-zero pair is fitted to
+FEWEST_FREQUENCIES = 40
+TAU_SUPPLY_RANGE = (1e-8, 1e-2)   # s, searched for the pole
+HIGH_RANGE = (1e-3, 10.0)         # V/V, searched for the high term
+STEP_V = 0.06
+STEP_EDGE = 1e-6
+STEP_START = 50e-6                # s, the wake-up's EN edge is at 10 us
+STEP_HOLD = 30e-6
+STEP_SETTLED = 2e-4               # share of VREF that the 2 us before the step may differ from the 2 us before them
 DRIFT_LIMIT = 20e-6    # V over the last 2 us of a settled reading, as in the tempco bench
 STARTED = 0.3          # V, below which VREF sits at the core's zero-current state, as in the dc bench
 
 PARAMETER_NAMES = ("vbe_cold", "vbe_room", "vbe_hot", "t_cold", "t_room", "t_hot", "ptat_room", "ptat_slope",
-                   "bridge", "tau_wake", "tau_ready", "r_out", "idd", "ipd", "v_nominal")
+                   "bridge", "tau_wake", "r_out", "idd", "ipd", "v_nominal", "line", "supply_high", "tau_supply",
+                   *READY_BLOCK)
 
 POINT = re.compile(r"^point (\S+) (\S+) (\S+) (\S+)$")
 FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
@@ -143,19 +162,215 @@ def fit_tau(t_settle, rc):
 
 
 def fit_wake(figures, r_out, load=LOAD_F):
-    """tau_wake from VREF's own 1% settling, tau_ready from READY's later rise, and the supply currents.
-
-    The model's flag starts when VREF enters READY_WINDOW and rises through half way tau_ready ln 2 later,
-    so tau_ready puts READY's rise at the macro's wake-up time.
-    """
-    for name in ("vref_settle_us", "t_wake_us"):
-        if not 0 < figures[name] < 100:
-            raise ModelError(f"the wake-up did not settle: {name} = {figures[name]}")
-    tau = fit_tau(figures["vref_settle_us"] * 1e-6, r_out * load)
-    t_window = settle_time(tau, r_out * load, READY_WINDOW)
-    t_ready = max(figures["t_wake_us"] * 1e-6 - t_window, 0.0)
-    return {"tau_wake": tau, "tau_ready": max(t_ready / math.log(2), 1e-9),
+    """tau_wake from VREF's own 1% settling into load, and the supply currents."""
+    if not 0 < figures["vref_settle_us"] < 100:
+        raise ModelError(f"the wake-up did not settle: vref_settle_us = {figures['vref_settle_us']}")
+    return {"tau_wake": fit_tau(figures["vref_settle_us"] * 1e-6, r_out * load),
             "r_out": r_out, "idd": figures["idd_ua"] * 1e-6, "ipd": figures["ipd_na"] * 1e-9}
+
+
+def ready_time(parameters, load, celsius):
+    """When the model's READY rises after an EN edge, from its own equations.
+
+    The internal value rises as 1 - exp(-t / tau_wake) and VREF follows it through r_out times the load,
+    so VREF - internal is rc (exp(-t / tau) - exp(-t / rc)) / (tau - rc) of the final value. READY's flag
+    starts once that is inside the window for good and the hand-off is past, and crosses half way
+    ready_filter ln 2 later.
+    """
+    p = parameters
+    tau, rc = p["tau_wake"], p["r_out"] * load
+    if abs(tau - rc) < 1e-6 * max(tau, rc):
+        tau = rc * (1 + 1e-6)
+    share = p["ready_window"] / model_vref(p, celsius)
+    lag = lambda t: rc * (math.exp(-t / tau) - math.exp(-t / rc)) / (tau - rc)
+    peak = math.log(tau / rc) * tau * rc / (tau - rc)
+    if lag(peak) <= share:
+        inside = 0.0
+    else:
+        low, high = peak, peak + 200 * (tau + rc)
+        for _ in range(100):
+            middle = (low + high) / 2
+            if lag(middle) > share:
+                low = middle
+            else:
+                high = middle
+        inside = high
+    handoff = -tau * math.log(1 - p["ready_started"])
+    return max(inside, handoff) + p["ready_filter"] * math.log(2)
+
+
+def wake_time(parameters, load, celsius):
+    """The model's wake-up time into load: the later of VREF inside 1% for good and READY's rise."""
+    return max(settle_time(parameters["tau_wake"], parameters["r_out"] * load),
+               ready_time(parameters, load, celsius))
+
+
+# SUPPLY TRANSFER
+
+def read_transfer(path):
+    """Frequency (Hz) and the complex transfer from VDD to VREF, from an AC run's wrdata of v(vref)."""
+    if not Path(path).is_file():
+        raise ModelError(f"the supply rejection run wrote no {Path(path).name}")
+    rows = []
+    for line in Path(path).read_text().splitlines()[1:]:
+        try:
+            values = [float(value) for value in line.split()]
+        except ValueError:
+            raise ModelError(f"garbled line in {Path(path).name}: {line.strip()}")
+        if len(values) != 3 or not all(math.isfinite(value) for value in values):
+            raise ModelError(f"garbled line in {Path(path).name}: {line.strip()}")
+        rows.append(values)
+    low, high = TRANSFER_BAND
+    band = [(f, complex(re, im)) for f, re, im in rows if low * 0.999 <= f <= high * 1.001]
+    if len(band) < FEWEST_FREQUENCIES:
+        raise ModelError(f"the supply rejection run gave {len(band)} frequencies from {low:g} to {high:g} Hz")
+    return [f for f, _ in band], [h for _, h in band]
+
+
+def supply_transfer(parameters, frequency, load=LOAD_F):
+    """The model's transfer from VDD to VREF with load on VREF."""
+    p = parameters
+    s = 2j * math.pi * frequency
+    return ((p["line"] + p["supply_high"] * s * p["tau_supply"]) / (1 + s * p["tau_supply"])
+            / (1 + s * p["r_out"] * load))
+
+
+def fit_supply(frequencies, transfer, r_out, load=LOAD_F):
+    """line, supply_high and tau_supply of the model's supply transfer, fitted to the measured one.
+
+    line is the transfer at the lowest frequency, which must be real and positive. The pole and the high
+    term are fitted to the magnitude alone, as the squared error of its logarithm weighted by the measured
+    magnitude squared, so that the band where VREF moves most counts most. The macro's transfer peaks
+    near the loop's crossover with a phase that one pole-zero pair cannot follow, and a complex fit there
+    halved the peak and the step.
+    """
+    rc = r_out * load
+    first = transfer[0]
+    if not first.real > 0 or abs(first.imag) > 0.05 * first.real:
+        raise ModelError(f"the supply transfer at {frequencies[0]:g} Hz is {first:.3g}, not a positive line term")
+    line = first.real
+    top = max(abs(h) for h in transfer)
+    points = [(2j * math.pi * f, math.log(abs(h)), (abs(h) / top) ** 2) for f, h in zip(frequencies, transfer)]
+
+    def error(log_tau, log_high):
+        tau, high = math.exp(log_tau), math.exp(log_high)
+        return sum(weight * (math.log(abs((line + high * s * tau) / ((1 + s * tau) * (1 + s * rc)))) - measured) ** 2
+                   for s, measured, weight in points)
+
+    taus = [math.log(TAU_SUPPLY_RANGE[0]) + k * math.log(TAU_SUPPLY_RANGE[1] / TAU_SUPPLY_RANGE[0]) / 120
+            for k in range(121)]
+    highs = [math.log(HIGH_RANGE[0]) + k * math.log(HIGH_RANGE[1] / HIGH_RANGE[0]) / 80 for k in range(81)]
+    best = min(((error(t, h), i, j) for i, t in enumerate(taus) for j, h in enumerate(highs)))
+    _, i, j = best
+    if i in (0, len(taus) - 1) or j in (0, len(highs) - 1):
+        raise ModelError("the supply transfer's fit lies at the edge of its search: "
+                         f"pole {math.exp(taus[i]):.3g} s, high {math.exp(highs[j]):.3g}")
+
+    point = simplex(lambda x: error(*x), (taus[i], highs[j]), (taus[1] - taus[0], highs[1] - highs[0]))
+    return {"line": line, "supply_high": math.exp(point[1]), "tau_supply": math.exp(point[0])}
+
+
+def simplex(function, start, steps, rounds=400):
+    """Nelder and Mead's downhill simplex in two dimensions, from start with the given first steps."""
+    points = [list(start), [start[0] + steps[0], start[1]], [start[0], start[1] + steps[1]]]
+    values = [function(x) for x in points]
+    for _ in range(rounds):
+        order = sorted(range(3), key=values.__getitem__)
+        points, values = [points[k] for k in order], [values[k] for k in order]
+        centre = [(points[0][axis] + points[1][axis]) / 2 for axis in (0, 1)]
+        toward = lambda share: [centre[axis] + share * (points[2][axis] - centre[axis]) for axis in (0, 1)]
+        reflected = toward(-1)
+        value = function(reflected)
+        if value < values[0]:
+            expanded = toward(-2)
+            grown = function(expanded)
+            points[2], values[2] = (expanded, grown) if grown < value else (reflected, value)
+        elif value < values[1]:
+            points[2], values[2] = reflected, value
+        else:
+            contracted = toward(0.5)
+            shrunk = function(contracted)
+            if shrunk < values[2]:
+                points[2], values[2] = contracted, shrunk
+            else:
+                for k in (1, 2):
+                    points[k] = [(points[0][axis] + points[k][axis]) / 2 for axis in (0, 1)]
+                    values[k] = function(points[k])
+    return points[min(range(3), key=values.__getitem__)]
+
+
+# SUPPLY STEP
+
+def step_supply(vdd):
+    """The corner's supply and the 60 mV step towards the inside of the supply range."""
+    return vdd + (STEP_V if vdd <= sum(SUPPLY_RANGE) / 2 else -STEP_V)
+
+
+def read_waves(path, names):
+    """Time and the named columns of a transient's wrdata with wr_singlescale and wr_vecnames."""
+    if not Path(path).is_file():
+        raise ModelError(f"the transient wrote no {Path(path).name}")
+    lines = Path(path).read_text().splitlines()
+    if not lines:
+        raise ModelError(f"{Path(path).name} is empty")
+    header = lines[0].split()
+    missing = [name for name in ("time", *names) if name not in header]
+    if missing:
+        raise ModelError(f"{Path(path).name} holds no " + ", ".join(missing))
+    columns = {name: [] for name in header}
+    for line in lines[1:]:
+        try:
+            values = [float(value) for value in line.split()]
+        except ValueError:
+            raise ModelError(f"garbled line in {Path(path).name}: {line.strip()}")
+        if len(values) != len(header) or not all(math.isfinite(value) for value in values):
+            raise ModelError(f"garbled line in {Path(path).name}: {line.strip()}")
+        for name, value in zip(header, values):
+            columns[name].append(value)
+    if len(columns["time"]) < 10:
+        raise ModelError(f"{Path(path).name} holds {len(columns['time'])} time points")
+    return {name: columns[name] for name in ("time", *names)}
+
+
+def window_mean(time, values, start, stop):
+    """Time average of values from start to stop, by the trapezoid rule."""
+    area = span = 0.0
+    for k in range(1, len(time)):
+        left, right = max(time[k - 1], start), min(time[k], stop)
+        if right <= left:
+            continue
+        width = time[k] - time[k - 1]
+        at = lambda t: values[k - 1] + (values[k] - values[k - 1]) * (t - time[k - 1]) / width
+        area += (at(left) + at(right)) / 2 * (right - left)
+        span += right - left
+    if not span > 0.99 * (stop - start):
+        raise ModelError(f"no samples from {start * 1e6:g} to {stop * 1e6:g} us")
+    return area / span
+
+
+def step_error_pct(time, vref, start, stop):
+    """Worst VREF error (%) from start to stop against its mean over the 2 us before start.
+
+    The 2 us before that must agree within STEP_SETTLED, so that a wake-up still settling fails.
+    """
+    before = window_mean(time, vref, start - 2e-6, start)
+    earlier = window_mean(time, vref, start - 4e-6, start - 2e-6)
+    if not before > STARTED:
+        raise ModelError(f"VREF sat at {before:.4g} V before the step")
+    if abs(before - earlier) > STEP_SETTLED * before:
+        raise ModelError(f"VREF had not settled before the step: it moved {(before - earlier) * 1e6:.0f} uV")
+    if not time[-1] >= stop * (1 - 1e-6):
+        raise ModelError(f"the run ended at {time[-1] * 1e6:g} us, before {stop * 1e6:g} us")
+    worst = max(abs(v - before) for t, v in zip(time, vref) if start <= t <= stop)
+    return 100 * worst / before
+
+
+def worst_difference(model, transistors):
+    """Absolute difference of two figures, and 999 where either side holds a failing value."""
+    for value in (model, transistors):
+        if not math.isfinite(value) or abs(value) >= 998:
+            return 999.0
+    return abs(model - transistors)
 
 
 def error_mv(model, transistors):
@@ -167,14 +382,18 @@ def error_mv(model, transistors):
 
 # DECKS
 
-MACRO = """vmacro VDD 0 {{vdd}}
+MACRO = """vmacro VDD 0 {supply}
 vground VSS 0 0
 ven ENN 0 pwl(0 {{vdd}} {edge}u {{vdd}} {edge_end}u 0)
 xdrive EN ENN VDD VSS sg13g2_inv_1
 xdut VDD VSS EN VREF READY plumbvref
-cload VREF VSS 2p
+cload VREF VSS {load:g}
 xload READYB READY VDD VSS sg13g2_inv_1
 """
+
+
+def macro(edge, supply="{vdd}", load=LOAD_F):
+    return MACRO.format(supply=supply, edge=edge, edge_end=edge + 0.002, load=load)
 
 
 def includes(header, netlist):
@@ -188,7 +407,7 @@ def temperature_deck(header, netlist, temperatures, sink=None):
     """
     load = f"isink VREF VSS {sink:g}\n" if sink else ""
     return ("plumbvref model fit, VREF and Q1's Vbe against temperature\n" + includes(header, netlist)
-            + MACRO.format(edge=0.5, edge_end=0.502) + load + f"""
+            + macro(0.5) + load + f"""
 .control
 set num_threads=1
 save v(vref) v(xdut.va)
@@ -230,20 +449,111 @@ echo "vref_settle_us = $&vrefsettle"
 """
 
 
-def wake_deck(header, netlist):
-    return ("plumbvref model fit, wake-up\n" + includes(header, netlist) + MACRO.format(edge=10, edge_end=10.002)
+def wake_deck(header, netlist, load=LOAD_F):
+    return ("plumbvref model fit, wake-up\n" + includes(header, netlist) + macro(10, load=load)
             + wake_measure("set num_threads=1\n"))
 
 
-def model_instance(parameters, supply, enable=None):
-    """The model with 2 pF on VREF, fed from supply, with EN from the source enable or else tied to VDD."""
+def supply_deck(header, netlist):
+    """The supply rejection from VDD to VREF into 2 pF, on an operating point handed back from a wake-up.
+
+    The deck must run as run.sp in a folder of its own, because the handback includes run.sp again, and
+    its title is a comment, because in that second reading it is an ordinary line.
+    """
+    low, high = TRANSFER_BAND
+    return ("* plumbvref model fit, supply transfer\n" + includes(header, netlist) + f"""vmacro VDD 0 dc {{vdd}} ac 1 pwl(0 0 1u {{vdd}})
+vground VSS 0 0
+vwake WAKE 0 dc 0 pwl(0 0 1u {{vdd}} 4u {{vdd}} 4.002u 0)
+xdrive EN WAKE VDD VSS sg13g2_inv_1
+xdut VDD VSS EN VREF READY plumbvref
+cload VREF VSS {LOAD_F:g}
+xload READYB READY VDD VSS sg13g2_inv_1
+.options klu
+
+.control
+set num_threads=1
+if $?handback
+
+  * OPERATING POINT PASS
+  * Newton and gmin stepping only from the handed-back nodesets, so a failed solve writes no data.
+  reset
+  optran 1 1 0 0 1u 0
+  op
+  if $sim_status = 0
+    let drift = abs(v(vref) - $vrefend)
+    let started = v(vref) gt {STARTED}
+    if (drift lt 100u) and (started gt 0)
+      ac dec 20 {low:g} {high:g}
+      if $sim_status = 0
+        set wr_singlescale
+        set wr_vecnames
+        let transfer_real = real(v(vref))
+        let transfer_imag = imag(v(vref))
+        wrdata supply.data transfer_real transfer_imag
+      end
+    end
+  end
+
+else
+
+  * TRANSIENT PASS
+  set handback
+  optran 1 1 1 0 1u 0
+  save v(vref)
+  tran 10n 50u uic
+  if $sim_status = 0
+    let last = length(time) - 1
+    let vrefend = v(vref)[last]
+    set vrefend = "$&vrefend"
+.include {ROOT / 'bench' / 'handback.inc'}
+  end
+
+end
+.endc
+.end
+""")
+
+
+def step_measure(setup, data):
+    """A wake-up, then the supply step and its return, written to the file data."""
+    stop = STEP_START + 2 * STEP_EDGE + 2 * STEP_HOLD
+    return f"""
+.control
+{setup}save v(vdd) v(vref) v(ready)
+tran 10n {stop:.6g}
+set wr_singlescale
+set wr_vecnames
+wrdata {data} v(vdd) v(vref) v(ready)
+.endc
+.end
+"""
+
+
+def step_source(vdd):
+    other = step_supply(vdd)
+    up, high = STEP_START + STEP_EDGE, STEP_START + STEP_EDGE + STEP_HOLD
+    down = high + STEP_EDGE
+    return f"pwl(0 {vdd} {STEP_START:.6g} {vdd} {up:.6g} {other:.6g} {high:.6g} {other:.6g} {down:.6g} {vdd})"
+
+
+def step_window():
+    return STEP_START, STEP_START + 2 * STEP_EDGE + 2 * STEP_HOLD
+
+
+def step_deck(header, netlist, vdd):
+    return ("plumbvref model fit, supply step\n" + includes(header, netlist) + macro(10, supply=step_source(vdd))
+            + step_measure("set num_threads=1\n", "step.data"))
+
+
+def model_instance(parameters, supply, enable=None, load=LOAD_F):
+    """The model with load on VREF, fed from supply, with EN from the source enable or else tied to VDD."""
     values = " ".join(f"{name}={value:.9g}" for name, value in sorted(parameters.items()))
     enable_line = f"ven EN 0 {enable}\n" if enable is not None else ""
     return f""".model macro plumbvref {values}
 nmacro VDD VSS {'EN' if enable is not None else 'VDD'} VREF READY macro
 vmacro VDD 0 {supply}
 vground VSS 0 0
-{enable_line}cload VREF VSS 2p
+{enable_line}cload VREF VSS {load:g}
 rready READY VSS 1meg
 """
 
@@ -262,10 +572,37 @@ end
 """
 
 
-def model_wake_deck(osdi, vdd, temperature, parameters):
-    enable = f"pwl(0 0 10u 0 10.002u {vdd})"
-    return ("plumbvref model wake-up\n" + model_instance(parameters, vdd, enable)
+MODEL_ENABLE = "pwl(0 0 10u 0 10.002u {vdd})"
+
+
+def model_wake_deck(osdi, vdd, temperature, parameters, load=LOAD_F):
+    return ("plumbvref model wake-up\n" + model_instance(parameters, vdd, MODEL_ENABLE.format(vdd=vdd), load)
             + wake_measure(f"pre_osdi {osdi}\noption temp = {temperature}\n"))
+
+
+def model_step_deck(osdi, vdd, temperature, parameters):
+    return ("plumbvref model supply step\n"
+            + model_instance(parameters, step_source(vdd), MODEL_ENABLE.format(vdd=vdd))
+            + step_measure(f"pre_osdi {osdi}\noption temp = {temperature}\n", "model_step.data"))
+
+
+def model_supply_deck(osdi, vdd, temperature, parameters):
+    """The model's own supply transfer into 2 pF, written to model_supply.data as the transistors' is."""
+    low, high = TRANSFER_BAND
+    instance = model_instance(parameters, f"dc {vdd} ac 1", vdd)
+    return "plumbvref model supply transfer\n" + instance + f"""
+.control
+pre_osdi {osdi}
+option temp = {temperature}
+ac dec 20 {low:g} {high:g}
+set wr_singlescale
+set wr_vecnames
+let transfer_real = real(v(vref))
+let transfer_imag = imag(v(vref))
+wrdata model_supply.data transfer_real transfer_imag
+.endc
+.end
+"""
 
 
 # RUNS
@@ -293,7 +630,7 @@ def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         vdd = float(os.environ["SIGNOFF_VDD"])
         temperature = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as missing:
@@ -306,14 +643,24 @@ def main():
     loaded = read_points(run_ngspice(folder, "load", temperature_deck(header, netlist, (room,), LOAD_SINK)),
                          (room,))
     r_out = output_resistance(fit_points[room][0], loaded[room][0])
-    wake = read_figures(run_ngspice(folder, "wake", wake_deck(header, netlist)),
-                        ("vref_settle_us", "t_wake_us", "idd_ua", "ipd_na"))
+    wake_names = ("vref_settle_us", "t_wake_us", "idd_ua", "ipd_na")
+    wake = read_figures(run_ngspice(folder, "wake", wake_deck(header, netlist)), wake_names)
+    heavy = read_figures(run_ngspice(folder, "wake_10p", wake_deck(header, netlist, HEAVY_LOAD_F)), wake_names)
+    supply_folder = folder / "supply"
+    supply_folder.mkdir(exist_ok=True)
+    run_ngspice(supply_folder, "run", supply_deck(header, netlist))
+    frequencies, transfer = read_transfer(supply_folder / "supply.data")
+    run_ngspice(folder, "step", step_deck(header, netlist, vdd))
+    start, stop = step_window()
+    waves = read_waves(folder / "step.data", ("v(vref)",))
+    step = step_error_pct(waves["time"], waves["v(vref)"], start, stop)
     sweep_points = read_points(run_ngspice(folder, "sweep", temperature_deck(header, netlist, SWEEP_TEMPERATURES)),
                                SWEEP_TEMPERATURES)
     transistors = {t: value[0] for t, value in {**fit_points, **sweep_points}.items()}
 
     # FIT
-    parameters = {**fit_core(fit_points), **fit_wake(wake, r_out), "v_nominal": vdd}
+    parameters = {**fit_core(fit_points), **fit_wake(wake, r_out), **fit_supply(frequencies, transfer, r_out),
+                  **READY_BLOCK, "v_nominal": vdd}
     (folder / "parameters.txt").write_text("".join(f"{name} = {value:.9g}\n" for name, value in parameters.items()))
 
     # MODEL
@@ -322,15 +669,27 @@ def main():
     model = {t: value[0] for t, value in
              read_points(run_ngspice(folder, "model", model_deck(osdi, vdd, parameters, temperatures)),
                          temperatures).items()}
-
     model_wake = read_figures(run_ngspice(folder, "model_wake", model_wake_deck(osdi, vdd, temperature, parameters)),
                               ("vref_settle_us", "t_wake_us"))
+    model_heavy = read_figures(run_ngspice(folder, "model_wake_10p",
+                                           model_wake_deck(osdi, vdd, temperature, parameters, HEAVY_LOAD_F)),
+                               ("vref_settle_us", "t_wake_us"))
+    run_ngspice(folder, "model_step", model_step_deck(osdi, vdd, temperature, parameters))
+    waves = read_waves(folder / "model_step.data", ("v(vref)",))
+    model_step = step_error_pct(waves["time"], waves["v(vref)"], start, stop)
 
-    for name in ("vbe_room", "ptat_room", "ptat_slope", "tau_wake", "tau_ready", "r_out"):
-        print(f"{name} = {parameters[name]:.6g}")
-    print(f"t_wake_us = {wake['t_wake_us']:.6g}")
-    print(f"model_t_wake_us = {model_wake['t_wake_us']:.6g}")
     print(f"error_mv = {error_mv(model, transistors):.6g}")
+    for name in ("vbe_room", "ptat_room", "ptat_slope", "tau_wake", "r_out", "line", "supply_high", "tau_supply"):
+        print(f"{name} = {parameters[name]:.6g}")
+    print(f"t_wake_2p_us = {wake['t_wake_us']:.6g}")
+    print(f"model_t_wake_2p_us = {model_wake['t_wake_us']:.6g}")
+    print(f"t_wake_10p_us = {heavy['t_wake_us']:.6g}")
+    print(f"model_t_wake_10p_us = {model_heavy['t_wake_us']:.6g}")
+    print(f"step_err_pct = {step:.6g}")
+    print(f"model_step_err_pct = {model_step:.6g}")
+    print(f"model_wake_2p_us = {worst_difference(model_wake['t_wake_us'], wake['t_wake_us']):.6g}")
+    print(f"model_wake_10p_us = {worst_difference(model_heavy['t_wake_us'], heavy['t_wake_us']):.6g}")
+    print(f"model_step_pp = {worst_difference(model_step, step):.6g}")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@
 module plumbvref(VDD, VSS, EN, VREF, READY);
     inout VDD, VSS, EN, VREF, READY;
     electrical VDD, VSS, EN, VREF, READY;
-    electrical wake, flag;
+    electrical wake, supply, flag;
 
     // CORE, FITTED AT EACH CORNER
     parameter real vbe_cold = 0.72;            // Vbe of Q1 at t_cold, V
@@ -19,26 +19,33 @@ module plumbvref(VDD, VSS, EN, VREF, READY);
     parameter real bridge = 0.52 from (0:1);   // 2 R1 / (2 R1 + R2)
     parameter real r_out = 550e3 from (0:inf); // source resistance at VREF, ohm
     parameter real tau_wake = 2e-6 from (0:inf);
-    parameter real tau_ready = 4e-6 from (0:inf);
     parameter real offset = 0.0;               // VREF shift of one mismatch sample, V
 
-    // SUPPLY
+    // SUPPLY, FITTED AT EACH CORNER
     parameter real v_nominal = 1.2;
-    parameter real line = 3.3e-3;              // VREF change per volt of VDD, V/V
+    parameter real line = 3.3e-3;              // VREF change per volt of VDD at DC, V/V
+    parameter real supply_high = 0.17;         // unloaded VREF change per volt of VDD above the loop's reach, V/V
+    parameter real tau_supply = 2.5e-6 from (0:inf); // pole of the supply transfer, s
     parameter real v_headroom = 0.36;          // VDD - VREF at the edge of regulation
     parameter real idd = 20e-6;
     parameter real ipd = 2e-9;
 
+    // READY BLOCK
+    // The model bench sets these from its READY_BLOCK, which must follow the macro's ready block.
+    parameter real ready_window = 3e-3 from (0:inf);     // half-width of the window on VREF - internal, V
+    parameter real ready_filter = 0.5e-6 from (0:inf);   // time constant of READY's rise, s
+    parameter real ready_started = 0.5 from (0:1);       // share of the final value before which READY is held low
+
     // SHAPES
     parameter real v_knee = 0.01;              // width of the headroom knee, V
     parameter real en_width = 0.02;            // of the enable threshold, share of VDD
-    parameter real ready_window = 0.005;       // share of the regulated value, inside the 1% of the wake-up
-    parameter real ready_width = 1e-3;
+    parameter real ready_width = 2e-4;         // of the window's edges, V
     parameter real tau_fall = 5e-9;            // READY's fall
     parameter real c_state = 1e-12;
     parameter real r_ready = 1e3;
 
-    real celsius, vdd, vbe, ptat, regulated, limited, target, enable, error, window, tau_flag;
+    real celsius, vdd, vbe, ptat, regulated, limited, target, enable, internal;
+    real error, inside, headroom, started, window, tau_flag;
 
     analog begin
         celsius = $temperature - `P_CELSIUS0;
@@ -49,9 +56,15 @@ module plumbvref(VDD, VSS, EN, VREF, READY);
             + vbe_room * (celsius - t_cold) * (celsius - t_hot) / ((t_room - t_cold) * (t_room - t_hot))
             + vbe_hot * (celsius - t_cold) * (celsius - t_room) / ((t_hot - t_cold) * (t_hot - t_room));
 
+        // SUPPLY TRANSFER
+        // line at DC, supply_high above 1 / tau_supply: the state follows VDD through the pole, so
+        // VDD - V(supply) is the supply's high-passed part.
+        I(supply) <+ ddt(c_state * V(supply)) + (V(supply) - vdd) * c_state / tau_supply;
+
         // BRIDGE OF THE VBE AND PTAT TERMS
         ptat = ptat_room + ptat_slope * (celsius - t_room);
-        regulated = bridge * vbe + ptat + offset + line * (vdd - v_nominal);
+        regulated = bridge * vbe + ptat + offset + line * (vdd - v_nominal)
+                  + (supply_high - line) * (vdd - V(supply));
 
         // Below the regulating supply VREF follows VDD less the headroom, and never goes below VSS.
         limited = regulated - v_knee * ln(1 + exp((regulated - vdd + v_headroom) / v_knee));
@@ -61,15 +74,24 @@ module plumbvref(VDD, VSS, EN, VREF, READY);
         enable = 0.5 * (1 + tanh((V(EN, VSS) - 0.5 * vdd) / (en_width * vdd + 1e-3)));
         I(VDD, VSS) <+ enable * idd + (1 - enable) * ipd;
 
-        // WAKE-UP, ONE POLE BEHIND THE SOURCE RESISTANCE
-        I(wake) <+ ddt(c_state * V(wake)) + (V(wake) - enable * target) * c_state / tau_wake;
-        I(VREF, VSS) <+ (V(VREF, VSS) - V(wake)) / r_out;
+        // WAKE-UP
+        // The wake state is the share of the regulated value that the core has reached. It follows
+        // enable and the headroom through tau_wake, and the supply transfer bypasses it.
+        I(wake) <+ ddt(c_state * V(wake)) + (V(wake) - enable * target / max(regulated, 1e-3)) * c_state / tau_wake;
+        internal = V(wake) * regulated;
+
+        // OUTPUT POLE
+        I(VREF, VSS) <+ (V(VREF, VSS) - internal) / r_out;
 
         // READY
-        // The flag rises tau_ready ln 2 after VREF enters the window, and falls within tau_fall when it leaves.
-        error = abs(V(VREF, VSS) - regulated) / regulated;
-        window = enable * 0.5 * (1 + tanh((ready_window - error) / ready_width));
-        tau_flag = tau_fall + (tau_ready - tau_fall) * 0.5 * (1 + tanh((window - V(flag)) / 0.05));
+        // VREF against the unloaded internal value, two-sided, with the headroom knee and the hand-off.
+        // The flag rises through ready_filter and falls within tau_fall.
+        error = abs(V(VREF, VSS) - internal);
+        inside = 0.5 * (1 + tanh((ready_window - error) / ready_width));
+        headroom = 0.5 * (1 + tanh((ready_window - (regulated - limited)) / ready_width));
+        started = 0.5 * (1 + tanh((V(wake) - ready_started) / 0.02));
+        window = enable * inside * headroom * started;
+        tau_flag = tau_fall + (ready_filter - tau_fall) * 0.5 * (1 + tanh((window - V(flag)) / 0.05));
         I(flag) <+ ddt(c_state * V(flag)) + (V(flag) - window) * c_state / tau_flag;
         I(READY, VSS) <+ (V(READY, VSS) - vdd * 0.5 * (1 + tanh((V(flag) - 0.5) / 0.02))) / r_ready;
     end

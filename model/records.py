@@ -15,7 +15,16 @@ DIP_FLOORS = (1.05, 1.0, 0.9, 0.75, 0.5)
 DIP_LENGTHS = (2e-6, 20e-6, 200e-6)
 DIP_EDGE = 1e-6
 RAMP_FIGURES = ("started", "t_wake_us", "vref_err_at_ready_pct", "vref_final")
-DIP_FIGURES = ("t_wake_us", "vref_settle_us", "ready_fell", "ready_err_max_pct", "vref_dip_pct")
+DIP_FIGURES = ("vref_fall_pct", "vref_rise_pct", "ready_low_us", "ready_fell", "ready_err_max_pct")
+DIP_START = 40e-6
+
+# TRANSISTOR RECORDS
+# One dip and one ramp at typ on the transistors (the dip bench with its defaults, the ramp bench with
+# tramp = 1 ms), each beside the model's run of the same case.
+BESIDE_CORNER = "typ"
+BESIDE_DIP = (1.05, 2e-6)
+BESIDE_RAMP = 1e-3
+BESIDE_RAMP_RUN = "typ_tramp_0.001"
 
 
 # INPUTS
@@ -52,9 +61,9 @@ def headroom(regulated, vdd_regulating, knee):
     return vdd_regulating - regulated + knee * math.log(math.expm1(deficit))
 
 
-def supply_parameters(parameters, line_mv_per_v, vdd_regulating, temperature, knee=0.01):
+def supply_parameters(parameters, vdd_regulating, temperature, knee=0.01):
     regulated = compare.model_vref(parameters, temperature)
-    return {"line": line_mv_per_v * 1e-3, "v_headroom": headroom(regulated, vdd_regulating, knee), "v_knee": knee}
+    return {"v_headroom": headroom(regulated, vdd_regulating, knee), "v_knee": knee}
 
 
 # DECKS
@@ -79,37 +88,21 @@ set powerdown = 0
 
 
 def dip_deck(osdi, parameters, vdd, temperature, floor, length):
-    """After settling at vdd, the supply drops to floor for length, with 1 us edges, and returns."""
-    start = 40e-6
-    end = start + 2 * DIP_EDGE + length
+    """After settling at vdd, the supply drops to floor for length, with 1 us edges, and returns, measured
+    as the dip bench measures the transistors."""
+    end = DIP_START + 2 * DIP_EDGE + length
     stop = end + 60e-6
-    supply = (f"pwl(0 {vdd} {start:.6g} {vdd} {start + DIP_EDGE:.6g} {floor} {end - DIP_EDGE:.6g} {floor} "
+    supply = (f"pwl(0 {vdd} {DIP_START:.6g} {vdd} {DIP_START + DIP_EDGE:.6g} {floor} {end - DIP_EDGE:.6g} {floor} "
               f"{end:.6g} {vdd})")
     return ("plumbvref model, supply dip\n" + compare.model_instance(parameters, supply) + f"""
 .control
 pre_osdi {osdi}
 option temp = {temperature:g}
-save v(vdd) v(vref) v(ready) i(vmacro)
+save v(vdd) v(vref) v(ready)
 tran 10n {stop:.6g}
-let before = (time ge {start - 2e-6:.6g}) * (time lt {start:.6g})
-let vbefore = mean(v(vref) * before) / mean(before)
-let during = (time ge {start:.6g}) * (time le {end:.6g})
-let dip = 100 * vecmax(during * abs(v(vref) - vbefore)) / vbefore
-let fell = vecmin(v(ready) + (1 - during) * 10) lt ({vdd} / 2)
-echo "vref_dip_pct = $&dip"
-echo "ready_fell = $&fell"
-set settled = {start:.6g}
-set vlow = {floor}
-set edge = {end:.6g}
-set readyfrom = {start:.6g}
-set powerdown = 0
+set start = {DIP_START:.6g}
 .endc
-.include {compare.ROOT / 'bench' / 'brownout.inc'}
-.include {compare.ROOT / 'bench' / 'settle.inc'}
-.control
-let vrefsettle = 1e6 * (tsettle - tedge)
-echo "vref_settle_us = $&vrefsettle"
-.endc
+.include {compare.ROOT / 'bench' / 'dip.inc'}
 .end
 """)
 
@@ -136,20 +129,46 @@ def ramp_rows(results):
 def dip_rows(results):
     rows = []
     for (corner, floor, length), figures in results.items():
-        fell = "yes" if figures["ready_fell"] > 0.5 else "no"
-        recovery = figures["t_wake_us"] if fell == "yes" else max(figures["vref_settle_us"], 0.0)
-        rows.append((corner, f"{floor:.2f} V", f"{length * 1e6:g} us", f"{figures['vref_dip_pct']:.2f}", fell,
-                     number(figures["ready_err_max_pct"], "{:.2f}"), number(recovery, "{:.1f}")))
+        rows.append((corner, f"{floor:.2f} V", f"{length * 1e6:g} us", number(figures["vref_fall_pct"], "{:.2f}"),
+                     number(figures["vref_rise_pct"], "{:.2f}"), number(figures["ready_low_us"], "{:.1f}"),
+                     number(figures["ready_err_max_pct"], "{:.2f}")))
+    return rows
+
+
+BESIDE_ROWS = (("dip", "VREF fall (%)", "vref_fall_pct", "{:.2f}"), ("dip", "VREF rise (%)", "vref_rise_pct", "{:.2f}"),
+               ("dip", "READY low (us)", "ready_low_us", "{:.1f}"),
+               ("dip", "Worst VREF error with READY high (%)", "ready_err_max_pct", "{:.2f}"),
+               ("ramp", "Started", "started", "{:.0f}"), ("ramp", "Wake-up after the ramp (us)", "t_wake_us", "{:.1f}"),
+               ("ramp", "VREF error at READY (%)", "vref_err_at_ready_pct", "{:.2f}"),
+               ("ramp", "VREF (V)", "vref_final", "{:.4f}"))
+
+
+def beside_rows(transistors, model):
+    """The transistor and model figures of the dip and the ramp, with their difference (model less
+    transistors), and none where either side holds a failing value."""
+    rows = []
+    for case, label, name, form in BESIDE_ROWS:
+        ours, theirs = model[case][name], transistors[case][name]
+        failed = max(abs(ours), abs(theirs)) >= 998
+        difference = "none" if failed else form.format(ours - theirs)
+        rows.append((label, number(theirs, form), number(ours, form), difference))
     return rows
 
 
 FIT_ROWS = (("Q1's Vbe at -20 C (V)", "vbe_cold", 1, "{:.4f}"), ("Q1's Vbe at 27 C (V)", "vbe_room", 1, "{:.4f}"),
             ("Q1's Vbe at 85 C (V)", "vbe_hot", 1, "{:.4f}"), ("PTAT term at 27 C (V)", "ptat_room", 1, "{:.4f}"),
             ("PTAT slope (uV/K)", "ptat_slope", 1e6, "{:.1f}"), ("Source resistance (kOhm)", "r_out", 1e-3, "{:.0f}"),
-            ("Wake pole (us)", "tau_wake", 1e6, "{:.2f}"), ("READY delay constant (us)", "tau_ready", 1e6, "{:.2f}"),
-            ("Line regulation (mV/V)", "line", 1e3, "{:.2f}"), ("Headroom (V)", "v_headroom", 1, "{:.3f}"))
-COMPARISON_ROWS = (("Wake-up, transistors (us)", "t_wake_us", "{:.2f}"),
-                   ("Wake-up, model (us)", "model_t_wake_us", "{:.2f}"),
+            ("Wake pole (us)", "tau_wake", 1e6, "{:.2f}"), ("Line regulation (mV/V)", "line", 1e3, "{:.2f}"),
+            ("Supply transfer above the loop (mV/V)", "supply_high", 1e3, "{:.0f}"),
+            ("Supply transfer pole (us)", "tau_supply", 1e6, "{:.2f}"), ("Headroom (V)", "v_headroom", 1, "{:.3f}"),
+            ("READY window half-width (mV)", "ready_window", 1e3, "{:.1f}"),
+            ("READY filter (us)", "ready_filter", 1e6, "{:.2f}"))
+COMPARISON_ROWS = (("Wake-up into 2 pF, transistors (us)", "t_wake_2p_us", "{:.2f}"),
+                   ("Wake-up into 2 pF, model (us)", "model_t_wake_2p_us", "{:.2f}"),
+                   ("Wake-up into 10 pF, transistors (us)", "t_wake_10p_us", "{:.2f}"),
+                   ("Wake-up into 10 pF, model (us)", "model_t_wake_10p_us", "{:.2f}"),
+                   ("60 mV supply step, worst VREF error, transistors (%)", "step_err_pct", "{:.2f}"),
+                   ("60 mV supply step, worst VREF error, model (%)", "model_step_err_pct", "{:.2f}"),
                    ("Largest VREF difference, -20 to 85 C (mV)", "error_mv", "{:.3f}"))
 
 
@@ -167,7 +186,9 @@ def number(value, form):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Long supply-ramp and supply-dip records on the model.")
-    parser.add_argument("--runs", type=Path, required=True, help="signoff sim out folder of the model, line and brownout benches")
+    parser.add_argument("--runs", type=Path, required=True, help="signoff sim out folder of the model and brownout benches")
+    parser.add_argument("--dip", type=Path, required=True, help="signoff sim out folder of the dip bench at typ")
+    parser.add_argument("--ramp", type=Path, required=True, help="signoff sim out folder of the ramp bench at typ, tramp = 1 ms")
     parser.add_argument("--out", type=Path, required=True, help="reStructuredText file to write")
     parser.add_argument("--work", type=Path, required=True, help="folder for the model's decks and logs")
     parser.add_argument("--command", default="make records", help="the command named in the output")
@@ -181,9 +202,8 @@ def main(argv=None):
         vdd, temperature = CORNER_CONDITIONS[corner]
         runs = arguments.runs / "spec"
         parameters = read_parameters(runs / "model" / corner / "parameters.txt")
-        line = read_run_figure(runs / "line" / corner / "run.log", "line_mv_per_v")
         lowest = read_run_figure(runs / "brownout" / corner / "run.log", "vdd_regulating_v")
-        parameters.update(supply_parameters(parameters, line, lowest, temperature))
+        parameters.update(supply_parameters(parameters, lowest, temperature))
         fitted[corner] = parameters
         compared[corner] = read_run_figures(runs / "model" / corner / "command.log",
                                             [name for _, name, _ in COMPARISON_ROWS])
@@ -198,6 +218,11 @@ def main(argv=None):
                 dips[corner, floor, length] = compare.read_figures(compare.run_ngspice(arguments.work, name, deck),
                                                                    DIP_FIGURES)
 
+    transistors = {"dip": read_run_figures(arguments.dip / "spec" / "dip" / BESIDE_CORNER / "run.log", DIP_FIGURES),
+                   "ramp": read_run_figures(arguments.ramp / "spec" / "ramp" / BESIDE_RAMP_RUN / "run.log",
+                                            RAMP_FIGURES)}
+    model = {"dip": dips[(BESIDE_CORNER, *BESIDE_DIP)], "ramp": ramps[BESIDE_CORNER, BESIDE_RAMP]}
+
     today = datetime.date.today().isoformat()
     text = (f".. Generated by model/records.py through `{arguments.command}` on {today}; do not edit.\n\n"
             f"The model fitted at each corner (`{arguments.command}`, {today}), and its comparison with the "
@@ -209,11 +234,15 @@ def main(argv=None):
             + rst_table(("Corner", "Ramp", "Started", "Wake-up (us)", "VREF error at READY (%)", "VREF (V)"),
                         ramp_rows(ramps))
             + f"\nSupply dips on the model from the corner's supply, with 1 us edges (`{arguments.command}`, {today}). "
-            "The dip is VREF's largest excursion during the dip, the error is the worst VREF error while READY is "
-            "high over the whole run, and the recovery runs from the end of the dip to VREF within 1% and READY "
-            "high (VREF alone where READY stayed high).\n\n"
-            + rst_table(("Corner", "Floor", "Length", "Dip (%)", "READY fell", "Error with READY (%)",
-                         "Recovery (us)"), dip_rows(dips)))
+            "The fall and rise are VREF's largest excursions below and above its value before the dip, READY low is "
+            "the time READY spends low from the start of the dip, and the error is the worst VREF error while READY "
+            "is high from then on (none where READY did not come back).\n\n"
+            + rst_table(("Corner", "Floor", "Length", "Fall (%)", "Rise (%)", "READY low (us)",
+                         "Error with READY (%)"), dip_rows(dips))
+            + f"\nThe dip to {BESIDE_DIP[0]:g} V for {BESIDE_DIP[1] * 1e6:g} us and the {BESIDE_RAMP * 1e3:g} ms ramp at "
+            f"{BESIDE_CORNER} on the transistors (E, `{arguments.command}`, {today}) beside the model (M), measured "
+            "alike. The difference is the model's figure less the transistors'.\n\n"
+            + rst_table(("Figure", "Transistors", "Model", "Difference"), beside_rows(transistors, model)))
     arguments.out.write_text(text)
     print(text)
 

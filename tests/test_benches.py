@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-DECKS = ["dc", "tempco", "line", "loop", "wake", "ramp", "toggle", "brownout", "noise", "psrr", "load"]
+DECKS = ["dc", "tempco", "line", "loop", "wake", "ramp", "toggle", "brownout", "noise", "psrr", "load", "dip"]
 
 
 def statements(text):

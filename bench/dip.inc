@@ -1,0 +1,36 @@
+* figures of a supply dip from a settled macro
+* Expects from the deck the transient plot with v(vdd), v(vref) and v(ready), and the variable start (the
+* time at which the supply begins to fall, with VREF settled for 4 us before it, s). Excursions are
+* against VREF's mean over the 2 us before start, in percent, each printed as a positive number.
+.control
+linearize v(vdd) v(vref) v(ready)
+let n = length(time)
+let dt = time[1] - time[0]
+let before = (time ge ($start - 2u)) * (time lt $start)
+let vbefore = mean(v(vref) * before) / mean(before + 1e-30)
+let after = time ge $start
+let rdy = v(ready) gt (v(vdd) / 2)
+
+* Every figure starts failing and takes its value only when the macro was settled with READY high
+* before the dip, so a missing signal leaves 999 and a READY that never fell reads 0.
+let fall = 999
+let rise = 999
+let lowtime = 999
+let fell = 0
+let errready = 999
+let readybefore = mean(rdy * before) / mean(before + 1e-30)
+if (vbefore gt 0.3) and (readybefore gt 0.99)
+  let fall = 100 * vecmax(after * (vbefore - v(vref))) / vbefore
+  let rise = 100 * vecmax(after * (v(vref) - vbefore)) / vbefore
+  let lowtime = 1e6 * dt * mean(after * (1 - rdy)) * n
+  let fell = vecmax(after * (1 - rdy))
+  if rdy[n-1] gt 0.5
+    let errready = 100 * vecmax(after * rdy * abs(v(vref) - vbefore)) / vbefore
+  end
+end
+echo "vref_fall_pct = $&fall"
+echo "vref_rise_pct = $&rise"
+echo "ready_low_us = $&lowtime"
+echo "ready_fell = $&fell"
+echo "ready_err_max_pct = $&errready"
+.endc

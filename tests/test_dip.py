@@ -1,0 +1,58 @@
+import pytest
+
+from figures import run_deck
+
+SUPPLY = "vmacro VDD 0 pwl(0 1.2 40u 1.2 41u 1.05 43u 1.05 44u 1.2 100u 1.2)\n"
+# VREF falls 2% by 41 us, rises 1% above by 43 us and is back at 45 us.
+DIP = "vvref VREF 0 pwl(0 0.66 40u 0.66 41u 0.6468 43u 0.6666 45u 0.66 100u 0.66)\n"
+# READY falls at 40.5 us, with VREF 1% low, and is back at 49.5 us.
+READY = "vready READY 0 pwl(0 1.2 40.5u 1.2 40.51u 0 49.5u 0 49.51u 1.2 100u 1.2)\n"
+
+
+def dip(tmp_path, sources, start="40u"):
+    return run_deck(tmp_path, "supply dip measure on known signals", sources,
+                    f"save v(vdd) v(vref) v(ready)\ntran 10n 100u\nset start = {start}\n", "bench/dip.inc")
+
+
+def test_a_dip_with_both_excursions(tmp_path):
+    figures = dip(tmp_path, SUPPLY + DIP + READY)
+    assert figures["vref_fall_pct"] == pytest.approx(2.0, abs=0.01)
+    assert figures["vref_rise_pct"] == pytest.approx(1.0, abs=0.01)
+    assert figures["ready_low_us"] == pytest.approx(9.0, abs=0.05)
+    assert figures["ready_fell"] == 1
+    assert figures["ready_err_max_pct"] == pytest.approx(1.0, abs=0.03)
+
+
+def test_the_excursions_swap_with_the_sign(tmp_path):
+    mirrored = "vvref VREF 0 pwl(0 0.66 40u 0.66 41u 0.6732 43u 0.6534 45u 0.66 100u 0.66)\n"
+    figures = dip(tmp_path, SUPPLY + mirrored + READY)
+    assert figures["vref_fall_pct"] == pytest.approx(1.0, abs=0.01)
+    assert figures["vref_rise_pct"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_a_ready_that_stays_high_reads_the_whole_excursion(tmp_path):
+    figures = dip(tmp_path, SUPPLY + DIP + "vready READY 0 1.2\n")
+    assert figures["ready_fell"] == 0
+    assert figures["ready_low_us"] == pytest.approx(0, abs=1e-6)
+    assert figures["ready_err_max_pct"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_a_ready_low_before_the_dip_fails(tmp_path):
+    late = "vready READY 0 pwl(0 0 45u 0 45.01u 1.2 100u 1.2)\n"
+    figures = dip(tmp_path, SUPPLY + DIP + late)
+    assert figures["vref_fall_pct"] == 999
+    assert figures["ready_low_us"] == 999
+    assert figures["ready_err_max_pct"] == 999
+
+
+def test_a_ready_that_never_returns_fails(tmp_path):
+    stuck = "vready READY 0 pwl(0 1.2 40.5u 1.2 40.51u 0 100u 0)\n"
+    figures = dip(tmp_path, SUPPLY + DIP + stuck)
+    assert figures["ready_err_max_pct"] == 999
+    assert figures["ready_fell"] == 1
+
+
+def test_a_missing_ready_fails(tmp_path):
+    figures = dip(tmp_path, SUPPLY + DIP + "rready READY2 0 1k\nvready2 READY2 0 1.2\n")
+    assert figures["vref_fall_pct"] == 999
+    assert figures["ready_err_max_pct"] == 999

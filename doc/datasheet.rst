@@ -55,6 +55,9 @@ No figure below comes from the schematic of the core alone. The runs, all made o
    * - H
      - ``make plots``
      - the plots
+   * - I
+     - ``signoff sim signoff/plumbvref.toml model --corner typ,slow_hot,fast,slow,fast_cold --samples 0 -j 2``
+     - the model's wake-up and supply-step comparison
 
 Pins
 ----
@@ -232,6 +235,36 @@ Limits are the specification's. Rows marked (own) are ours.
      - mV
      - M
      - E
+   * - Model against transistors, wake-up into 2 pF (own, missed on the present ready block)
+     - 1
+     - 3.57
+     - 4.49
+     - 2.99
+     - 3.66
+     - 3.15
+     - us
+     - M
+     - I
+   * - Model against transistors, wake-up into 10 pF (own, missed on the present ready block)
+     - 1
+     - 4.62
+     - 4.72
+     - 4.35
+     - 6.12
+     - 3.54
+     - us
+     - M
+     - I
+   * - Model against transistors, 60 mV supply step (own)
+     - 0.3
+     - 0.029
+     - 0.038
+     - 0.036
+     - 0.049
+     - 0.033
+     - points
+     - M
+     - I
    * - Three starts agree (own)
      - 1
      - 8e-8
@@ -533,27 +566,66 @@ Temperature, loop and supply rejection
 Verilog-A model
 ---------------
 
-``model/plumbvref.va`` models the macro with the ports VDD, VSS, EN, VREF and READY. VREF is the bridge
-of the Vbe term and the PTAT term,
+``model/plumbvref.va`` models the macro with the ports VDD, VSS, EN, VREF and READY. Its unloaded
+internal value is the bridge of the Vbe term and the PTAT term with a supply transfer,
 
-    VREF = k Vbe(T) + V_P(27 C) + S (T - 27 C) + line (VDD - VDD_corner),
+    V_reg = k Vbe(T) + V_P(27 C) + S (T - 27 C) + H(s) (VDD - VDD_corner),
+
+    H(s) = (line + h s tau_s) / (1 + s tau_s),
 
 with k = 2 R1 / (2 R1 + R2) = 0.52 from the unit counts, Vbe(T) the parabola through Q1's Vbe at -20, 27
-and 85 C, and the PTAT term fitted as a straight line of slope S through the three points. VREF sits
-behind its source resistance and follows its target through one pole, ``tau_wake``, driven by a
-continuous enable. READY rises ``tau_ready`` ln 2 after VREF comes within 0.5% of its target, and falls
-within 5 ns when it leaves. The model uses ``ddt`` only, no events. Below the regulating supply the
-target follows VDD less a headroom.
+and 85 C, and the PTAT term a straight line of slope S through the three points. H(s) is the line
+regulation at DC and h above the pole 1/tau_s, where the loop no longer holds VREF. Below the regulating
+supply V_reg follows VDD less a headroom, through a knee 10 mV wide. A wake state follows the
+continuous enable through one pole, tau_wake, and the internal value is that state times V_reg, so a
+supply step reaches VREF without waiting for the wake pole. VREF sits behind the source resistance
+r_out, which with the load forms the output pole. The model uses ``ddt`` only, no events.
 
-The model bench ``model`` fits these parameters at each corner from runs of the macro (E): Q1's Vbe
-(node VA) and VREF at -20, 27 and 85 C, the source resistance from a 10 nA DC sink at 27 C, and the wake
-time constants from a wake-up at the corner. It then sweeps the model and the transistors over twelve
-temperatures from -20 to 85 C. ``make model CORNER=slow_hot`` runs it at one corner.
+READY decides as the macro's ready block is meant to: VREF against the unloaded internal value, in a
+two-sided window, with the amplifier's headroom and the start-up's hand-off. It rises through a filter
+and falls within 5 ns when any condition is lost. The window, the filter and the hand-off share are
+set in one place, ``READY_BLOCK`` in ``model/compare.py``, and must follow the ready block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - Parameter
+     - Fitted from (E, at the same corner)
+     - Model bench run
+   * - vbe_cold, vbe_room, vbe_hot, ptat_room, ptat_slope
+     - VA and VREF after a wake-up at -20, 27 and 85 C
+     - fit
+   * - r_out
+     - the drop of VREF under a 10 nA DC sink at 27 C
+     - load
+   * - tau_wake, idd, ipd
+     - VREF's 1% settling into 2 pF after EN, and the supply currents
+     - wake
+   * - line, supply_high (h), tau_supply (tau_s)
+     - the transfer from VDD to VREF into 2 pF from 1 Hz to 10 MHz, on an operating point handed back
+       from a wake-up. line is the transfer at 1 Hz. h and tau_s fit the magnitude, with the output pole
+       r_out times 2 pF divided out, weighted by the magnitude squared
+     - supply
+   * - ready_window, ready_filter, ready_started
+     - not fitted: 3 mV, 0.5 us and 0.5 in ``READY_BLOCK``
+     -
+   * - v_headroom
+     - the lowest regulating supply of the brownout bench (records only)
+     - brownout bench
+
+The model bench ``model`` then runs the model and the transistors side by side at its corner. It
+prints the largest VREF difference over twelve temperatures from -20 to 85 C (``error_mv``), the
+difference of the wake-up times into 2 and into 10 pF (EN edge to the later of VREF inside 1% for good
+and READY's last rise, as the wake bench measures it), and the difference of the worst VREF error after
+a 60 mV supply step in 1 us towards the inside of the supply range and back (1.10 to 1.16 V at slow and
+slow_hot, 1.20 to 1.26 V at typ, 1.32 to 1.26 V at fast and fast_cold), with the raw figures of both.
+``make model CORNER=slow_hot`` runs it at one corner.
 
 The first table below gives the fitted parameters at each corner. The supply-ramp and supply-dip records
-after it are too long for CI and run on the model. For them the line regulation and the lowest regulating
-supply at each corner come from the line and brownout benches of the same run (E), and set the model's
-``line`` and headroom, which the first table also lists.
+after it are too long for CI and run on the model, with the lowest regulating supply at each corner from
+the brownout bench of the same run (E). One dip and one ramp at typ also run on the transistors, beside
+the model.
 
 .. include:: model_records.rst
 
@@ -588,7 +660,12 @@ Caveats
 * The noise is from ``.noise`` at the operating point. ngspice has no noise in a transient, so nothing here
   shows how noise moves READY's timing.
 * The DC load and noise figures hold without mismatch only.
-* The model's supply behaviour (line regulation and the headroom knee) is fitted to two figures per corner,
-  and its wake-up to one pole and one READY delay, so it reproduces the wake-up time but not the shape of
-  the transistors' wake-up or the supply hold's kick during a supply fall.
+* The model's supply transfer is one pole-zero pair fitted to the magnitude of the supply rejection, so
+  it reproduces the worst error of a 60 mV step within 0.05 points but not the peaking near the loop's
+  crossover. Its wake-up is one pole behind the output pole, and into 10 pF its VREF enters 1% up to
+  1.7 us later than the transistors' (slow_hot). It does not show the supply hold's kick during a
+  supply fall.
+* The model's READY follows a ready block that compares VREF with a replica of the output leg, with the
+  window and filter of ``READY_BLOCK`` in ``model/compare.py``. The present ready block decides on VA - VB
+  and a fixed delay, so the model's READY timing differs from the macro's by 3 to 6 us.
 * The yield estimate takes the spreads as normal, from 300 and 30 samples.

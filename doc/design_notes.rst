@@ -360,3 +360,72 @@ the corners. The model bench now measures the source resistance at its corner, f
 VREF at 27 C. A first try put the loaded macro beside the unloaded one in the run at three temperatures,
 and at 85 C the two macros found no transient start ('timestep too small'). The loaded macro now runs
 alone at 27 C.
+
+Model supply transfer and READY
+-------------------------------
+
+The model's READY watched VREF against its own target with a 0.5% window, and its only supply
+dependence was the static line term. Into 10 pF its READY waited for VREF, while the macro's rose with
+VREF 14.3% off at typ (the model bench's 10 pF wake-up). A dip to 1.05 V for 2 us at typ moved the
+model's VREF by 0.09% with READY high (``make records``), where the transistors' VREF fell by 2.62% and
+rose by 1.70%, and READY was low for 8.9 us (``signoff sim signoff/plumbvref.toml dip --corner typ
+--samples 0``). The model now carries a supply transfer
+with a pole-zero pair fitted to an AC run of the macro, and its READY compares VREF with the model's
+unloaded internal value, as a ready block with a replica of the output leg would.
+
+The AC run takes its operating point from a settled wake-up, as the psrr bench does. Its first run
+wrote no data: the handback includes the deck again as ``run.sp``, and the deck's title line was then
+read as an element ('model name is not found'). The deck's title is now a comment.
+
+A first fit minimised the complex relative error of the transfer. The macro's transfer peaks near the
+loop's crossover (16.6 dB of rejection near 100 kHz at typ) with a phase that one pole-zero pair cannot
+follow, and the complex fit put the model's peak 6 dB low. The model's worst error after a 60 mV supply
+step was then 0.54% at typ against the transistors' 0.89% (``model_step`` 0.35 points against 0.3). The
+pole and the high term are now fitted to the magnitude alone, weighted by the magnitude squared, and
+``model_step`` reads 0.029 to 0.049 points at the five corners (``signoff sim signoff/plumbvref.toml
+model --corner typ,slow_hot,fast,slow,fast_cold --samples 0 -j 2``).
+
+Against the present ready block the wake-up rows cannot be met. Its READY rises a fixed delay after the
+VA - VB window, so into 2 pF it rises at 11.4 us at typ with VREF already within 1% at 6.9 us, while the
+model's READY rises at 7.9 us, once VREF is within 3 mV of the internal value and the 0.5 us filter has
+run. Into 10 pF the macro's READY rises at 11.4 us with VREF 14.3% off and the wake-up ends when VREF
+enters 1% at 22.0 us, while the model's READY waits until 26.6 us. The differences are 3.0 to 4.5 us into
+2 pF and 3.5 to 6.1 us into 10 pF over the corners. Both rows are meant for a ready block that decides on
+VREF, and the window, filter and hand-off share in ``READY_BLOCK`` of the model bench must then be set
+to that block's.
+
+The model also shows a hazard for such a block. A replica follows the core, so a window on VREF against
+it measures only the lag of the output pole. At slow_hot into 2 pF the model's READY rose with VREF
+0.83% from its final value, because the internal value itself was still settling through its 2.2 us
+pole. Into a lighter load READY would rise as soon as the hand-off is past. The block needs a second
+condition on the core's own settling, such as the hand-off at a higher share or a longer filter.
+
+Model VREF into 10 pF
+---------------------
+
+The wake pole is fitted to VREF's 1% settling into 2 pF, and the output pole is the source resistance
+from a DC sink. Into 10 pF the model's VREF then enters 1% later than the transistors' by 0.57 us at typ,
+0.28 at slow, 0.69 at fast and 1.68 at slow_hot, and 0.13 us earlier at fast_cold. The small-signal output
+impedance is not the cause. A scratch AC run with a current probe on VREF read 462 kΩ at typ and 511 kΩ
+at slow_hot, flat to 10 kHz and rising near the crossover. The transistors' 10 pF tail speeds up as it
+settles (about 5.1 us between 20 and 22 us at slow_hot, 4.1 us between 25 and 30 us), and the internal
+value recovered from the 2 pF run with the output pole divided out overshoots by about 0.2% at 22 to
+25 us. One real wake pole cannot show either, so ``model_wake_10p`` would still read about 1.7 us at
+slow_hot from VREF alone. This is not fixed.
+
+Model READY on a supply dip
+---------------------------
+
+A scratch run of ``make records`` on the model bench's parameters (its steps run one by one, into
+scratch folders) put the dip to 1.05 V for 2 us at typ on the transistors beside the model. VREF fell
+by 2.62% on the transistors and 2.29% on the model, and rose by 1.70% and 1.33% after the dip. The
+macro's READY was low for 8.9 us and the worst VREF error while it was high was 1.50%. The model's READY
+was low for 4.1 us in two spells, and was high with VREF 2.28% low during the floor and 1.34% high after
+the return.
+
+The model is right to do so for the block it follows. The supply transfer moves the internal value, and
+a replica of the output leg with it, so a window on VREF against the replica sees only the lag of the
+output pole. Once the supply stops moving for longer than the filter, READY rises with VREF as far off
+as the supply has pushed the core. A ready block built that way needs a second reference that does not
+follow the supply within microseconds, or a filter longer than the supply transfer's pole (2.3 us at
+typ, 3.6 us at slow_hot).

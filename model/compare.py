@@ -43,7 +43,7 @@ PARAMETER_NAMES = ("vbe_cold", "vbe_room", "vbe_hot", "t_cold", "t_room", "t_hot
                    *READY_BLOCK)
 
 POINT = re.compile(r"^point (\S+) (\S+) (\S+) (\S+)$")
-FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
 class ModelError(Exception):

@@ -60,6 +60,7 @@ def test_an_unsettled_reading_fails():
 
 def test_figures_missing_or_garbled_fail():
     assert compare.read_figures("t_wake_us = 11.5\nother = 2\n", ("t_wake_us",)) == {"t_wake_us": 11.5}
+    assert compare.read_figures("model_wake_10p_us = 4.6\n", ("model_wake_10p_us",)) == {"model_wake_10p_us": 4.6}
     with pytest.raises(compare.ModelError, match="t_wake_us"):
         compare.read_figures("idd_ua = 20\n", ("t_wake_us",))
     with pytest.raises(compare.ModelError):

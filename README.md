@@ -58,6 +58,9 @@ slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
 | idd | at most 30 uA | 20.4 | 16.4 | 26.0 | 20.1 | 21.5 | wake |
 | ipd (stretch) | at most 50 nA at fast | 1.8 nA | 0.13 nA | 48.8 nA | 3.6 nA | 3.4 nA | wake |
 | model | at most 3 mV | 0.145 mV (2) | 0.136 | 0.210 | 0.136 | 0.210 | model |
+| model_wake_2p (own), model against transistors | at most 1 us | 3.57 (3) | 4.49 | 2.99 | 3.66 | 3.15 | model |
+| model_wake_10p (own), model against transistors | at most 1 us | 4.62 (3) | 4.72 | 4.35 | 6.12 | 3.54 | model |
+| model_step (own), 60 mV supply step, model against transistors | at most 0.3% | 0.029 (3) | 0.038 | 0.036 | 0.049 | 0.033 | model |
 | dc_starts (own) | three starts within 1 mV | 8e-8 mV | 4e-7 mV | 4e-7 mV | 1.4e-5 mV | 6e-7 mV | dc |
 | en_toggle (own) | started | yes | yes | yes | yes | yes | toggle |
 | ready_wake (own) | VREF within 1% at READY | 0.29% | 0.21% | 0.36% | 0.18% | 0.15% | wake |
@@ -75,6 +78,11 @@ which also gave the sigma above.
 
 (2) From the model bench of `make records` (2026-12-25), which fits the Verilog-A model to the macro at each
 corner and compares the two over -20 to 85 C.
+
+(3) From `signoff sim signoff/plumbvref.toml model --corner typ,slow_hot,fast,slow,fast_cold --samples 0 -j 2`
+(2026-12-25), on the present ready block. The model's READY decides on VREF against its unloaded
+internal value, as a ready block with a replica of the output leg would, so both wake-up rows miss
+until the macro's READY does the same (design notes, model supply transfer and READY).
 
 The dc and loop figures at fast come from `signoff sim signoff/plumbvref.toml dc loop --samples 0`
 (2026-12-25), after the operating point at fast was repaired (design notes, operating point and sweeps).
@@ -126,7 +134,7 @@ Every target that simulates first draws the core into `build/gds/plumbvref_core.
 | `make layout` | `signoff run signoff/plumbvref_core.toml`: DRC, LVS, extraction and the core's row with the macro around it |
 | `make picture` | redraws `doc/layout.png` |
 | `make sigma` | 300 mismatch samples of the dc bench at typ, and the sigma with its 95% interval (about 45 minutes) |
-| `make records` | the model at every corner, then supply ramps of 1 us to 10 ms and supply dips on it, into `doc/model_records.rst` |
+| `make records` | the model at every corner, then supply ramps of 1 us to 10 ms and supply dips on it, and one dip and the 1 ms ramp at typ on the transistors beside it, into `doc/model_records.rst` |
 | `make yield` | 10,000 samples of the model for the output window and the wake-up, spread by the dc samples of `make sigma` and 30 wake samples at slow, into `doc/model_yield.rst` |
 | `make plots` | reruns tempco at the five corners and wake, loop, brownout and psrr at typ, and redraws the datasheet's plots with `doc/plots.py` |
 

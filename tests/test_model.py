@@ -2,6 +2,7 @@ import math
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -203,6 +204,22 @@ def test_the_step_goes_towards_the_inside_of_the_range():
     assert compare.step_supply(1.1) == pytest.approx(1.16)
     assert compare.step_supply(1.2) == pytest.approx(1.26)
     assert compare.step_supply(1.32) == pytest.approx(1.26)
+
+
+def test_transistors_and_model_take_the_same_step():
+    source = compare.step_source(1.32)
+    assert source == "pwl(0 1.32 5e-05 1.32 5.1e-05 1.26 8.1e-05 1.26 8.2e-05 1.32)"
+    transistors = compare.step_deck("header.spice", "cells.spice", 1.32)
+    model = compare.model_step_deck(Path("model.osdi"), 1.32, 85.0, MODEL)
+    assert f"vmacro VDD 0 {source}" in transistors and f"vmacro VDD 0 {source}" in model
+    start, stop = compare.step_window()
+    assert (start, stop) == pytest.approx((50e-6, 112e-6))
+    assert f"tran 10n {stop:.6g}" in transistors and f"tran 10n {stop:.6g}" in model
+
+
+def test_the_supply_deck_can_be_read_again_by_its_handback():
+    deck = compare.supply_deck("header.spice", "cells.spice")
+    assert deck.startswith("*") and "handback.inc" in deck and "ac dec 20 1 1e+07" in deck
 
 
 def step_wave(excursions, settled=True):

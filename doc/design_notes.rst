@@ -429,3 +429,8 @@ output pole. Once the supply stops moving for longer than the filter, READY rise
 as the supply has pushed the core. A ready block built that way needs a second reference that does not
 follow the supply within microseconds, or a filter longer than the supply transfer's pole (2.3 us at
 typ, 3.6 us at slow_hot).
+
+The same run shows it on fast supply ramps with EN tied to VDD. The model's READY rose with VREF 1.64%
+from its final value after a 1 us ramp at typ and 3.47% after a 10 us ramp at fast, because the core
+was still settling when the hand-off and the window were met. After the 1 ms ramp at typ the model read
+0.55% at READY and the transistors 0.02%.

@@ -23,4 +23,5 @@ tran 10n 82u
 .endc
 .include bench/pulse.inc
 .include bench/settle.inc
+.include bench/peak.inc
 .end

@@ -5,7 +5,7 @@ plumbvref loop gain at the amplifier output, Tian double injection
 * The probe must sit inside the macro, so this is the top cell's own wiring with the amplifier driving PGAMP
 * and PG brought out. tests/test_benches.py keeps it equal to plumbvref.
 .subckt plumbvref_opened VDD VSS EN VREF READY PG PGAMP
-xpd VDD VSS EN ENI ENB PG plumbvref_pd
+xpd VDD VSS EN ENI ENB PG VA VB VREF plumbvref_pd
 xcore VDD VSS PG VA VB VREF plumbvref_core
 xamp VDD VSS VB VA PGAMP NT ENI ENB plumbvref_amp
 xstartup VDD VSS PG NT KICK HEADOK ENI ENB plumbvref_startup

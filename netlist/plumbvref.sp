@@ -2,7 +2,7 @@
 .subckt plumbvref VDD VSS EN VREF READY
 
 * BLOCKS
-xpd VDD VSS EN ENI ENB PG plumbvref_pd
+xpd VDD VSS EN ENI ENB PG VA VB VREF plumbvref_pd
 xcore VDD VSS PG VA VB VREF plumbvref_core
 xamp VDD VSS VB VA PG NT ENI ENB plumbvref_amp
 xstartup VDD VSS PG NT KICK HEADOK ENI ENB plumbvref_startup

@@ -5,11 +5,14 @@ from figures import run_deck
 FALL = "set readyfrom = 4e-05\n"
 
 
+def figures_of(tmp_path, vref, pulse=FALL):
+    """Runs the peak measure on a known VREF waveform and returns its figures."""
+    return run_deck(tmp_path, "peak VREF error on known signals", vref,
+                    pulse + "save v(vref)\ntran 10n 80u\nlinearize v(vref)\n", "bench/peak.inc")
+
+
 def peak(tmp_path, vref, pulse=FALL):
-    """Runs the peak measure on a known VREF waveform and returns vref_peak_err_pct."""
-    figures = run_deck(tmp_path, "peak VREF error on known signals", vref,
-                       pulse + "save v(vref)\ntran 10n 80u\nlinearize v(vref)\n", "bench/peak.inc")
-    return figures["vref_peak_err_pct"]
+    return figures_of(tmp_path, vref, pulse)["vref_peak_err_pct"]
 
 
 def test_overshoot_after_the_pulse(tmp_path):
@@ -43,10 +46,23 @@ def test_without_a_pulse_it_fails(tmp_path):
     assert peak(tmp_path, vref, pulse="set readyfrom = 0\n") == 999
 
 
+def test_overshoot_has_its_sign(tmp_path):
+    vref = "vref VREF 0 pwl(0 0.66 41u 0.66 42u 0.33 45u 0.6732 50u 0.66 80u 0.66)\n"
+    figures = figures_of(tmp_path, vref)
+    assert figures["vref_peak_err_pct"] == pytest.approx(50, abs=0.1)
+    assert figures["vref_overshoot_pct"] == pytest.approx(2, abs=0.02)
+
+
+def test_undershoot_alone_is_no_overshoot(tmp_path):
+    vref = "vref VREF 0 pwl(0 0.66 41u 0.66 42u 0 50u 0.66 80u 0.66)\n"
+    assert figures_of(tmp_path, vref)["vref_overshoot_pct"] == pytest.approx(0, abs=0.01)
+
+
 def test_missing_vref_fails(tmp_path):
     figures = run_deck(tmp_path, "peak VREF error without VREF", "vother OTHER 0 0.66\n",
                        FALL + "save v(other)\ntran 10n 80u\n", "bench/peak.inc")
     assert figures["vref_peak_err_pct"] == 999
+    assert figures["vref_overshoot_pct"] == 999
 
 
 def test_dead_reference_fails(tmp_path):

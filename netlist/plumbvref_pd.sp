@@ -8,7 +8,7 @@
 xenb_p ENB EN VDD VDD sg13_lv_pmos w=1u l=0.25u        ; EN low turns the macro off at once
 xenb_hold_p ENB ENI ENBHOLD VDD sg13_lv_pmos w=1u l=0.25u   ; with the pMOS below keeps ENB high while the off time runs
 xenb_wait_p ENBHOLD WAITED VDD VDD sg13_lv_pmos w=1u l=0.25u
-xenb_n ENB EN ENBLOW VSS sg13_lv_nmos w=1u l=0.25u     ; twice the inverter's nMOS, as it stacks
+xenb_n ENB EN ENBLOW VSS sg13_hv_nmos w=1u l=0.5u      ; thick oxide, as a thin one leaked 8 nA at fast 85 C with ENBLOW at VSS
 xenb_hold_n ENBLOW ENI VSS VSS sg13_lv_nmos w=1u l=0.25u    ; latch, ENI keeps the macro on once started
 xenb_wait_n ENBLOW WAITED VSS VSS sg13_lv_nmos w=1u l=0.25u ; start, once the off time has run
 xeni_p ENI ENB VDD VDD sg13_lv_pmos w=1u l=0.25u       ; pMOS twice the nMOS width for a mid-rail threshold
@@ -17,7 +17,7 @@ xeni_n ENI ENB VSS VSS sg13_lv_nmos w=0.5u l=0.25u
 * MINIMUM OFF TIME
 * WAITED is emptied while the macro is on and charges from a weak pMOS in power-down. The capacitor goes to
 * VDD, so WAITED rises with the supply at power-up and a supply ramp is not delayed by the off time.
-xwait_charge WAITED ENI VDD VDD sg13_lv_pmos w=0.15u l=40u  ; long and narrow, about 1 us to the latch's threshold at typical
+xwait_charge WAITED ENI VDD VDD sg13_hv_pmos w=0.3u l=10u   ; about 1.1 us to the latch's threshold at typical, thick oxide against gate leakage into ENI
 xwait_cap WAITED VDD cap_cmim w=14u l=14u                    ; about 0.3 pF
 xwait_reset WAITED ENI VSS VSS sg13_hv_nmos w=0.5u l=0.5u    ; thick oxide, leaks little from WAITED at VDD in power-down
 

@@ -17,8 +17,8 @@ xeni_n ENI ENB VSS VSS sg13_lv_nmos w=0.5u l=0.25u
 * MINIMUM OFF TIME
 * WAITED is emptied while the macro is on and charges from a weak pMOS in power-down. The capacitor goes to
 * VDD, so WAITED rises with the supply at power-up and a supply ramp is not delayed by the off time.
-xwait_charge WAITED ENI VDD VDD sg13_hv_pmos w=0.3u l=10u   ; about 1.1 us to the latch's threshold at typical, thick oxide against gate leakage into ENI
-xwait_cap WAITED VDD cap_cmim w=14u l=14u                    ; about 0.3 pF
+xwait_charge WAITED ENI VDD VDD sg13_hv_pmos w=0.3u l=10u   ; about 2 us to the latch's threshold at typical, thick oxide against gate leakage into ENI
+xwait_cap WAITED VDD cap_cmim w=19u l=19u                    ; about 0.55 pF, at least 1 us of off time at fast and fast_cold
 xwait_reset WAITED ENI VSS VSS sg13_hv_nmos w=0.5u l=0.5u    ; thick oxide, leaks little from WAITED at VDD in power-down
 
 * PARK

@@ -77,10 +77,12 @@ Pins
      - ground and substrate
    * - EN
      - input
-     - CMOS level from the VDD domain. High enables, low powers down.
+     - CMOS level from the VDD domain. High enables, low powers down. Every power-down lasts at least
+       about 2 us (1.0 to 4.0 us over the corners), and an earlier rise of EN waits for it.
    * - VREF
      - output
-     - about 0.66 V, unbuffered, about 460 kΩ source. Characterized with 2 pF.
+     - about 0.66 V, unbuffered, about 460 kΩ source. Characterized with 2 pF. Pulled to VSS in
+       power-down.
    * - READY
      - output
      - CMOS level. High only while the loop regulates and VREF is within 1% of its final value. Low in
@@ -217,11 +219,11 @@ Limits are the specification's. Rows marked (own) are ours.
      - A
    * - Supply current, power-down
      - 50 at fast (stretch)
-     - 1.8
-     - 0.13
-     - 48.8
-     - 3.6
-     - 3.4
+     - 2.0
+     - 0.33
+     - 45.4
+     - 3.5
+     - 4.5
      - nA
      - E
      - A
@@ -547,9 +549,14 @@ bridge at half scale, shows where VREF is heading at the present core current, a
 READY low unless VREF lies within about 0.6% of it on either side. READY also needs the core current past
 the hand-off, VA - VB within about 10 mV either way, and amplifier headroom, all for about 1 us, and falls
 at once when any of them drops. With 10 pF on VREF READY waits for VREF (26 to 33 us), and VREF's worst
-error while READY is high is 0.20%. After an EN pulse of 20 ns to 2 us it is at most 0.74% (both from
-``signoff sim signoff/plumbvref.toml wake enpulse --samples 0`` at the five corners, 2026-12-25). READY
-is low in power-down, since its last gate takes the power-down signal.
+error while READY is high is 0.20% (``signoff sim signoff/plumbvref.toml wake --samples 0`` at the five
+corners, 2026-12-25). READY is low in power-down, since its last gate takes the power-down signal.
+
+A short EN low pulse is stretched to the minimum off time, and the macro then restarts from the same state
+as after a long power-down, with VREF pulled to VSS. After EN pulses of 20 ns, 200 ns and 2 us VREF
+overshoots its final value by at most 1.28%, VREF's worst error while READY is high is at most 0.85%, and
+VREF is within 1% with READY high at most 18.8 us after EN returns (slow_hot, 20 ns), from ``signoff sim
+signoff/plumbvref.toml enpulse --samples 0`` at the five corners (2026-12-25).
 
 .. figure:: brownout.png
 

@@ -299,6 +299,202 @@ and 2 us (``en_pulse_ready``). The runs are ``signoff sim signoff/plumbvref.toml
 ramp brownout --samples 0`` at the five corners, and scratch decks of the same macro for the waveforms,
 on 2026-12-25.
 
+Short EN pulses and the minimum off time
+----------------------------------------
+
+Every power-down now runs for a minimum time, whatever the width of the EN low pulse. ENB comes from a
+gate that raises it as soon as EN falls but lowers it only when EN is high and the node WAITED has passed
+the gate's threshold, and ENI then holds ENB low until EN falls again. WAITED is held at VSS while the macro
+is on and is charged in power-down by a thick-oxide pMOS of 0.3 by 10 um into 0.55 pF, which gives an off
+time of about 2.0 us at typ, 4.0 us at slow, 1.2 us at fast, 3.7 us at slow_hot and 1.0 us at fast_cold
+(scratch runs of the power-down block alone, EN low for 20 ns). The capacitor goes to VDD, so WAITED rises
+with the supply at power-up, and the supply ramps start as before. Three thick-oxide parks on ENB empty
+VA, VB and VREF, which otherwise held their charge for microseconds after a short pulse. They sit at 0 V
+in power-down, so they add no power-down current. Once enabled, WAITED is at VSS with its pMOS off, so the
+latch draws no current.
+
+Before the change, EN low for 20 ns left VREF, VA and VB charged while the parks took PG and X to VDD
+within nanoseconds, and the start-up then injected into a core that was still up with the amplifier's
+second stage off. ``signoff sim signoff/plumbvref.toml enpulse --samples 0`` at the five corners
+(2026-12-25) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Pulse
+     - typ
+     - slow
+     - fast
+     - slow_hot
+     - fast_cold
+   * - VREF overshoot before (%)
+     - 20 ns
+     - 4.34
+     - 3.71
+     - 4.97
+     - 5.48
+     - 3.20
+   * -
+     - 200 ns
+     - 1.62
+     - 1.38
+     - 1.96
+     - 1.38
+     - 1.51
+   * -
+     - 2 us
+     - 1.62
+     - 1.38
+     - 1.96
+     - 1.38
+     - 1.51
+   * - Worst VREF error before (%)
+     - 20 ns
+     - 11.9
+     - 13.9
+     - 9.7
+     - 12.9
+     - 11.0
+   * -
+     - 200 ns
+     - 23.7
+     - 29.3
+     - 20.0
+     - 26.3
+     - 20.6
+   * -
+     - 2 us
+     - 60.4
+     - 59.5
+     - 63.5
+     - 62.0
+     - 59.6
+
+The same bench after the change (2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Pulse
+     - typ
+     - slow
+     - fast
+     - slow_hot
+     - fast_cold
+   * - VREF overshoot after (%)
+     - 20 ns
+     - 0.99
+     - 0.81
+     - 1.28
+     - 0.42
+     - 1.21
+   * -
+     - 200 ns
+     - 0.99
+     - 0.81
+     - 1.28
+     - 0.42
+     - 1.21
+   * -
+     - 2 us
+     - 0.98
+     - 0.81
+     - 1.14
+     - 0.42
+     - 1.03
+   * - Worst VREF error after (%)
+     - 20 ns
+     - 100.2
+     - 100.2
+     - 100.2
+     - 100.2
+     - 100.3
+   * -
+     - 200 ns
+     - 100.2
+     - 100.2
+     - 100.2
+     - 100.2
+     - 100.3
+   * -
+     - 2 us
+     - 100.2
+     - 100.2
+     - 100.3
+     - 100.2
+     - 100.3
+   * - Worst VREF error while READY is high after (%)
+     - 20 ns
+     - 0.61
+     - 0.43
+     - 0.85
+     - 0.34
+     - 0.52
+   * -
+     - 200 ns
+     - 0.61
+     - 0.43
+     - 0.85
+     - 0.34
+     - 0.52
+   * -
+     - 2 us
+     - 0.61
+     - 0.43
+     - 0.77
+     - 0.34
+     - 0.45
+   * - VREF within 1% and READY high after EN returns (us)
+     - 20 ns
+     - 12.0
+     - 16.3
+     - 9.6
+     - 18.8
+     - 8.2
+   * -
+     - 200 ns
+     - 11.9
+     - 16.1
+     - 9.4
+     - 18.6
+     - 8.0
+   * -
+     - 2 us
+     - 10.2
+     - 14.3
+     - 8.8
+     - 16.8
+     - 7.5
+
+The worst VREF error (``vref_peak_err_pct``) now reads about 100% for every pulse, since the parks take
+VREF to VSS at once. The overshoot above the final value (``vref_overshoot_pct``) is the figure that shows
+the restart. It fell from 3.2 to 5.5% after 20 ns to at most 1.28%, and it is now nearly the same for every
+pulse width.
+
+We met two failures on the way.
+
+- The first latch raised the power-down current at fast to 55.1 nA (``wake``, stretch limit 50). It
+  had a thin-oxide EN nMOS of 1 by 0.25 um above a node that WAITED's nMOS holds at VSS in power-down, and
+  a thin-oxide charging pMOS of 0.15 by 40 um whose gate leaked into ENI. A scratch operating point of the
+  power-down block alone at fast 85 C read 5.8 nA for the old buffer, 12.6 nA for that latch and 3.0 nA
+  with both devices in thick oxide. The macro now draws 45.4 nA at fast.
+- With an off time of about 0.6 us at fast, READY rose with VREF 1.06% from its final value after pulses
+  of 20 and 200 ns (``en_pulse_ready``), against 0.74% after a long power-down. Scratch runs of the same
+  deck with EN held low for 1, 1.5 and 2 us gave 0.88, 0.80 and 0.77%, so the restart still carried
+  state that settles over a microsecond or two. We did not isolate which node it is. The compensation
+  node ZC, which relaxes through 200 kΩ into 3 pF, still stood 26 mV above its settled level at the
+  restart. Removing the VA park, or both the VA and VB parks, gave 1.08 and 0.87%, so the parks are not
+  the cause. The capacitor is now 0.55 pF, for at least 1 us at fast and fast_cold, and the off
+  time at slow_hot (3.7 us) still leaves the restart inside 20 us, with VREF within 1% and READY high
+18.8 us after EN returns from a 20 ns pulse, the figure closest to its limit.
+
+With the final sizes, ``signoff sim signoff/plumbvref.toml wake ramp brownout --samples 0`` at the five
+corners (2026-12-25) read a wake-up of 7.7 to 15.4 us, the power-down current at fast 45.4 nA, the supply
+current at typ 23.36 uA (unchanged) and every other row of those benches as before, and ``enpulse`` and
+``toggle`` met ``en_pulse_ready``, ``en_pulse_restart`` and ``en_toggle`` at every corner.
+
 Hand-off
 --------
 

@@ -58,7 +58,7 @@ slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
 | wake_mismatch, 30 samples | every sample started | | 30 of 30 (1) | | | | wake |
 | ramp, 1 us and 1 ms | started | both | both | both | both | both | ramp |
 | idd | at most 30 uA | 20.4 | 16.4 | 26.0 | 20.1 | 21.5 | wake |
-| ipd (stretch) | at most 50 nA at fast | 1.8 nA | 0.13 nA | 48.8 nA | 3.6 nA | 3.4 nA | wake |
+| ipd (stretch) | at most 50 nA at fast | 2.0 nA | 0.33 nA | 45.4 nA | 3.5 nA | 4.5 nA | wake |
 | model | at most 3 mV | 0.145 mV (2) | 0.136 | 0.210 | 0.136 | 0.210 | model |
 | model_wake_2p (own), model against transistors | at most 1 us | 3.57 (3) | 4.49 | 2.99 | 3.66 | 3.15 | model |
 | model_wake_10p (own), model against transistors | at most 1 us | 4.62 (3) | 4.72 | 4.35 | 6.12 | 3.54 | model |

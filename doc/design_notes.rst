@@ -492,8 +492,9 @@ We met two failures on the way.
 
 With the final sizes, ``signoff sim signoff/plumbvref.toml wake ramp brownout --samples 0`` at the five
 corners (2026-12-25) read a wake-up of 7.7 to 15.4 us, the power-down current at fast 45.4 nA, the supply
-current at typ 23.36 uA (unchanged) and every other row of those benches as before, and ``enpulse`` and
-``toggle`` met ``en_pulse_ready``, ``en_pulse_restart`` and ``en_toggle`` at every corner.
+current at typ 23.36 uA, unchanged. Every row of those benches was met at every corner but ``idd`` at
+fast, 30.04 uA against 30, which the enpulse run of the macro before the change read as well. ``enpulse``
+and ``toggle`` met ``en_pulse_ready``, ``en_pulse_restart`` and ``en_toggle`` at every corner.
 
 Hand-off
 --------

@@ -15,14 +15,14 @@ R2_UNITS = 24
 BRIDGE = 2 * R1_UNITS / (2 * R1_UNITS + R2_UNITS)
 LOAD_F = 2e-12
 HEAVY_LOAD_F = 10e-12
-LOAD_SINK = 10e-9      # A, on VREF in the run for the source resistance
 SETTLE_BAND = 0.01
 
 # READY BLOCK
-# The model's READY decides as the macro's ready block does, so these must follow that block: the
-# half-width of its window on VREF against the unloaded replica (V), the time constant of the filter
-# that delays READY's rise (s), and the share of the final value reached at the start-up's hand-off.
-READY_BLOCK = {"ready_window": 3e-3, "ready_filter": 0.5e-6, "ready_started": 0.5}
+# REPHI and REPLO sit 0.6% either side of the replica. The filter, the hand-off, the wake pole and the
+# overdrive are fitted to the macro's own wake-up, from its RAW, KICK and READY into 2 and 10 pF.
+READY_WINDOW = 6e-3
+OVERDRIVE_RANGE = (0.0, 1e3)
+TAU_WAKE_RANGE = (1e-8, 1e-4)     # s, searched for the wake pole
 
 # SUPPLY TRANSFER AND STEP
 SUPPLY_RANGE = (1.1, 1.32)
@@ -40,7 +40,8 @@ STARTED = 0.3          # V, below which VREF sits at the core's zero-current sta
 
 PARAMETER_NAMES = ("vbe_cold", "vbe_room", "vbe_hot", "t_cold", "t_room", "t_hot", "ptat_room", "ptat_slope",
                    "bridge", "tau_wake", "r_out", "idd", "ipd", "v_nominal", "line", "supply_high", "tau_supply",
-                   *READY_BLOCK)
+                   "ready_window", "ready_filter", "ready_started", "overdrive")
+WAKE_SIGNALS = ("v(vdd)", "v(en)", "v(vref)", "v(ready)", "v(xdut.xready.raw)", "v(xdut.kick)")
 
 POINT = re.compile(r"^point (\S+) (\S+) (\S+) (\S+)$")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
@@ -76,14 +77,6 @@ def read_points(text, temperatures):
     if missing:
         raise ModelError("no reading at " + ", ".join(f"{t:g} C" for t in missing))
     return points
-
-
-def output_resistance(vref, loaded, sink=LOAD_SINK):
-    """The source resistance at VREF from the drop that a DC sink causes."""
-    resistance = (vref - loaded) / sink
-    if not 1e3 < resistance < 1e8:
-        raise ModelError(f"a {sink * 1e9:g} nA sink moved VREF by {(vref - loaded) * 1e3:.4g} mV")
-    return resistance
 
 
 def read_figures(text, names):
@@ -147,62 +140,161 @@ def settle_time(tau, rc, band=SETTLE_BAND):
     return high
 
 
-def fit_tau(t_settle, rc):
-    """The wake pole that, behind the output's rc, settles to 1% in t_settle."""
-    if not t_settle > settle_time(1e-12, rc):
-        raise ModelError(f"a settling time of {t_settle * 1e6:.3g} us is faster than the output's rc alone")
-    low, high = 1e-12, t_settle
+def crossings(time, values, level, rising):
+    """Times at which values cross level upwards (rising) or downwards, interpolated between samples."""
+    found = []
+    for k in range(1, len(time)):
+        before, after = values[k - 1] - level, values[k] - level
+        if (before < 0 <= after) if rising else (before >= 0 > after):
+            found.append(time[k - 1] + (time[k] - time[k - 1]) * before / (before - after))
+    return found
+
+
+def wake_events(waves):
+    """The EN edge, and READY's last rise with the last RAW rise and KICK fall before it (s), of a wake-up."""
+    half = max(waves["v(vdd)"]) / 2
+    edges = crossings(waves["time"], waves["v(en)"], half, True)
+    if not edges:
+        raise ModelError("EN never rose in the wake-up")
+    edge = edges[0]
+    readies = [t for t in crossings(waves["time"], waves["v(ready)"], half, True) if t > edge]
+    if not readies:
+        raise ModelError("READY never rose in the wake-up")
+    ready = readies[-1]
+    raws = [t for t in crossings(waves["time"], waves["v(xdut.xready.raw)"], half, True) if edge < t < ready]
+    if not raws:
+        raise ModelError("RAW did not rise before READY in the wake-up")
+    raw = raws[-1]
+    handoffs = [t for t in crossings(waves["time"], waves["v(xdut.kick)"], half, False) if edge < t < raw]
+    if not handoffs:
+        raise ModelError("KICK did not fall before RAW rose in the wake-up")
+    return {"edge": edge, "handoff": handoffs[-1], "raw": raw, "ready": ready}
+
+
+def fit_wake(figures, heavy_figures, events, heavy_events):
+    """The ready block's filter and hand-off from the 2 pF wake-up, the wake pole, the output pole and the
+    overdrive from RAW's rise into 2 and 10 pF and VREF's 1% settling into 10 pF, and the supply currents."""
+    for found in (figures, heavy_figures):
+        if not 0 < found["vref_settle_us"] < 100:
+            raise ModelError(f"the wake-up did not settle: vref_settle_us = {found['vref_settle_us']}")
+    filter_time = events["ready"] - events["raw"]
+    if not filter_time > 0:
+        raise ModelError(f"READY rose {-filter_time * 1e6:.3g} us before RAW, so the filter cannot be read")
+    handoff = events["handoff"] - events["edge"]
+    if not 0 < handoff < events["raw"] - events["edge"]:
+        raise ModelError(f"the hand-off at {handoff * 1e6:.3g} us is not before RAW's rise")
+    parameters = {"ready_window": READY_WINDOW, "ready_filter": filter_time, "ready_started": 0.0}
+    parameters.update(fit_ready(parameters, events["raw"] - events["edge"], heavy_events["raw"] - heavy_events["edge"],
+                                heavy_figures["vref_settle_us"] * 1e-6))
+    parameters["ready_started"] = 1 - math.exp(-handoff / parameters["tau_wake"])
+    return {**parameters, "idd": figures["idd_ua"] * 1e-6, "ipd": figures["ipd_na"] * 1e-9}
+
+
+def fit_pole(tau, t_settle):
+    """The output pole that, behind the wake pole tau, settles to 1% in t_settle."""
+    if not t_settle > settle_time(tau, 1e-15):
+        raise ModelError(f"a settling time of {t_settle * 1e6:.3g} us is faster than the wake pole alone")
+    low, high = 1e-15, t_settle
     for _ in range(200):
-        tau = math.sqrt(low * high)
+        rc = math.sqrt(low * high)
         if settle_time(tau, rc) < t_settle:
-            low = tau
+            low = rc
         else:
-            high = tau
+            high = rc
     return math.sqrt(low * high)
 
 
-def fit_wake(figures, r_out, load=LOAD_F):
-    """tau_wake from VREF's own 1% settling into load, and the supply currents."""
-    if not 0 < figures["vref_settle_us"] < 100:
-        raise ModelError(f"the wake-up did not settle: vref_settle_us = {figures['vref_settle_us']}")
-    return {"tau_wake": fit_tau(figures["vref_settle_us"] * 1e-6, r_out * load),
-            "r_out": r_out, "idd": figures["idd_ua"] * 1e-6, "ipd": figures["ipd_na"] * 1e-9}
+def fit_ready(parameters, t_light, t_heavy, settle_heavy):
+    """The wake pole, the output pole and the overdrive that put the model's window entry at t_light into
+    2 pF and at t_heavy into 10 pF, and VREF's 1% settling into 10 pF at settle_heavy, after the EN edge.
+
+    For each wake pole the output pole follows from the settling and the overdrive from the 10 pF entry. The
+    wake pole is then searched on a grid for the 2 pF entry and refined by halving.
+    """
+    def miss(log_tau):
+        tau = math.exp(log_tau)
+        trial = dict(parameters, tau_wake=tau, overdrive=0.0)
+        try:
+            trial["r_out"] = fit_pole(tau, settle_heavy) / HEAVY_LOAD_F
+            trial["overdrive"] = fit_overdrive(trial, t_heavy)
+        except ModelError:
+            return None, trial
+        return window_time(trial, LOAD_F) - t_light, trial
+
+    low = math.log(TAU_WAKE_RANGE[0])
+    high = math.log(min(TAU_WAKE_RANGE[1], settle_heavy / math.log(1 / SETTLE_BAND)))
+    grid = [low + k * (high - low) / 120 for k in range(121)]
+    misses = [miss(log_tau)[0] for log_tau in grid]
+    for k in range(120):
+        if misses[k] is not None and misses[k + 1] is not None and misses[k] <= 0 <= misses[k + 1]:
+            low, high = grid[k], grid[k + 1]
+            break
+    else:
+        raise ModelError(f"no wake pole puts the window at {t_light * 1e6:.3g} us into 2 pF and "
+                         f"{t_heavy * 1e6:.3g} us into 10 pF with VREF settled at {settle_heavy * 1e6:.3g} us")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if miss(middle)[0] < 0:
+            low = middle
+        else:
+            high = middle
+    trial = miss((low + high) / 2)[1]
+    return {name: trial[name] for name in ("tau_wake", "r_out", "overdrive")}
 
 
-def ready_time(parameters, load, celsius):
-    """When the model's READY rises after an EN edge, from its own equations.
+def fit_overdrive(parameters, t_window, load=HEAVY_LOAD_F):
+    """The overdrive that puts the model's window entry into load at t_window after the EN edge."""
+    low, high = OVERDRIVE_RANGE
+    entry = lambda gain: window_time(dict(parameters, overdrive=gain), load)
+    if not entry(low) <= t_window <= entry(high):
+        raise ModelError(f"no overdrive from {low:g} to {high:g} puts the window at {t_window * 1e6:.3g} us: "
+                         f"{entry(low) * 1e6:.3g} to {entry(high) * 1e6:.3g} us")
+    for _ in range(100):
+        middle = (low + high) / 2
+        if entry(middle) < t_window:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
-    The internal value rises as 1 - exp(-t / tau_wake) and VREF follows it through r_out times the load,
-    so VREF - internal is rc (exp(-t / tau) - exp(-t / rc)) / (tau - rc) of the final value. READY's flag
-    starts once that is inside the window for good and the hand-off is past, and crosses half way
-    ready_filter ln 2 later.
+
+def window_time(parameters, load):
+    """When VREF enters the model's window for good after an EN edge, with the hand-off past.
+
+    The core's value rises as w = 1 - exp(-t / tau_wake) of the final value and VREF follows it through
+    r_out times the load, so VREF's lag behind the core is l = rc (exp(-t / tau) - exp(-t / rc)) / (tau - rc).
+    The replica is w + g l and leads VREF by (1 + g) l, so the window holds once (1 + g) l < s (w + g l),
+    s the window's half-width. Past the lag's peak l falls and w rises, so that point is found by halving.
     """
     p = parameters
-    tau, rc = p["tau_wake"], p["r_out"] * load
+    tau, rc, gain, share = p["tau_wake"], p["r_out"] * load, p["overdrive"], p["ready_window"]
     if abs(tau - rc) < 1e-6 * max(tau, rc):
         tau = rc * (1 + 1e-6)
-    share = p["ready_window"] / model_vref(p, celsius)
     lag = lambda t: rc * (math.exp(-t / tau) - math.exp(-t / rc)) / (tau - rc)
+    outside = lambda t: (1 + gain) * lag(t) > share * (1 - math.exp(-t / tau) + gain * lag(t))
     peak = math.log(tau / rc) * tau * rc / (tau - rc)
-    if lag(peak) <= share:
+    if not outside(peak):
         inside = 0.0
     else:
         low, high = peak, peak + 200 * (tau + rc)
         for _ in range(100):
             middle = (low + high) / 2
-            if lag(middle) > share:
+            if outside(middle):
                 low = middle
             else:
                 high = middle
         inside = high
-    handoff = -tau * math.log(1 - p["ready_started"])
-    return max(inside, handoff) + p["ready_filter"] * math.log(2)
+    return max(inside, -tau * math.log(1 - p["ready_started"]))
 
 
-def wake_time(parameters, load, celsius):
+def ready_time(parameters, load):
+    """When the model's READY rises after an EN edge: ready_filter after the window holds."""
+    return window_time(parameters, load) + parameters["ready_filter"]
+
+
+def wake_time(parameters, load):
     """The model's wake-up time into load: the later of VREF inside 1% for good and READY's rise."""
-    return max(settle_time(parameters["tau_wake"], parameters["r_out"] * load),
-               ready_time(parameters, load, celsius))
+    return max(settle_time(parameters["tau_wake"], parameters["r_out"] * load), ready_time(parameters, load))
 
 
 # SUPPLY TRANSFER
@@ -400,14 +492,10 @@ def includes(header, netlist):
     return f".include {header}\n.include {netlist}\n.include {ROOT / 'netlist' / 'plumbvref.sp'}\n"
 
 
-def temperature_deck(header, netlist, temperatures, sink=None):
-    """Each temperature is its own wake-up, read over the last 2 us of 40 us as in the tempco bench.
-
-    A sink (A) loads VREF with a DC current, for the source resistance.
-    """
-    load = f"isink VREF VSS {sink:g}\n" if sink else ""
+def temperature_deck(header, netlist, temperatures):
+    """Each temperature is its own wake-up, read over the last 2 us of 40 us as in the tempco bench."""
     return ("plumbvref model fit, VREF and Q1's Vbe against temperature\n" + includes(header, netlist)
-            + macro(0.5) + load + f"""
+            + macro(0.5) + f"""
 .control
 set num_threads=1
 save v(vref) v(xdut.va)
@@ -427,13 +515,19 @@ end
 """)
 
 
-def wake_measure(setup):
-    """A 70 us wake-up from an EN edge at 10 us, measured as the wake bench does, after the control lines setup."""
+def wake_measure(setup, data=None):
+    """A 70 us wake-up from an EN edge at 10 us, measured as the wake bench does, after the control lines setup.
+
+    With data, the macro's wake signals are also written to that file.
+    """
+    signals = " ".join(WAKE_SIGNALS)
+    saved = f"save {signals} i(vmacro)" if data else "save v(vdd) v(en) v(vref) v(ready) i(vmacro)"
+    written = f"set wr_singlescale\nset wr_vecnames\nwrdata {data} {signals}\n" if data else ""
     return f"""
 .control
-{setup}save v(vdd) v(en) v(vref) v(ready) i(vmacro)
+{setup}{saved}
 tran 10n 70u
-let vhigh = v(en) gt (vecmax(v(vdd)) / 2)
+{written}let vhigh = v(en) gt (vecmax(v(vdd)) / 2)
 let tedge = vecmin(vhigh * time + (1 - vhigh) * 1)
 set edge = "$&tedge"
 set readyfrom = "$&tedge"
@@ -449,9 +543,9 @@ echo "vref_settle_us = $&vrefsettle"
 """
 
 
-def wake_deck(header, netlist, load=LOAD_F):
+def wake_deck(header, netlist, data, load=LOAD_F):
     return ("plumbvref model fit, wake-up\n" + includes(header, netlist) + macro(10, load=load)
-            + wake_measure("set num_threads=1\n"))
+            + wake_measure("set num_threads=1\n", data))
 
 
 def supply_deck(header, netlist):
@@ -639,13 +733,12 @@ def main():
     # TRANSISTORS
     fit_points = read_points(run_ngspice(folder, "fit", temperature_deck(header, netlist, FIT_TEMPERATURES)),
                              FIT_TEMPERATURES)
-    room = FIT_TEMPERATURES[1]
-    loaded = read_points(run_ngspice(folder, "load", temperature_deck(header, netlist, (room,), LOAD_SINK)),
-                         (room,))
-    r_out = output_resistance(fit_points[room][0], loaded[room][0])
     wake_names = ("vref_settle_us", "t_wake_us", "idd_ua", "ipd_na")
-    wake = read_figures(run_ngspice(folder, "wake", wake_deck(header, netlist)), wake_names)
-    heavy = read_figures(run_ngspice(folder, "wake_10p", wake_deck(header, netlist, HEAVY_LOAD_F)), wake_names)
+    wake = read_figures(run_ngspice(folder, "wake", wake_deck(header, netlist, "wake.data")), wake_names)
+    events = wake_events(read_waves(folder / "wake.data", WAKE_SIGNALS))
+    heavy = read_figures(run_ngspice(folder, "wake_10p", wake_deck(header, netlist, "wake_10p.data", HEAVY_LOAD_F)),
+                         wake_names)
+    heavy_events = wake_events(read_waves(folder / "wake_10p.data", WAKE_SIGNALS))
     supply_folder = folder / "supply"
     supply_folder.mkdir(exist_ok=True)
     run_ngspice(supply_folder, "run", supply_deck(header, netlist))
@@ -659,8 +752,8 @@ def main():
     transistors = {t: value[0] for t, value in {**fit_points, **sweep_points}.items()}
 
     # FIT
-    parameters = {**fit_core(fit_points), **fit_wake(wake, r_out), **fit_supply(frequencies, transfer, r_out),
-                  **READY_BLOCK, "v_nominal": vdd}
+    parameters = {**fit_core(fit_points), **fit_wake(wake, heavy, events, heavy_events), "v_nominal": vdd}
+    parameters.update(fit_supply(frequencies, transfer, parameters["r_out"]))
     (folder / "parameters.txt").write_text("".join(f"{name} = {value:.9g}\n" for name, value in parameters.items()))
 
     # MODEL
@@ -679,8 +772,18 @@ def main():
     model_step = step_error_pct(waves["time"], waves["v(vref)"], start, stop)
 
     print(f"error_mv = {error_mv(model, transistors):.6g}")
-    for name in ("vbe_room", "ptat_room", "ptat_slope", "tau_wake", "r_out", "line", "supply_high", "tau_supply"):
+    for name in ("vbe_room", "ptat_room", "ptat_slope", "tau_wake", "r_out", "line", "supply_high", "tau_supply",
+                 "ready_filter", "ready_started", "overdrive"):
         print(f"{name} = {parameters[name]:.6g}")
+    for name, load, found in (("2p", LOAD_F, events), ("10p", HEAVY_LOAD_F, heavy_events)):
+        print(f"t_handoff_{name}_us = {1e6 * (found['handoff'] - found['edge']):.6g}")
+        print(f"t_raw_{name}_us = {1e6 * (found['raw'] - found['edge']):.6g}")
+        print(f"model_t_window_{name}_us = {1e6 * window_time(parameters, load):.6g}")
+        print(f"t_ready_{name}_us = {1e6 * (found['ready'] - found['edge']):.6g}")
+    print(f"vref_settle_2p_us = {wake['vref_settle_us']:.6g}")
+    print(f"model_vref_settle_2p_us = {model_wake['vref_settle_us']:.6g}")
+    print(f"vref_settle_10p_us = {heavy['vref_settle_us']:.6g}")
+    print(f"model_vref_settle_10p_us = {model_heavy['vref_settle_us']:.6g}")
     print(f"t_wake_2p_us = {wake['t_wake_us']:.6g}")
     print(f"model_t_wake_2p_us = {model_wake['t_wake_us']:.6g}")
     print(f"t_wake_10p_us = {heavy['t_wake_us']:.6g}")

@@ -31,10 +31,11 @@ module plumbvref(VDD, VSS, EN, VREF, READY);
     parameter real ipd = 2e-9;
 
     // READY BLOCK
-    // The model bench sets these from its READY_BLOCK, which must follow the macro's ready block.
-    parameter real ready_window = 3e-3 from (0:inf);     // half-width of the window on VREF - internal, V
-    parameter real ready_filter = 0.5e-6 from (0:inf);   // time constant of READY's rise, s
-    parameter real ready_started = 0.5 from (0:1);       // share of the final value before which READY is held low
+    // The model bench fits these to the macro's wake-up, except the window, which is the ready block's.
+    parameter real ready_window = 6e-3 from (0:1);       // half-width of the window on VREF, share of the replica
+    parameter real ready_filter = 1.4e-6 from (0:inf);   // from the window met to READY's rise, s
+    parameter real ready_started = 0.5 from (0:1);       // share of the final value at the start-up's hand-off
+    parameter real overdrive = 1.0 from [0:inf);         // replica's push above the core's value per volt of VREF's lag
 
     // SHAPES
     parameter real v_knee = 0.01;              // width of the headroom knee, V
@@ -45,7 +46,7 @@ module plumbvref(VDD, VSS, EN, VREF, READY);
     parameter real r_ready = 1e3;
 
     real celsius, vdd, vbe, ptat, regulated, limited, target, enable, internal;
-    real error, inside, headroom, started, window, tau_flag;
+    real replica, error, inside, headroom, started, window, tau_flag;
 
     analog begin
         celsius = $temperature - `P_CELSIUS0;
@@ -80,18 +81,21 @@ module plumbvref(VDD, VSS, EN, VREF, READY);
         I(wake) <+ ddt(c_state * V(wake)) + (V(wake) - enable * target / max(regulated, 1e-3)) * c_state / tau_wake;
         internal = V(wake) * regulated;
 
-        // OUTPUT POLE
-        I(VREF, VSS) <+ (V(VREF, VSS) - internal) / r_out;
+        // OVERDRIVE AND OUTPUT POLE
+        // While VREF lags, the loop pushes the core current and the replica above the core's value. The
+        // output leg's resistance is r_out (1 + overdrive), so VREF still settles through r_out times the load.
+        replica = internal + overdrive * (internal - V(VREF, VSS));
+        I(VREF, VSS) <+ (V(VREF, VSS) - replica) / (r_out * (1 + overdrive));
 
         // READY
-        // VREF against the unloaded internal value, two-sided, with the headroom knee and the hand-off.
-        // The flag rises through ready_filter and falls within tau_fall.
-        error = abs(V(VREF, VSS) - internal);
-        inside = 0.5 * (1 + tanh((ready_window - error) / ready_width));
-        headroom = 0.5 * (1 + tanh((ready_window - (regulated - limited)) / ready_width));
+        // VREF against the replica, two-sided, with the headroom knee and the hand-off. The flag rises
+        // through ready_filter / ln 2, so READY follows the window by ready_filter, and falls within tau_fall.
+        error = abs(V(VREF, VSS) - replica);
+        inside = 0.5 * (1 + tanh((ready_window * replica - error) / ready_width));
+        headroom = 0.5 * (1 + tanh((ready_window * regulated - (regulated - limited)) / ready_width));
         started = 0.5 * (1 + tanh((V(wake) - ready_started) / 0.02));
         window = enable * inside * headroom * started;
-        tau_flag = tau_fall + (ready_filter - tau_fall) * 0.5 * (1 + tanh((window - V(flag)) / 0.05));
+        tau_flag = tau_fall + (ready_filter / ln(2) - tau_fall) * 0.5 * (1 + tanh((window - V(flag)) / 0.05));
         I(flag) <+ ddt(c_state * V(flag)) + (V(flag) - window) * c_state / tau_flag;
         I(READY, VSS) <+ (V(READY, VSS) - vdd * 0.5 * (1 + tanh((V(flag) - 0.5) / 0.02))) / r_ready;
     end

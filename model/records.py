@@ -157,12 +157,13 @@ def beside_rows(transistors, model):
 
 FIT_ROWS = (("Q1's Vbe at -20 C (V)", "vbe_cold", 1, "{:.4f}"), ("Q1's Vbe at 27 C (V)", "vbe_room", 1, "{:.4f}"),
             ("Q1's Vbe at 85 C (V)", "vbe_hot", 1, "{:.4f}"), ("PTAT term at 27 C (V)", "ptat_room", 1, "{:.4f}"),
-            ("PTAT slope (uV/K)", "ptat_slope", 1e6, "{:.1f}"), ("Source resistance (kOhm)", "r_out", 1e-3, "{:.0f}"),
+            ("PTAT slope (uV/K)", "ptat_slope", 1e6, "{:.1f}"), ("Source resistance, 10 pF tail (kOhm)", "r_out", 1e-3, "{:.0f}"),
             ("Wake pole (us)", "tau_wake", 1e6, "{:.2f}"), ("Line regulation (mV/V)", "line", 1e3, "{:.2f}"),
             ("Supply transfer above the loop (mV/V)", "supply_high", 1e3, "{:.0f}"),
             ("Supply transfer pole (us)", "tau_supply", 1e6, "{:.2f}"), ("Headroom (V)", "v_headroom", 1, "{:.3f}"),
-            ("READY window half-width (mV)", "ready_window", 1e3, "{:.1f}"),
-            ("READY filter (us)", "ready_filter", 1e6, "{:.2f}"))
+            ("READY window half-width (%)", "ready_window", 1e2, "{:.2f}"),
+            ("READY filter (us)", "ready_filter", 1e6, "{:.2f}"), ("Hand-off share", "ready_started", 1, "{:.3f}"),
+            ("Overdrive gain", "overdrive", 1, "{:.2f}"))
 COMPARISON_ROWS = (("Wake-up into 2 pF, transistors (us)", "t_wake_2p_us", "{:.2f}"),
                    ("Wake-up into 2 pF, model (us)", "model_t_wake_2p_us", "{:.2f}"),
                    ("Wake-up into 10 pF, transistors (us)", "t_wake_10p_us", "{:.2f}"),

@@ -40,29 +40,29 @@ def spread(values):
 
 # WAKE SCALE
 
-def model_wake(parameters, scale, celsius, load=compare.LOAD_F):
-    """The model's wake-up time at celsius with its wake pole multiplied by scale.
+def model_wake(parameters, scale, load=compare.LOAD_F):
+    """The model's wake-up time with its wake pole multiplied by scale.
 
     The output pole and the ready block's filter are not scaled, since mismatch moves neither much.
     """
-    return compare.wake_time(dict(parameters, tau_wake=scale * parameters["tau_wake"]), load, celsius)
+    return compare.wake_time(dict(parameters, tau_wake=scale * parameters["tau_wake"]), load)
 
 
-def wake_scale(parameters, t_wake, celsius):
+def wake_scale(parameters, t_wake):
     """The scale of the model's wake pole that gives a wake-up time of t_wake."""
     low, high = 1e-3, 1e3
-    if not model_wake(parameters, low, celsius) < t_wake < model_wake(parameters, high, celsius):
+    if not model_wake(parameters, low) < t_wake < model_wake(parameters, high):
         raise ModelError(f"the model cannot wake in {t_wake * 1e6:.3g} us")
     for _ in range(60):
         middle = math.sqrt(low * high)
-        if model_wake(parameters, middle, celsius) < t_wake:
+        if model_wake(parameters, middle) < t_wake:
             low = middle
         else:
             high = middle
     return math.sqrt(low * high)
 
 
-def draw(parameters, vref_spread, wake_spread, nominal_wake, count, seed, celsius):
+def draw(parameters, vref_spread, wake_spread, nominal_wake, count, seed):
     """Parameter sets of count model samples: a VREF offset and a scale of the wake-up's time constants.
 
     VREF is drawn from the mean and sigma of the dc mismatch samples, about the model's own value plus the
@@ -75,7 +75,7 @@ def draw(parameters, vref_spread, wake_spread, nominal_wake, count, seed, celsiu
     for _ in range(count):
         offset = vref_shift + vref_sigma * generator.gauss(0, 1)
         t_wake = nominal_wake * (1 + wake_sigma / wake_mean * generator.gauss(0, 1))
-        scale = wake_scale(parameters, t_wake, celsius)
+        scale = wake_scale(parameters, t_wake)
         samples.append(dict(parameters, offset=offset, tau_wake=scale * parameters["tau_wake"]))
     return samples
 
@@ -185,9 +185,9 @@ def main(argv=None):
     for corner in ("typ", arguments.wake_corner):
         vdd, temperature = records.CORNER_CONDITIONS[corner]
         parameters = records.read_parameters(arguments.models / "spec" / "model" / corner / "parameters.txt")
-        nominal_wake = model_wake(parameters, 1.0, temperature)
+        nominal_wake = model_wake(parameters, 1.0)
         samples = draw(parameters, (dc_mean - nominal, dc_sigma), (wake_mean, wake_sigma), nominal_wake,
-                       arguments.samples, arguments.seed, temperature)
+                       arguments.samples, arguments.seed)
         outcomes = []
         for start in range(0, len(samples), BATCH):
             batch = samples[start:start + BATCH]

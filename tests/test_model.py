@@ -16,7 +16,8 @@ R_OUT = 460e3
 CORE = {"vbe_cold": 0.74, "vbe_room": 0.68, "vbe_hot": 0.60, "t_cold": -20.0, "t_room": 27.0, "t_hot": 85.0,
         "ptat_room": 0.31, "ptat_slope": 6.7e-4, "bridge": compare.BRIDGE}
 MODEL = dict(CORE, tau_wake=1.1e-6, r_out=R_OUT, idd=20e-6, ipd=2e-9, v_nominal=1.2, line=3.4e-3, supply_high=0.17,
-             tau_supply=2.4e-6, **compare.READY_BLOCK)
+             tau_supply=2.4e-6, ready_window=compare.READY_WINDOW, ready_filter=1.4e-6, ready_started=0.5,
+             overdrive=2.0)
 
 
 def points_of(core, temperatures):
@@ -102,48 +103,141 @@ def test_settling_of_one_and_of_two_equal_poles():
     assert compare.settle_time(3e-6, 1e-6) == pytest.approx(compare.settle_time(1e-6, 3e-6), rel=1e-9)
 
 
-def test_the_wake_pole_reproduces_the_settling_time():
-    tau = compare.fit_tau(6.87e-6, 1.1e-6)
-    assert compare.settle_time(tau, 1.1e-6) == pytest.approx(6.87e-6, rel=1e-6)
-    assert compare.fit_tau(2 * 6.87e-6, 1.1e-6) > 2 * tau
-    with pytest.raises(compare.ModelError):
-        compare.fit_tau(1e-6, 1.1e-6)
+EVENTS = {"edge": 10e-6, "handoff": 11e-6, "raw": 19e-6, "ready": 20.4e-6}
+FIGURES = {"vref_settle_us": 7.0, "t_wake_us": 10.4, "idd_ua": 20.0, "ipd_na": 2.0}
 
 
-def test_the_wake_fit_and_an_unsettled_wake():
-    figures = {"vref_settle_us": 6.0, "t_wake_us": 11.0, "idd_ua": 20.0, "ipd_na": 2.0}
-    wake = compare.fit_wake(figures, R_OUT)
-    assert compare.settle_time(wake["tau_wake"], R_OUT * compare.LOAD_F) == pytest.approx(6e-6, rel=1e-6)
+def fitted_events(parameters):
+    """Wake-up events and settling that the model with parameters would give into 2 and 10 pF."""
+    light = dict(EVENTS, raw=EVENTS["edge"] + compare.window_time(parameters, compare.LOAD_F))
+    light["ready"] = light["raw"] + parameters["ready_filter"]
+    heavy = dict(EVENTS, raw=EVENTS["edge"] + compare.window_time(parameters, compare.HEAVY_LOAD_F))
+    heavy["ready"] = heavy["raw"] + parameters["ready_filter"]
+    settle = compare.settle_time(parameters["tau_wake"], parameters["r_out"] * compare.HEAVY_LOAD_F)
+    return light, heavy, dict(FIGURES, vref_settle_us=1e6 * settle)
+
+
+@pytest.mark.parametrize("tau, r_out, gain", [(1.4e-6, 443e3, 1.2), (2.6e-6, 455e3, 1.5), (1.4e-6, 300e3, 3.0)])
+def test_the_wake_fit_returns_the_parameters_that_made_the_wake(tau, r_out, gain):
+    made = dict(MODEL, tau_wake=tau, r_out=r_out, overdrive=gain, ready_started=0.0)
+    light, heavy, heavy_figures = fitted_events(made)
+    wake = compare.fit_wake(FIGURES, heavy_figures, light, heavy)
+    assert wake["tau_wake"] == pytest.approx(tau, rel=1e-3)
+    assert wake["r_out"] == pytest.approx(r_out, rel=1e-3)
+    assert wake["overdrive"] == pytest.approx(gain, rel=1e-2)
+    assert wake["ready_filter"] == pytest.approx(MODEL["ready_filter"])
+    assert wake["ready_started"] == pytest.approx(1 - math.exp(-1e-6 / tau), rel=1e-3)
+    assert wake["ready_window"] == 6e-3
     assert wake["idd"] == pytest.approx(20e-6) and wake["ipd"] == pytest.approx(2e-9)
-    assert wake["r_out"] == R_OUT
+
+
+def test_the_wake_fit_reads_each_load_in_its_place():
+    made = dict(MODEL, tau_wake=1.4e-6, r_out=443e3, overdrive=1.2, ready_started=0.0)
+    light, heavy, heavy_figures = fitted_events(made)
+    with pytest.raises(compare.ModelError, match="no wake pole"):
+        compare.fit_wake(FIGURES, heavy_figures, heavy, light)
+
+
+def test_an_unsettled_wake_fails():
     with pytest.raises(compare.ModelError, match="did not settle"):
-        compare.fit_wake(dict(figures, vref_settle_us=999), R_OUT)
+        compare.fit_wake(dict(FIGURES, vref_settle_us=999), FIGURES, EVENTS, EVENTS)
+    with pytest.raises(compare.ModelError, match="did not settle"):
+        compare.fit_wake(FIGURES, dict(FIGURES, vref_settle_us=999), EVENTS, EVENTS)
+
+
+def test_a_hand_off_after_raw_or_a_filter_that_runs_backwards_fails():
+    with pytest.raises(compare.ModelError, match="hand-off"):
+        compare.fit_wake(FIGURES, FIGURES, dict(EVENTS, handoff=19.5e-6), EVENTS)
+    with pytest.raises(compare.ModelError, match="filter"):
+        compare.fit_wake(FIGURES, FIGURES, dict(EVENTS, raw=20.4e-6, ready=19e-6), EVENTS)
+
+
+def test_the_output_pole_reproduces_the_settling_time():
+    rc = compare.fit_pole(1.1e-6, 6.87e-6)
+    assert compare.settle_time(1.1e-6, rc) == pytest.approx(6.87e-6, rel=1e-6)
+    assert compare.fit_pole(1.1e-6, 2 * 6.87e-6) > 2 * rc
+    with pytest.raises(compare.ModelError):
+        compare.fit_pole(1.1e-6, 1e-6)
+
+
+# WAKE SIGNALS
+
+def test_crossings_by_direction():
+    time = [0, 1, 2, 3, 4]
+    values = [0.0, 1.0, 0.0, 1.0, 0.0]
+    assert compare.crossings(time, values, 0.25, True) == pytest.approx([0.25, 2.25])
+    assert compare.crossings(time, values, 0.25, False) == pytest.approx([1.75, 3.75])
+    assert compare.crossings(time, values, 2.0, True) == []
+
+
+def wake_waves(raw=((15e-6, 15.5e-6), (16e-6, None)), kick_fall=11e-6, ready=(17.4e-6,)):
+    """A wake-up at 1.2 V sampled every 10 ns: EN at 10 us, KICK falling at kick_fall, RAW high over the
+    given spans and READY rising at the given times."""
+    time = [k * 10e-9 for k in range(3001)]
+    high = lambda t, spans: any(start <= t and (stop is None or t < stop) for start, stop in spans)
+    return {"time": time, "v(vdd)": [1.2] * len(time), "v(en)": [1.2 * (t >= 10e-6) for t in time],
+            "v(xdut.kick)": [1.2 * (10e-6 <= t < kick_fall) for t in time],
+            "v(xdut.xready.raw)": [1.2 * high(t, raw) for t in time],
+            "v(ready)": [1.2 * high(t, [(start, None) for start in ready[-1:]] + [(start, start + 0.2e-6) for start in ready[:-1]])
+                         for t in time]}
+
+
+def test_wake_events_take_the_last_raw_before_the_last_ready():
+    events = compare.wake_events(wake_waves())
+    assert events["edge"] == pytest.approx(10e-6, abs=10e-9)
+    assert events["handoff"] == pytest.approx(11e-6, abs=10e-9)
+    assert events["raw"] == pytest.approx(16e-6, abs=10e-9)
+    assert events["ready"] == pytest.approx(17.4e-6, abs=10e-9)
+    twice = compare.wake_events(wake_waves(raw=((12e-6, 13e-6), (20e-6, None)), ready=(13.2e-6, 21e-6)))
+    assert twice["raw"] == pytest.approx(20e-6, abs=10e-9) and twice["ready"] == pytest.approx(21e-6, abs=10e-9)
+
+
+def test_wake_events_missing_fail():
+    with pytest.raises(compare.ModelError, match="READY never rose"):
+        compare.wake_events(wake_waves(ready=(5e-6,)))
+    with pytest.raises(compare.ModelError, match="RAW did not rise"):
+        compare.wake_events(wake_waves(raw=((18e-6, None),)))
+    with pytest.raises(compare.ModelError, match="KICK did not fall"):
+        compare.wake_events(wake_waves(kick_fall=17e-6))
+    flat = wake_waves()
+    flat["v(en)"] = [0.0] * len(flat["time"])
+    with pytest.raises(compare.ModelError, match="EN never rose"):
+        compare.wake_events(flat)
 
 
 # READY'S TIMING
 
+def test_the_window_holds_once_the_replica_lead_is_inside():
+    # Behind a core at its final value at once, VREF's lag is exp(-t / rc), and the window holds once
+    # (1 + g) l < s (1 + g l).
+    rc = MODEL["r_out"] * compare.HEAVY_LOAD_F
+    share = compare.READY_WINDOW
+    for gain in (0.0, 3.0):
+        parameters = dict(MODEL, tau_wake=1e-12, overdrive=gain)
+        expected = rc * math.log((1 + gain - share * gain) / share)
+        assert compare.window_time(parameters, compare.HEAVY_LOAD_F) == pytest.approx(expected, rel=1e-4), gain
+        assert compare.ready_time(parameters, compare.HEAVY_LOAD_F) == pytest.approx(expected + 1.4e-6, rel=1e-4)
+
+
 def test_ready_waits_for_the_hand_off_behind_a_fast_output():
     parameters = dict(MODEL, tau_wake=2e-6, r_out=1e-3)
-    expected = 2e-6 * math.log(2) + MODEL["ready_filter"] * math.log(2)
-    assert compare.ready_time(parameters, compare.LOAD_F, 27.0) == pytest.approx(expected, rel=1e-6)
+    expected = 2e-6 * math.log(2) + MODEL["ready_filter"]
+    assert compare.ready_time(parameters, compare.LOAD_F) == pytest.approx(expected, rel=1e-6)
 
 
-def test_ready_waits_for_the_output_pole_behind_a_fast_core():
-    final = compare.model_vref(MODEL, 27.0)
-    parameters = dict(MODEL, tau_wake=1e-12)
-    rc = MODEL["r_out"] * compare.HEAVY_LOAD_F
-    expected = rc * math.log(final / MODEL["ready_window"]) + MODEL["ready_filter"] * math.log(2)
-    assert compare.ready_time(parameters, compare.HEAVY_LOAD_F, 27.0) == pytest.approx(expected, rel=1e-4)
-    wider = dict(parameters, ready_window=2 * MODEL["ready_window"])
-    assert compare.ready_time(wider, compare.HEAVY_LOAD_F, 27.0) == pytest.approx(expected - rc * math.log(2), rel=1e-4)
+def test_the_overdrive_is_fitted_back():
+    for gain in (0.5, 4.0):
+        t_window = compare.window_time(dict(MODEL, overdrive=gain), compare.HEAVY_LOAD_F)
+        assert compare.fit_overdrive(MODEL, t_window) == pytest.approx(gain, rel=1e-4)
+    with pytest.raises(compare.ModelError, match="no overdrive"):
+        compare.fit_overdrive(MODEL, 0.5 * compare.window_time(dict(MODEL, overdrive=0.0), compare.HEAVY_LOAD_F))
 
 
 def test_the_wake_time_is_the_later_of_vref_and_ready():
     light = dict(MODEL, tau_wake=2e-6, ready_filter=20e-6)
-    assert compare.wake_time(light, compare.LOAD_F, 27.0) == pytest.approx(
-        compare.ready_time(light, compare.LOAD_F, 27.0))
-    quick = dict(MODEL, tau_wake=2e-6, ready_filter=1e-9, ready_window=0.05)
-    assert compare.wake_time(quick, compare.LOAD_F, 27.0) == pytest.approx(
+    assert compare.wake_time(light, compare.LOAD_F) == pytest.approx(compare.ready_time(light, compare.LOAD_F))
+    quick = dict(MODEL, tau_wake=2e-6, ready_filter=1e-9, ready_window=0.05, overdrive=0.0)
+    assert compare.wake_time(quick, compare.LOAD_F) == pytest.approx(
         compare.settle_time(2e-6, MODEL["r_out"] * compare.LOAD_F))
 
 
@@ -286,13 +380,6 @@ def test_a_difference_in_either_order_and_a_failing_side():
     assert compare.worst_difference(float("nan"), 11.5) == 999
 
 
-def test_the_source_resistance_from_a_loaded_reading():
-    assert compare.output_resistance(0.6606, 0.6560) == pytest.approx(460e3)
-    assert compare.output_resistance(0.6606, 0.6560, sink=20e-9) == pytest.approx(230e3)
-    with pytest.raises(compare.ModelError, match="moved VREF"):
-        compare.output_resistance(0.6560, 0.6606)
-
-
 def test_the_error_is_the_worst_in_either_order():
     transistors = {-20.0: 0.660, 27.0: 0.661, 85.0: 0.659}
     assert compare.error_mv({-20.0: 0.6621, 27.0: 0.661, 85.0: 0.6585}, transistors) == pytest.approx(2.1)
@@ -321,14 +408,25 @@ def test_the_compiled_model_wakes_as_its_equations_say(osdi, tmp_path, load):
     figures = compare.read_figures(text, ("vref_settle_us", "t_wake_us"))
     rc = MODEL["r_out"] * load
     assert figures["vref_settle_us"] == pytest.approx(1e6 * compare.settle_time(MODEL["tau_wake"], rc), abs=0.05)
-    assert figures["t_wake_us"] == pytest.approx(1e6 * compare.wake_time(MODEL, load, 27.0), abs=0.1)
+    assert figures["t_wake_us"] == pytest.approx(1e6 * compare.wake_time(MODEL, load), abs=0.1)
+
+
+@pytest.mark.parametrize("gain", [0.0, 4.0])
+def test_the_compiled_model_delays_ready_by_its_overdrive_alone(osdi, tmp_path, gain):
+    parameters = dict(MODEL, overdrive=gain)
+    text = compare.run_ngspice(tmp_path, "wake", compare.model_wake_deck(osdi, 1.2, 27, parameters,
+                                                                         compare.HEAVY_LOAD_F))
+    figures = compare.read_figures(text, ("vref_settle_us", "t_wake_us"))
+    rc = MODEL["r_out"] * compare.HEAVY_LOAD_F
+    assert figures["vref_settle_us"] == pytest.approx(1e6 * compare.settle_time(MODEL["tau_wake"], rc), abs=0.05)
+    assert figures["t_wake_us"] == pytest.approx(1e6 * compare.ready_time(parameters, compare.HEAVY_LOAD_F), abs=0.1)
 
 
 def test_the_compiled_model_holds_ready_for_its_filter(osdi, tmp_path):
     slow = dict(MODEL, ready_filter=8e-6)
     text = compare.run_ngspice(tmp_path, "wake", compare.model_wake_deck(osdi, 1.2, 27, slow))
     figures = compare.read_figures(text, ("vref_settle_us", "t_wake_us"))
-    assert figures["t_wake_us"] == pytest.approx(1e6 * compare.ready_time(slow, compare.LOAD_F, 27.0), abs=0.1)
+    assert figures["t_wake_us"] == pytest.approx(1e6 * compare.ready_time(slow, compare.LOAD_F), abs=0.1)
     assert figures["t_wake_us"] > figures["vref_settle_us"] + 4
 
 
@@ -348,10 +446,14 @@ def model_step(osdi, tmp_path, parameters):
 
 
 def test_the_compiled_model_steps_by_its_line_alone(osdi, tmp_path):
-    flat = dict(MODEL, line=0.05, supply_high=0.05)
+    # 3 mV in 1 us leaves VREF about 2.8 mV behind, inside the 4 mV window without overdrive and outside
+    # it with the replica leading by three times that.
+    flat = dict(MODEL, line=0.05, supply_high=0.05, overdrive=0.0)
     error, ready = model_step(osdi, tmp_path, flat)
     assert error == pytest.approx(100 * 0.05 * 0.06 / compare.model_vref(MODEL, 27.0), rel=1e-3)
     assert ready > 1.1
+    _, ready = model_step(osdi, tmp_path, dict(flat, overdrive=2.0))
+    assert ready < 0.1
 
 
 def test_the_compiled_model_steps_by_its_high_frequency_transfer(osdi, tmp_path):

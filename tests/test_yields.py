@@ -14,7 +14,8 @@ import yields  # noqa: E402
 PARAMETERS = {"vbe_cold": 0.74, "vbe_room": 0.68, "vbe_hot": 0.60, "t_cold": -20.0, "t_room": 27.0,
               "t_hot": 85.0, "ptat_room": 0.31, "ptat_slope": 6.7e-4, "bridge": compare.BRIDGE, "tau_wake": 1e-6,
               "r_out": 550e3, "idd": 20e-6, "ipd": 2e-9, "v_nominal": 1.2, "line": 3.3e-3, "supply_high": 0.17,
-              "tau_supply": 2.4e-6, **compare.READY_BLOCK}
+              "tau_supply": 2.4e-6, "ready_window": 6e-3, "ready_filter": 1.4e-6,
+              "ready_started": 0.5, "overdrive": 2.0}
 
 
 def sample_logs(folder, bench, corner, name, values):
@@ -46,23 +47,23 @@ def test_too_few_or_failed_samples_fail(tmp_path):
 # WAKE SCALE
 
 def test_the_wake_scale_gives_the_wake_time():
-    nominal = yields.model_wake(PARAMETERS, 1.0, 27.0)
-    assert yields.wake_scale(PARAMETERS, nominal, 27.0) == pytest.approx(1.0, rel=1e-9)
-    scale = yields.wake_scale(PARAMETERS, 2 * nominal, 27.0)
-    assert yields.model_wake(PARAMETERS, scale, 27.0) == pytest.approx(2 * nominal, rel=1e-9)
+    nominal = yields.model_wake(PARAMETERS, 1.0)
+    assert yields.wake_scale(PARAMETERS, nominal) == pytest.approx(1.0, rel=1e-9)
+    scale = yields.wake_scale(PARAMETERS, 2 * nominal)
+    assert yields.model_wake(PARAMETERS, scale) == pytest.approx(2 * nominal, rel=1e-9)
     assert 2 < scale < 4  # neither the output pole r_out C nor the ready filter scales
     with pytest.raises(compare.ModelError):
-        yields.wake_scale(PARAMETERS, 1e-9, 27.0)
+        yields.wake_scale(PARAMETERS, 1e-9)
 
 
 def test_draws_repeat_with_the_seed_and_keep_the_spread():
-    first = yields.draw(PARAMETERS, (0.001, 0.006), (13.5, 0.27), 12e-6, 1000, 7, 27.0)
-    again = yields.draw(PARAMETERS, (0.001, 0.006), (13.5, 0.27), 12e-6, 1000, 7, 27.0)
+    first = yields.draw(PARAMETERS, (0.001, 0.006), (13.5, 0.27), 12e-6, 1000, 7)
+    again = yields.draw(PARAMETERS, (0.001, 0.006), (13.5, 0.27), 12e-6, 1000, 7)
     assert first == again
     offsets = [sample["offset"] for sample in first]
     assert statistics.fmean(offsets) == pytest.approx(0.001, abs=4e-4)
     assert statistics.stdev(offsets) == pytest.approx(0.006, rel=0.06)
-    wakes = [yields.model_wake(sample, 1.0, 27.0) for sample in first[:200]]
+    wakes = [yields.model_wake(sample, 1.0) for sample in first[:200]]
     assert statistics.fmean(wakes) == pytest.approx(12e-6, rel=0.01)
     assert statistics.stdev(wakes) / 12e-6 == pytest.approx(0.02, rel=0.15)
 

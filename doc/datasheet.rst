@@ -589,15 +589,23 @@ internal value is the bridge of the Vbe term and the PTAT term with a supply tra
 with k = 2 R1 / (2 R1 + R2) = 0.52 from the unit counts, Vbe(T) the parabola through Q1's Vbe at -20, 27
 and 85 C, and the PTAT term a straight line of slope S through the three points. H(s) is the line
 regulation at DC and h above the pole 1/tau_s, where the loop no longer holds VREF. Below the regulating
-supply V_reg follows VDD less a headroom, through a knee 10 mV wide. A wake state follows the
-continuous enable through one pole, tau_wake, and the internal value is that state times V_reg, so a
-supply step reaches VREF without waiting for the wake pole. VREF sits behind the source resistance
-r_out, which with the load forms the output pole. The model uses ``ddt`` only, no events.
+supply V_reg follows VDD less a headroom, through a knee 10 mV wide. A wake state w follows the
+continuous enable through one pole, tau_wake, and the core's value is w V_reg, so a supply step reaches
+VREF without waiting for the wake pole. While VREF lags, the loop drives the core current, and the
+replica with it, above that value,
 
-READY decides as the macro's ready block is meant to: VREF against the unloaded internal value, in a
-two-sided window, with the amplifier's headroom and the start-up's hand-off. It rises through a filter
-and falls within 5 ns when any condition is lost. The window, the filter and the hand-off share are
-set in one place, ``READY_BLOCK`` in ``model/compare.py``, and must follow the ready block.
+    V_rep = w V_reg + g (w V_reg - VREF),
+
+and VREF is fed from V_rep through the output leg's r_out (1 + g). VREF therefore follows w V_reg
+through r_out times the load, while the replica leads VREF by (1 + g) times its lag. The model uses
+``ddt`` only, no events.
+
+READY decides as the macro's ready block does. The window holds while VREF lies within 0.6% of V_rep on
+either side, the amplifier has headroom (V_reg less its limited value within 0.6% of V_reg) and w is past
+the share at which the start-up hands off. READY rises ready_filter after the window holds, through a
+flag with a time constant of ready_filter / ln 2, and falls within 5 ns when any condition is lost. The
+VA - VB window of the ready block is not modelled, because in every wake-up it is met before the replica
+window.
 
 .. list-table::
    :header-rows: 1
@@ -609,19 +617,26 @@ set in one place, ``READY_BLOCK`` in ``model/compare.py``, and must follow the r
    * - vbe_cold, vbe_room, vbe_hot, ptat_room, ptat_slope
      - VA and VREF after a wake-up at -20, 27 and 85 C
      - fit
-   * - r_out
-     - the drop of VREF under a 10 nA DC sink at 27 C
-     - load
-   * - tau_wake, idd, ipd
-     - VREF's 1% settling into 2 pF after EN, and the supply currents
+   * - ready_filter
+     - the time from RAW's last rise to READY's rise into 2 pF
+     - wake
+   * - tau_wake, r_out, overdrive (g)
+     - together, so that the model's window holds when RAW last rises into 2 pF and into 10 pF, and its
+       VREF enters 1% when the transistors' does into 10 pF
+     - wake, wake_10p
+   * - ready_started
+     - 1 - exp(-t_KICK / tau_wake), t_KICK the time from EN to KICK's fall into 2 pF
+     - wake
+   * - idd, ipd
+     - the supply currents of the 2 pF wake-up
      - wake
    * - line, supply_high (h), tau_supply (tau_s)
      - the transfer from VDD to VREF into 2 pF from 1 Hz to 10 MHz, on an operating point handed back
        from a wake-up. line is the transfer at 1 Hz. h and tau_s fit the magnitude, with the output pole
        r_out times 2 pF divided out, weighted by the magnitude squared
      - supply
-   * - ready_window, ready_filter, ready_started
-     - not fitted: 3 mV, 0.5 us and 0.5 in ``READY_BLOCK``
+   * - ready_window
+     - not fitted: 0.6%, REPHI and REPLO of the ready block
      -
    * - v_headroom
      - the lowest regulating supply of the brownout bench (records only)
@@ -633,7 +648,10 @@ difference of the wake-up times into 2 and into 10 pF (EN edge to the later of V
 and READY's last rise, as the wake bench measures it), and the difference of the worst VREF error after
 a 60 mV supply step in 1 us towards the inside of the supply range and back (1.10 to 1.16 V at slow and
 slow_hot, 1.20 to 1.26 V at typ, 1.32 to 1.26 V at fast and fast_cold), with the raw figures of both.
-``make model CORNER=slow_hot`` runs it at one corner.
+``make model CORNER=slow_hot`` runs it at one corner. The wake pole, the output pole and the overdrive
+come from the same two wake-ups, so the two wake-up differences check the fit and the compiled model
+rather than predict. VREF's 1% settling into 2 pF is not fitted, and the bench prints it for both
+(``vref_settle_2p_us``, ``model_vref_settle_2p_us``).
 
 The first table below gives the fitted parameters at each corner. The supply-ramp and supply-dip records
 after it are too long for CI and run on the model, with the lowest regulating supply at each corner from

@@ -573,8 +573,8 @@ pole and the high term are now fitted to the magnitude alone, weighted by the ma
 ``model_step`` reads 0.029 to 0.049 points at the five corners (``signoff sim signoff/plumbvref.toml
 model --corner typ,slow_hot,fast,slow,fast_cold --samples 0 -j 2``).
 
-Against the present ready block the wake-up rows cannot be met. Its READY rises a fixed delay after the
-VA - VB window, so into 2 pF it rises at 11.4 us at typ with VREF already within 1% at 6.9 us, while the
+Against the ready block of that time the wake-up rows could not be met. Its READY rose a fixed delay after
+the VA - VB window, so into 2 pF it rises at 11.4 us at typ with VREF already within 1% at 6.9 us, while the
 model's READY rises at 7.9 us, once VREF is within 3 mV of the internal value and the 0.5 us filter has
 run. Into 10 pF the macro's READY rises at 11.4 us with VREF 14.3% off and the wake-up ends when VREF
 enters 1% at 22.0 us, while the model's READY waits until 26.6 us. The differences are 3.0 to 4.5 us into
@@ -599,7 +599,8 @@ at slow_hot, flat to 10 kHz and rising near the crossover. The transistors' 10 p
 settles (about 5.1 us between 20 and 22 us at slow_hot, 4.1 us between 25 and 30 us), and the internal
 value recovered from the 2 pF run with the output pole divided out overshoots by about 0.2% at 22 to
 25 us. One real wake pole cannot show either, so ``model_wake_10p`` would still read about 1.7 us at
-slow_hot from VREF alone. This is not fixed.
+slow_hot from VREF alone. The output pole is now fitted to VREF's 1% settling into 10 pF (see Model
+READY on the replica).
 
 Model READY on a supply dip
 ---------------------------
@@ -622,3 +623,113 @@ The same run shows it on fast supply ramps with EN tied to VDD. The model's READ
 from its final value after a 1 us ramp at typ and 3.47% after a 10 us ramp at fast, because the core
 was still settling when the hand-off and the window were met. After the 1 ms ramp at typ the model read
 0.55% at READY and the transistors 0.02%.
+
+Model READY on the replica
+--------------------------
+
+The model's READY now decides as the ready block does. The replica value is the core's value pushed up
+by the loop's overdrive, g times VREF's lag behind the core, and VREF is fed from it through r_out (1 + g).
+VREF therefore still follows the core's value through r_out times the load, while the replica leads VREF
+by (1 + g) times that lag. The window is 0.6% of the replica on both sides, as REPHI and REPLO are, and
+READY rises ready_filter after it holds, with the amplifier's headroom and the start-up's hand-off as
+before. The filter is read from the 2 pF wake-up as the time from RAW's last rise to READY's rise, and
+the hand-off share from KICK's fall.
+
+The wake pole, the output pole and the overdrive are fitted together, so that the model's window holds
+when RAW last rises into 2 pF and into 10 pF and the model's VREF enters 1% when the transistors' does
+into 10 pF. The overdrive comes out between 1.03 and 1.47 at the five corners, so the replica leads VREF
+by 2.0 to 2.5 times its lag. A scratch wake-up into 10 pF at typ, with REP saved, read the replica's lead
+at 1.7 to 2.3 times VREF's lag in the 5 us before RAW rose. The output pole comes out at 443 kΩ at typ,
+against 462 kΩ from a DC sink.
+
+We met two failures on the way, both in runs of the model bench on 2026-12-25.
+
+- A first fit took r_out from the slope of VREF's lag into 10 pF between 3% and 0.3%, the overdrive
+  alone from RAW's rise into 10 pF, and the wake pole from VREF's settling into 2 pF. At typ both wake
+  rows were met (0.23 and 0.01 us), but at slow_hot the slope read 3.37 us (337 kΩ), the overdrive came
+  out at 19.3 and the model's READY into 2 pF rose 2.66 us late (``signoff sim signoff/plumbvref.toml
+  model --corner slow_hot --samples 0``). The transistors' tail is not one exponential. At slow_hot
+  its time constant falls from 5.2 us at 30% lag to 2.9 us at 0.2%, so a pole fitted near the end let
+  the model's VREF enter 1% into 10 pF 6.8 us early at slow_hot and 2.3 us early at typ. Nor can the
+  overdrive alone set VREF's tail. At typ the tail's 4.0 us against 4.6 us from the DC sink asks for
+  g = 0.15, and READY into 10 pF for a replica that leads by about twice the lag.
+- The compiled model's line test steps a supply of 0.05 V/V line by 60 mV in 1 us. VREF lags by about
+  2.8 mV, inside the old 3 mV window, but with an overdrive of 2 the replica leads by 8.3 mV, outside
+  the new 4 mV one, and READY fell. That is what the ready block does. The test now holds the overdrive
+  at zero for the line and checks that READY falls with it.
+
+Since the two wake-ups feed the fit, ``model_wake_2p`` and ``model_wake_10p`` show that the compiled
+model follows its fit, not that it predicts the macro. VREF's 1% settling into 2 pF is not fitted, and
+the model's differs from the transistors' by -1.55 to +1.67 us. The transistors' VREF overshoots by 0.4
+to 1.1% into 2 pF (typ, slow, fast and slow_hot), which one wake pole cannot follow. The model bench read, in the run of ``make records JOBS=2``
+(``signoff sim signoff/plumbvref.toml model brownout --samples 0 -j 2``, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - error_mv (mV)
+     - model_wake_2p (us)
+     - model_wake_10p (us)
+     - model_step (points)
+     - Wake-up into 2 pF, transistors / model (us)
+     - Into 10 pF (us)
+     - VREF in 1% into 2 pF (us)
+     - 60 mV step, worst error (%)
+     - Overdrive
+     - r_out (kΩ)
+   * - typ
+     - 0.162
+     - 0.0002
+     - 0.0098
+     - 0.072
+     - 10.50 / 10.50
+     - 29.26 / 29.27
+     - 6.90 / 7.97
+     - 0.22 / 0.29
+     - 1.20
+     - 443
+   * - slow
+     - 0.166
+     - 0.0099
+     - 0.0001
+     - 0.056
+     - 12.71 / 12.72
+     - 33.39 / 33.39
+     - 8.31 / 9.60
+     - 0.25 / 0.30
+     - 1.32
+     - 494
+   * - fast
+     - 0.229
+     - 0.0003
+     - 0.0097
+     - 0.082
+     - 8.98 / 8.98
+     - 25.77 / 25.78
+     - 8.39 / 6.84
+     - 0.21 / 0.29
+     - 1.22
+     - 393
+   * - slow_hot
+     - 0.166
+     - 0.0001
+     - 0.0099
+     - 0.031
+     - 15.43 / 15.43
+     - 32.62 / 32.63
+     - 11.42 / 13.09
+     - 0.33 / 0.36
+     - 1.47
+     - 456
+   * - fast_cold
+     - 0.229
+     - 0.0003
+     - 0.0097
+     - 0.118
+     - 7.68 / 7.68
+     - 26.21 / 26.22
+     - 4.63 / 5.36
+     - 0.17 / 0.29
+     - 1.03
+     - 413

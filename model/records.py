@@ -157,7 +157,7 @@ def beside_rows(transistors, model):
 
 FIT_ROWS = (("Q1's Vbe at -20 C (V)", "vbe_cold", 1, "{:.4f}"), ("Q1's Vbe at 27 C (V)", "vbe_room", 1, "{:.4f}"),
             ("Q1's Vbe at 85 C (V)", "vbe_hot", 1, "{:.4f}"), ("PTAT term at 27 C (V)", "ptat_room", 1, "{:.4f}"),
-            ("PTAT slope (uV/K)", "ptat_slope", 1e6, "{:.1f}"), ("Source resistance, 10 pF tail (kOhm)", "r_out", 1e-3, "{:.0f}"),
+            ("PTAT slope (uV/K)", "ptat_slope", 1e6, "{:.1f}"), ("Output resistance (kOhm)", "r_out", 1e-3, "{:.0f}"),
             ("Wake pole (us)", "tau_wake", 1e6, "{:.2f}"), ("Line regulation (mV/V)", "line", 1e3, "{:.2f}"),
             ("Supply transfer above the loop (mV/V)", "supply_high", 1e3, "{:.0f}"),
             ("Supply transfer pole (us)", "tau_supply", 1e6, "{:.2f}"), ("Headroom (V)", "v_headroom", 1, "{:.3f}"),

@@ -192,6 +192,14 @@ def test_wake_events_take_the_last_raw_before_the_last_ready():
     assert twice["raw"] == pytest.approx(20e-6, abs=10e-9) and twice["ready"] == pytest.approx(21e-6, abs=10e-9)
 
 
+def test_a_wake_file_without_raw_fails(tmp_path):
+    path = tmp_path / "wake.data"
+    path.write_text(" time v(vdd) v(en) v(vref) v(ready) v(xdut.kick)\n"
+                    + "".join(f" {k * 1e-8} 1.2 1.2 0.66 1.2 0\n" for k in range(20)))
+    with pytest.raises(compare.ModelError, match="raw"):
+        compare.read_waves(path, compare.WAKE_SIGNALS)
+
+
 def test_wake_events_missing_fail():
     with pytest.raises(compare.ModelError, match="READY never rose"):
         compare.wake_events(wake_waves(ready=(5e-6,)))

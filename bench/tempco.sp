@@ -2,9 +2,11 @@ plumbvref temperature sweep
 .include netlist/plumbvref.sp
 
 * SUPPLIES AND MACRO
-vmacro VDD 0 {vdd}
+* Each run starts from zero with the supply ramped in 1 us (uic), because the power-down operating point
+* failed with 'timestep too small' at some temperatures of slow and slow_hot.
+vmacro VDD 0 pwl(0 0 1u {vdd})
 vground VSS 0 0
-ven ENN 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
+ven ENN 0 pwl(0 0 1u {vdd} 1.5u {vdd} 1.502u 0)
 xdrive EN ENN VDD VSS sg13g2_inv_1
 xdut VDD VSS EN VREF READY plumbvref
 cload VREF VSS 2p
@@ -25,7 +27,7 @@ set unsettled = 0
 echo "temp vref" > tempco.data
 foreach t -20 -10 0 10 20 27 35 45 55 65 75 85
   option temp = $t
-  tran 10n 40u
+  tran 10n 40u uic
   let last = time ge 38u
   let final = mean(v(vref) * last) / mean(last)
   let before = (time ge 36u) * (time lt 38u)

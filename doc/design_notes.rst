@@ -930,3 +930,22 @@ to 1.1% into 2 pF (typ, slow, fast and slow_hot), which one wake pole cannot fol
      - 0.17 / 0.29
      - 1.03
      - 413
+
+Power-down operating point and the held bias under mismatch
+------------------------------------------------------------
+
+With the replica, the bias hold and the enable latch in one macro, three runs failed that had passed on
+each change alone (``signoff sim`` of 2026-12-25):
+
+* 97 of 300 dc samples at typ (``make sigma``) read no VREF, because the handback's operating point lay
+  more than 0.1 mV from where the 50 us transient ended (128 uV in sample 10). Under mismatch the preset
+  leg differs from NT by a few millivolts, and BIAS then relaxes to NT through its 7 kHz low-pass, about
+  18 us a time constant, which 50 us does not cover. The dc bench's transient pass now runs 150 us, so
+  the 0.1 mV check stays as it was. A run takes about 1.7 minutes at typ in place of about 0.7.
+* The power-down operating point failed with 'timestep too small' at single temperatures: tempco at 55 C
+  of slow and at slow_hot, and the model bench's temperature sweep at -10 C of slow_hot. ngspice warned of
+  a singular matrix at the preset leg's inner nodes. A thick-oxide park from PRESET to VSS on ENB, as every
+  leg already has, cured the tempco runs, but the model sweep then failed at 35 C with the trouble at a
+  node of the replica's R1. The tempco bench and the model bench's temperature decks now start each
+  temperature from zero with the supply ramped in 1 us (``uic``), as the dc bench does, so no power-down
+  operating point is solved there. The park stays, because it defines the preset leg in power-down.

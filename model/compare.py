@@ -493,15 +493,15 @@ def includes(header, netlist):
 
 
 def temperature_deck(header, netlist, temperatures):
-    """Each temperature is its own wake-up, read over the last 2 us of 40 us as in the tempco bench."""
+    """Each temperature is its own wake-up from zero, read over the last 2 us of 40 us as in the tempco bench."""
     return ("plumbvref model fit, VREF and Q1's Vbe against temperature\n" + includes(header, netlist)
-            + macro(0.5) + f"""
+            + macro(1.5, supply="pwl(0 0 1u {vdd})") + f"""
 .control
 set num_threads=1
 save v(vref) v(xdut.va)
 foreach t {' '.join(f'{t:g}' for t in temperatures)}
   option temp = $t
-  tran 10n 40u
+  tran 10n 40u uic
   let last = time ge 38u
   let before = (time ge 36u) * (time lt 38u)
   let vref = mean(v(vref) * last) / mean(last)

@@ -58,6 +58,7 @@ xpreset_diode1 PRESET PRESET VSS VSS sg13_lv_nmos w=2u l=4u   ; four NT units, s
 xpreset_diode2 PRESET PRESET VSS VSS sg13_lv_nmos w=2u l=4u
 xpreset_diode3 PRESET PRESET VSS VSS sg13_lv_nmos w=2u l=4u
 xpreset_diode4 PRESET PRESET VSS VSS sg13_lv_nmos w=2u l=4u
+xpreset_park PRESET ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u      ; defines the leg in power-down, thick oxide as every park on ENB
 xbypass PRESET SHOT BIAS VSS sg13_lv_nmos w=1u l=0.5u  ; charges BIAS in well under a microsecond
 xshot_kick ENI SHOT cap_cmim w=10u l=10u                ; about 0.15 pF against some 20 fF on SHOT, so SHOT starts near VDD
 xshot_drain SHOT NT VSS VSS sg13_lv_nmos w=0.5u l=16u   ; about 20 nA, the bypass opens some 3 us after the edge

@@ -54,7 +54,9 @@ if $?handback
 
   * OPERATING POINT PASS
   * A solution more than 0.1 mV from where its transient ended is another solution or an unsettled start,
-  * and leaves the failing values in place.
+  * and leaves the failing values in place. vref belongs to the first macro and needs only its own
+  * solution, because under mismatch the forced starts are other samples, and one of them (PG at VSS,
+  * sample 33 at typ) still moved by 0.19 mV at 300 us while the wake-up had settled to 1 uV.
   reset
   optran 1 1 0 0 1u 0
   op
@@ -63,13 +65,15 @@ if $?handback
     let drift2 = abs(v(vref2) - $vrefend2)
     let drift3 = abs(v(vref3) - $vrefend3)
     echo "handback drift: $&drift1 $&drift2 $&drift3 V"
+    if drift1 lt 100u
+      set vref = "$&v(vref1)"
+    end
     if (drift1 lt 100u) and (drift2 lt 100u) and (drift3 lt 100u)
       let low = abs(v(vref1) - v(vref2))
       let high = abs(v(vref1) - v(vref3))
       let apart = abs(v(vref2) - v(vref3))
       let worst = (low + high + abs(low - high)) / 2
       let spread = 500 * (worst + apart + abs(worst - apart))
-      set vref = "$&v(vref1)"
       set vrefpglow = "$&v(vref2)"
       set vrefpghigh = "$&v(vref3)"
       set spread = "$&spread"

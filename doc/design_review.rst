@@ -165,3 +165,82 @@ corners with the core extracted from its drawing. The figures below are from ``s
      - ``dc_starts`` at every corner, and the 50 samples of the sigma row. Before the new start-up it
        found three samples that stayed at zero current from the PG-at-VDD start (design notes,
        zero-current state with EN high).
+
+Review of the drawn core and the model
+--------------------------------------
+
+The macro with the extracted core and the model were simulated side by side with decks for heavier
+loads, supply steps, short EN pulses and supply dips. Every finding below is now judged by an own row at
+all five corners, on the macro with the core extracted from its drawing. Figures are from the
+``signoff run signoff/plumbvref.toml`` of ``.ci/run`` on a fresh clone of 4131653 (2026-12-25) unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - READY never looked at VREF. Into 10 pF at typ it rose at 11.4 us with VREF 14.3% low, because
+       the VA - VB window was one-sided and VREF settles on its own pole of about 460 kΩ times the load.
+     - high
+     - READY compares VREF with an unloaded replica of the output leg (two MO-sized PG copies into R1 and
+       the bridge at half scale), two-sided, 0.6% either way. The VA - VB window is closed from both
+       sides, and a filter of about 1 us replaces the 6 us delay.
+     - Own row ``ready_wake_10p`` (wake bench with ``cload`` at 10 pF, worst VREF error while READY is
+       high, at most 1%): 0.05 to 0.20%. The planted fault ``ready_window_edges_exchanged`` must
+       fail it.
+   * - 15
+     - A supply step inside the range moved VREF out of 1% while READY stayed high (slow_hot, 1.10 to
+       1.16 V in 1 us: +1.26% and -1.22%). The supply rejection fell to 13.6 dB near 80 kHz.
+     - high
+     - The cause was the second-stage sink mirrored from NT, whose current follows VDD. The tail and the
+       sinks are now mirrored from BIAS, which follows NT through a low-pass near 7 kHz and is preset
+       for about 3 us after the enable edge (design notes, supply rejection and the bias hold).
+     - Own rows on the ``step`` bench: ``vref_step`` (60 mV in 1 us towards the inside of the range and
+       back, at most 1%): 0.14 to 0.24%; ``ready_step`` (1.10 to 1.32 V and back in 1 us, worst VREF error
+       while READY is high, at most 1%): 0.61 to 0.83%. Own row ``psrr_min`` (lowest rejection, 1 Hz to
+       10 MHz, at least 26 dB): 26.3 to 33.0 dB. Own row ``pm_10p`` (at least 55 degrees into 10 pF):
+       73.8 to 78.9 degrees.
+   * - 16
+     - A short EN pulse restarted the core with an overshoot (20 ns at slow_hot: +5.05%), and READY
+       returned with VREF 2.27% off.
+     - high
+     - ENB comes from a latch that holds every power-down for a minimum off time (1.0 to 4.0 us over the
+       corners), and VA, VB and VREF are parked on ENB, so a short pulse ends in the same state as a
+       long one. READY decides on VREF (finding 14).
+     - ``enpulse`` with EN low for 20 ns, 200 ns and 2 us while settled: own rows ``en_pulse_ready``
+       (worst VREF error while READY is high, at most 1%): 0.34 to 0.86%; ``en_pulse_restart``
+       (VREF within 1% and READY high 20 us after EN returns): met at every corner and width. The bench also
+       prints the overshoot, which fell to at most 1.3% (design notes, short EN pulses).
+   * - 17
+     - The model could not show findings 14 to 16. Its READY watched VREF against a 0.5% window, its
+       only supply dependence was the static line term, and its comparison measured only curvature.
+     - medium
+     - The model's READY decides on VREF against a replica that the loop's overdrive pushes ahead of
+       VREF, with the ready block's 0.6% window and filter. Its supply transfer is the DC line with a
+       pole-zero pair fitted to the supply rejection at each corner.
+     - The model bench, own rows ``model_wake_2p`` and ``model_wake_10p`` (wake time of the model
+       against the transistors, at most 1 us): at most 0.010 us and at most 0.010 us; ``model_step``
+       (worst error of the 60 mV step, at most 0.3 points): at most 0.118 points. The wake rows compare the same
+       wake-ups that the fit reads, so they show the fit holds, not a prediction (datasheet, Verilog-A
+       model). ``make records`` sets one dip and the 1 ms ramp on the transistors beside the model.
+   * - 18
+     - READY's latency was not stated. On fast supply falls it stayed high 0.3 to 0.5 us after VREF left
+       1%.
+     - low
+     - With the bias hold VREF stays within 1% through the whole-range step, so READY has nothing to
+       report there.
+     - The ``step`` bench prints ``ready_latency_us``, the longest time READY is high with VREF outside
+       1%: 0 / 0 / 0 / 0 / 0 us at typ, slow, fast, slow_hot and fast_cold. The datasheet gives it.
+   * - 19
+     - A deck that starts the macro enabled at ss 1.1 V 85 C gets no operating point.
+     - low
+     - None in the circuit. The datasheet's integration notes say how to start a simulation.
+     - A scratch run of a deck that solves the operating point with EN high and with EN low
+       (``signoff sim`` at slow_hot and typ, 2026-12-25): with EN high it failed at slow_hot and solved at
+       typ, with EN low it solved at both. Every bench starts in power-down or hands an operating point
+       back.

@@ -135,8 +135,9 @@ python3-pytest, and the plots python3-matplotlib. Only a `SIGNOFF PASS` verdict 
 signoff/plumbvref.toml` signs the macro off. `.ci/run` in a fresh clone of 4131653 (2026-12-25) ended in
 `SIGNOFF FAIL` for the macro after 42 minutes, on a machine also running other simulations: 31 of 32 spec
 items and 3 of 3 faults passed, and only the sigma row failed, through sample 33 (note 2). The dc bench was
-changed after that run, and `.ci/run` was not repeated before this commit, so the core's configuration was
-not run either. Three items stay open in `signoff/pending`, and none gates a check: a script of our own
+changed after that run, and `.ci/run` was not repeated before this commit. `signoff run
+signoff/plumbvref_core.toml` on a fresh clone of the changed commit ended in `SIGNOFF PASS` (DRC, LVS and
+its row at five corners). Three items stay open in `signoff/pending`, and none gates a check: a script of our own
 for two of the kit's rules, which signoff's DRC already checks with the kit's decks, the long records
 (300-sample sigma, model records, yield and plots), which were not rerun on the present macro, and the
 slow settling found in sample 33.

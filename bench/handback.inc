@@ -1,6 +1,10 @@
 * QB, the node of the eight Q0 units, gets no nodeset. With one, at any value, Newton on the extracted
 * core at fast ended with every node at its transient value and the iterations exhausted. The core's
 * other internal nodes keep theirs: without them Newton diverged at slow_hot.
+* A bench that sourced a deck of its own names it in deck.
+if $?deck = 0
+  set deck = run.sp
+end
 wrnodev handback.ic
 echo "* operating point from the settled transient" > handback.sp
 fopen icfile handback.ic r
@@ -16,6 +20,6 @@ while $length >= 0
   fread line $icfile length
 end
 fclose $icfile
-echo ".include run.sp" >> handback.sp
+echo ".include $deck" >> handback.sp
 echo ".options sparse" >> handback.sp
 source handback.sp

@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -41,10 +42,20 @@ def test_operating_point_pass_steps_no_sources(name):
 
 
 def test_dc_starts_hold_pg_at_both_rails():
+    starts = (ROOT / "bench/starts.inc").read_text()
+    assert re.search(r"(?m)^shold2 xdut2\.pg VSS HOLD 0 pghold$", starts)
+    assert re.search(r"(?m)^shold3 xdut3\.pg VDD HOLD 0 pghold$", starts)
+    assert re.search(r"(?m)^xdrive1 EN1 WAKE VDD VSS sg13g2_inv_1$", (ROOT / "bench/dc.sp").read_text())
+
+
+def test_dc_deck_simulates_the_wake_up_alone_and_adds_the_held_starts_by_name():
     text = (ROOT / "bench/dc.sp").read_text()
-    assert re.search(r"(?m)^shold2 xdut2\.pg VSS HOLD 0 pghold$", text)
-    assert re.search(r"(?m)^shold3 xdut3\.pg VDD HOLD 0 pghold$", text)
-    assert re.search(r"(?m)^xdrive1 EN1 WAKE VDD VSS sg13g2_inv_1$", text)
+    macros = re.findall(r"(?m)^xdut\w*", text)
+    probes = re.findall(r"(?m)^xprobe[12] VSS VSS VSS VSS sg13_lv_nmos w=0.5u l=0.5u$", text)
+    assert macros == ["xdut1"] and len(probes) == 2
+    assert text.index("\nxdut1 ") < text.index("\nxprobe1 ")
+    assert '\n      echo ".include bench/starts.inc" >> starts.sp\n' in text
+    assert "\n.include bench/mismatch.inc\n" in text
 
 
 # A LATCH WITH TWO STATES
@@ -105,3 +116,52 @@ def test_a_solve_from_scratch_puts_both_latches_in_one_state(tmp_path):
     assert found
     first, second = map(float, found.groups())
     assert abs(first - second) < 1e-6
+
+
+def test_handback_solves_the_deck_that_the_bench_names(tmp_path):
+    deck = LATCHES.replace("{handback}", "set deck = latches.sp\n" + handback())
+    (tmp_path / "latches.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "latches.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert re.search(r"states = \S+ \S+", done.stdout + done.stderr)
+    assert (tmp_path / "handback.sp").read_text().splitlines()[-2] == ".include latches.sp"
+
+
+# MISMATCH SAMPLE OR NOMINAL RUN
+# Two probe transistors and the kit's libraries, as signoff writes them into run.sp.
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+PROBES = """mismatch check
+{libraries}
+.option seed=1
+xprobe1 0 0 0 0 sg13_lv_nmos w=0.5u l=0.5u
+xprobe2 0 0 0 0 sg13_lv_nmos w=0.5u l=0.5u
+vsupply 1 0 1
+rload 1 0 1k
+.control
+{mismatch}
+op
+.endc
+.end
+"""
+
+
+def sample(folder, libraries):
+    (folder / ".spiceinit").write_text(f"osdi {KIT}/osdi/psp103.osdi\nosdi {KIT}/osdi/r3_cmc.osdi\n")
+    deck = PROBES.replace("{libraries}", libraries).replace("{mismatch}", (ROOT / "bench/mismatch.inc").read_text())
+    found = re.search(r"mismatch sample: (\S+)", run(folder, deck))
+    assert found, "the mismatch check printed nothing"
+    return int(found.group(1))
+
+
+@pytest.mark.parametrize("section, expected", [("mos_tt", 0), ("mos_tt_mismatch", 1), ("mos_ff_mismatch", 1)])
+def test_mismatch_check_tells_a_sample_from_the_nominal_run(tmp_path, section, expected):
+    assert sample(tmp_path, f".lib {KIT}/models/cornerMOSlv.lib {section}") == expected
+
+
+def test_mismatch_check_refuses_a_listed_section_that_draws_nothing(tmp_path):
+    libraries = f".lib {KIT}/models/cornerMOSlv.lib mos_tt\n.lib {KIT}/models/cornerCAP.lib cap_typ_mismatch"
+    assert sample(tmp_path, libraries) == -1
+
+
+def test_mismatch_check_refuses_draws_that_no_listed_section_explains(tmp_path):
+    (tmp_path / "hidden.lib").write_text(f".lib {KIT}/models/cornerMOSlv.lib mos_tt_mismatch\n")
+    assert sample(tmp_path, ".include hidden.lib") == -1

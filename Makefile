@@ -114,5 +114,10 @@ $(PLOT_TYPICAL): plot-%: gds
 layout: gds
 	$(SIGNOFF) run signoff/plumbvref_core.toml
 
+# Seconds of the last sign-off of every configuration, by bench and check, for the README's table.
+.PHONY: cost
+cost:
+	$(PYTHON) tools/cost.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
+
 model: arguments gds
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0

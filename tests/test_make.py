@@ -180,3 +180,9 @@ def test_plots_stop_at_the_first_failed_run(recorder, tmp_path):
     result = make("plots", f"PYTHON={python}", "SIGNOFF=false")
     assert result.returncode != 0
     assert calls(log) == []
+
+
+def test_cost_reads_the_folder_of_every_configuration():
+    result = make("cost", "PYTHON=echo")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[-1] == "tools/cost.py build/signoff/plumbvref build/signoff/plumbvref_core"

@@ -19,6 +19,7 @@ DURATIONS = {
     "spec/dc/typ/run.log": 100,
     "spec/dc/typ_sample_1/run.log": 30,
     "spec/wake/typ/run.log": 50,
+    "spec/model/typ/command.log": 70,
     "faults/slow_miller/build.log": 2,
     "faults/slow_miller/run/spec/wake/slow/run.log": 60,
 }
@@ -44,6 +45,7 @@ def test_known_answer(case):
     rows = cost.configuration_rows(case)
     assert [(label, runs, round(seconds, 3), source) for label, runs, seconds, source in rows] == [
         ("dc", 2, 130, cost.LOGS),
+        ("model", 1, 70, cost.LOGS),
         ("wake (fault slow_miller)", 1, 60, cost.LOGS),
         ("wake", 1, 50, cost.LOGS),
         ("drc", None, 12, cost.REPORT),
@@ -51,9 +53,9 @@ def test_known_answer(case):
         ("lock", None, 0.1, cost.REPORT),
     ]
     text, total = cost.table([case])
-    assert total == pytest.approx(254.1, abs=1e-3)
+    assert total == pytest.approx(324.1, abs=1e-3)
     assert "| cost | dc | 2 | 130 | log file times |" in text.splitlines()
-    assert text.splitlines()[-1] == "| all | total | | 254 | |"
+    assert text.splitlines()[-1] == "| all | total | | 324 | |"
 
 
 def test_command_prints_the_table(case):
@@ -62,7 +64,8 @@ def test_command_prints_the_table(case):
     assert done.stdout.splitlines()[0] == "| Configuration | Bench or check | Runs | Seconds | From |"
 
 
-@pytest.mark.parametrize("name", ["report.json", "spec/wake/typ/run.log", "faults/slow_miller/run/report.json"])
+@pytest.mark.parametrize("name", ["report.json", "spec/wake/typ/run.log", "spec/model/typ/command.log",
+                                  "faults/slow_miller/run/report.json"])
 def test_a_missing_file_fails(case, name):
     (case / name).unlink()
     with pytest.raises(ValueError, match="missing"):

@@ -45,12 +45,17 @@ def report_checks(folder):
 
 
 def bench_runs(spec):
-    """Runs and seconds of each bench, from every run folder under spec/BENCH."""
+    """Runs and seconds of each bench, from every run folder under spec/BENCH.
+
+    A deck's run leaves run.log, and a command bench's leaves command.log.
+    """
     benches = {}
-    for command in sorted(spec.glob("*/**/run.log.cmd")):
-        bench = command.relative_to(spec).parts[0]
+    folders = {command.parent for name in ("run.log.cmd", "command.log.cmd") for command in spec.glob(f"*/**/{name}")}
+    for folder in sorted(folders):
+        log = folder / ("run.log" if (folder / "run.log.cmd").is_file() else "command.log")
+        bench = folder.relative_to(spec).parts[0]
         runs, seconds = benches.get(bench, (0, 0.0))
-        benches[bench] = (runs + 1, seconds + log_seconds(command.with_suffix("")))
+        benches[bench] = (runs + 1, seconds + log_seconds(log))
     return benches
 
 

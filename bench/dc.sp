@@ -16,7 +16,7 @@ xload1 READYBUF1 READY1 VDD VSS sg13g2_buf_1
 
 * MISMATCH PROBES
 * Two equal transistors with every terminal on VSS, which draw their own thresholds only in a mismatch
-* sample. They come after the macro so that its draws stay those of the earlier three-macro deck.
+* sample. They follow the macro, so that its draws do not depend on them.
 xprobe1 VSS VSS VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xprobe2 VSS VSS VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 
@@ -73,8 +73,8 @@ else
 .include bench/mismatch.inc
 
     * NOMINAL RUN
-    * The three starts run as one deck of this one and the held macros, sourced here, so the transient
-    * pass below runs inside it.
+    * starts.sp adds the held macros to this deck and is sourced here, so the transient pass below runs
+    * inside it on all three macros.
     if $sample = 0
       set starts
       set deck = starts.sp
@@ -84,7 +84,7 @@ else
       source starts.sp
     end
     if $sample < 0
-      echo "the mismatch libraries and the probes disagree, so no figure is given"
+      echo "the mismatch libraries and the probes disagree, so every figure stays failing"
       set transient
     end
   end
@@ -93,16 +93,19 @@ else
 
     * TRANSIENT PASS
     * 10 ns steps, because 50 and 100 ns steps stopped with 'timestep too small' on the npn's thermal node
-    * at slow_hot and fast_cold.
+    * at slow_hot and fast_cold. A mismatch sample stops at 100 us, where the held bias has settled for
+    * about five of its 20 us time constants and each of the 50 samples at typ lay within 15 uV of its
+    * solution. The held starts keep 150 us.
     set transient
     set handback
     optran 1 1 1 0 1u 0
     if $?starts
       save v(vref1) v(vref2) v(vref3)
+      tran 10n 150u uic
     else
       save v(vref1)
+      tran 10n 100u uic
     end
-    tran 10n 150u uic
 
     let started = 0
     if $sim_status = 0
@@ -144,7 +147,7 @@ else
   end
 
   * FIGURES
-  * Printed once, by the outermost deck. A mismatch sample prints vref alone.
+  * Printed once, by the first deck to get here. A mismatch sample prints vref alone.
   if $?printed = 0
     set printed
     echo "vref = $vref"

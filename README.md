@@ -119,6 +119,51 @@ Rows still missed, and parts not built yet, are listed in `signoff/pending`, whi
 design notes in `doc/design_notes.rst` give the cause of each design failure met so far, and
 `doc/design_review.rst` maps the review findings to the runs that cover them.
 
+## Sign-off cost
+
+The whole sign-off is budgeted at 10,000 CPU seconds, so that CI can land on a machine with two cores.
+`make cost` prints the seconds of the last `signoff run` of each configuration by bench and check, which
+`tools/cost.py` reads from build/signoff/NAME. signoff records no CPU time, so every figure is a wall
+time. A bench's is the sum over its runs, each from the creation of its run.log to the last line written
+into it, and any other check's is the one that report.json gives it. Every run is one single-threaded
+simulation, so its wall time equals its CPU time on an idle core and overstates it on a busy machine. For
+the core's configuration (3774f61, 2026-12-26), `make cost` gave 878 s for the dc bench's five corners,
+which ran side by side on a machine busy with other simulations, while `/usr/bin/time` measured 626 CPU seconds for the
+whole run.
+
+The dc bench simulates one macro in each mismatch sample, the wake-up from power-down, through 100 us.
+The starts with PG held at VSS and at VDD run only in the nominal run at each corner, through 150 us,
+because under mismatch they would be other parts. The deck takes a run as a mismatch sample only when
+run.sp lists a mismatch section and two equal probe transistors drew different thresholds, and gives
+failing figures where the two signs disagree.
+
+One nominal run at typ of each bench, `signoff sim signoff/plumbvref.toml BENCH --corner typ --samples 0
+-j 1` under `/usr/bin/time` (user and system seconds, 2026-12-26, beside other simulations):
+
+| Bench | Runs | CPU seconds |
+|---|---:|---:|
+| line | 1 | 415 |
+| model | 1 | 248 |
+| brownout | 1 | 144 |
+| enpulse | 3 | 127 |
+| tempco | 1 | 125 |
+| dc, with the three starts | 1 | 109 |
+| step | 1 | 62 |
+| loop | 2 | 60 |
+| wake | 2 | 58 |
+| dip | 1 | 57 |
+| toggle | 1 | 36 |
+| ramp | 2 | 32 |
+| load | 1 | 28 |
+| noise | 1 | 17 |
+| psrr | 1 | 15 |
+
+A mismatch sample of dc takes about 22 CPU seconds. `signoff sim signoff/plumbvref.toml dc --corner typ
+--samples 50 -j 2` took 1,184 CPU seconds for the nominal run and the 50 samples, every sample within
+15 uV of its solution at 100 us, with a sigma of 7.09 mV. The sign-off runs each bench at the corners that
+its rows ask for, and adds the mismatch samples (50 dc samples at typ and 30 wake samples at each of three
+corners) and the reruns of the planted faults.
+
 ## Set-up
 
 The main job runs dc, tempco, line, loop and wake at the typical corner, with the drawn core extracted:
@@ -149,8 +194,9 @@ Every target that simulates first draws the core into `build/gds/plumbvref_core.
 | `make wake CORNER=slow_hot VDD=1.1 TEMP=85` | one wake-up from power-down at one corner of the locked limits |
 | `make model CORNER=slow` | fits the Verilog-A model at one corner, compiles it with OpenVAF and compares it with the transistors |
 | `make layout` | `signoff run signoff/plumbvref_core.toml`: DRC, LVS, extraction and the core's row with the macro around it |
+| `make cost` | the seconds of the last `signoff run` of each configuration, by bench and check |
 | `make picture` | redraws `doc/layout.png` |
-| `make sigma` | 300 mismatch samples of the dc bench at typ, and the sigma with its 95% interval (about three hours at three jobs) |
+| `make sigma` | 300 mismatch samples of the dc bench at typ, and the sigma with its 95% interval |
 | `make records` | the model at every corner, then supply ramps of 1 us to 10 ms and supply dips on it, and one dip and the 1 ms ramp at typ on the transistors beside it, into `doc/model_records.rst` |
 | `make yield` | 10,000 samples of the model for the output window and the wake-up, spread by the dc samples of `make sigma` and 30 wake samples at slow, into `doc/model_yield.rst` |
 | `make plots` | reruns tempco at the five corners and wake, loop, brownout and psrr at typ, and redraws the datasheet's plots with `doc/plots.py` |
@@ -167,5 +213,6 @@ and committed with their generators.
 | bench/ | ngspice decks, one a figure group |
 | model/ | the Verilog-A model, the model bench that fits and compares it, the records and yield on it, and the sigma script |
 | signoff/ | the sign-off configurations of the macro and of the drawn core, the copies of the locked limits, and the pending list |
+| tools/ | the script that reads a sign-off's seconds by bench and check |
 | doc/ | datasheet, design review table, design notes, the plots with the script that draws them, and the layout picture |
 | tests/ | pytest tests of the Makefile, the benches' measurements, the model's scripts and the plots, with inputs in tests/cases/ and planted faults in tests/faults/ |

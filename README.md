@@ -127,9 +127,9 @@ The whole sign-off is budgeted at 10,000 CPU seconds, so that CI can land on a m
 time. A bench's is the sum over its runs, each from the creation of its run.log to the last line written
 into it, and any other check's is the one that report.json gives it. Every run is one single-threaded
 simulation, so its wall time equals its CPU time on an idle core and overstates it on a busy machine. For
-the core's configuration (3774f61, 2026-12-26), `make cost` gave 878 s for the dc bench's five corners,
-which ran side by side on a machine busy with other simulations, while `/usr/bin/time` measured 626 CPU seconds for the
-whole run.
+the core's configuration (3774f61, 2026-12-26), `tools/cost.py build/signoff/plumbvref_core` gave 878 s
+for the dc bench's five corners, which ran side by side on a machine busy with other simulations, while
+`/usr/bin/time` measured 626 CPU seconds for the whole run.
 
 The dc bench simulates one macro in each mismatch sample, the wake-up from power-down, through 100 us.
 The starts with PG held at VSS and at VDD run only in the nominal run at each corner, through 150 us,

@@ -4,13 +4,16 @@
 * REPLICA
 * The output leg again at twice the current and half the resistance: two MO-sized copies into R1 and the
 * bridge built from units half as long. Both bridge arms go to VA, which Q1 holds stiff, so VB carries
-* nothing of the replica. REP follows the core current within a few hundred nanoseconds, while VREF
-* moves on its own pole of about 460 kOhm times the load.
-xrep_copy1 REPHI PG VDD VDD sg13_lv_pmos w=4u l=12u           ; equal to MO
+* nothing of the replica. The replica follows the core current within a few hundred nanoseconds, while
+* VREF moves on its own pole of about 460 kOhm times the load.
+*
+* Copies and bridge both feed REPHI, and the window resistor sits between REPHI and the top of the R1
+* copy. REPHI and REPLO then lie above and below the replica's VREF by resistor ratios alone, 0.48 and
+* 0.52 of the window resistor over R1, whatever the core current does over temperature.
+xrep_copy1 REPHI PG VDD VDD sg13_lv_pmos w=4u l=12u           ; equal to MO, since a longer copy of its W/L put the replica 1.1% low
 xrep_copy2 REPHI PG VDD VDD sg13_lv_pmos w=4u l=12u
-xrep_high REPHI REP VSS rppd w=0.5u l=13.5u b=0                ; 7 kOhm, the copy current puts REPHI 0.6% above REP
-xrep_low REP REPLO VSS rppd w=0.5u l=7.3u b=0                  ; 3.85 kOhm, 0.6% of R1 below REP, taken out of its first unit
-xrep_r1_1 REPLO REP1_1 VSS rppd w=0.5u l=89.56u b=0            ; R1 in 13 units, the first shortened by the tap above. 96.86 um holds half a core unit, contacts included
+xrep_window REPHI REPLO VSS rppd w=0.5u l=14.8u b=0           ; 7.7 kOhm, READY falls near 0.6% either side
+xrep_r1_1 REPLO REP1_1 VSS rppd w=0.5u l=96.86u b=0            ; R1 in 13 units. 96.86 um holds half a core unit, contacts included
 xrep_r1_2 REP1_1 REP1_2 VSS rppd w=0.5u l=96.86u b=0
 xrep_r1_3 REP1_2 REP1_3 VSS rppd w=0.5u l=96.86u b=0
 xrep_r1_4 REP1_3 REP1_4 VSS rppd w=0.5u l=96.86u b=0
@@ -34,31 +37,47 @@ xrep_bridge8 REPB_7 REPB_8 VSS rppd w=0.5u l=96.86u b=0
 xrep_bridge9 REPB_8 REPB_9 VSS rppd w=0.5u l=96.86u b=0
 xrep_bridge10 REPB_9 REPB_10 VSS rppd w=0.5u l=96.86u b=0
 xrep_bridge11 REPB_10 REPB_11 VSS rppd w=0.5u l=96.86u b=0
-xrep_bridge12 REPB_11 REP VSS rppd w=0.5u l=96.86u b=0
+xrep_bridge12 REPB_11 REPHI VSS rppd w=0.5u l=96.86u b=0
 
 * VREF WINDOW
-* Two comparators at the amplifier's input current density. HIOK is high while VREF is below REPHI and
-* LOOK while it is above REPLO. Each output node is parked at VDD in power-down, so the logic stage
-* after it is off.
-xhigh_vref HIA VREF HITAIL VSS sg13_lv_nmos w=4u l=8u           ; 32 um2, 0.7 mV of Vth sigma
-xhigh_ref HIOUT REPHI HITAIL VSS sg13_lv_nmos w=4u l=8u
-xhigh_tail HITAIL NT TAILSRC VSS sg13_lv_nmos w=0.5u l=4u       ; the amplifier's tail W/L, small gate so NT rises as fast as before
-xhigh_load_a HIA HIA VDD VDD sg13_lv_pmos w=1u l=16u            ; equal to the amplifier's load
-xhigh_load_b HIOUT HIA VDD VDD sg13_lv_pmos w=1u l=16u
-xhigh_park HIOUT ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
-xhigh_out HIOK HIOUT VDD VDD sg13_lv_pmos w=0.5u l=4u            ; twice the load W/L against one tail, so it switches where the pair balances, small gate for speed
-xhigh_out_sink HIOK NT VSS VSS sg13_lv_nmos w=0.5u l=4u         ; equal to the tail
-xhigh_out_park HIOK ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u      ; thick oxide, as every park on ENB
+* VREF goes to the diode side of each pair, so the node that swings carries no gate on VREF. A comparator's
+* output is high while its tap lies above VREF: HIOK below REPHI, LOBAD below REPLO.
+xhigh_vref HIGHA VREF HIGHTAIL VSS sg13_lv_nmos w=8u l=16u       ; 128 um2, 0.34 mV of Vth sigma
+xhigh_ref HIGHO REPHI HIGHTAIL VSS sg13_lv_nmos w=8u l=16u       ; equal to its partner
+xhigh_tail HIGHTAIL NT TAILSRC VSS sg13_lv_nmos w=3u l=4u        ; 1.5 NT units, about 0.5 uA for speed
+xhigh_load_a HIGHA HIGHA VDD VDD sg13_lv_pmos w=1u l=8u          ; small gates keep the mirror pole near 0.1 us
+xhigh_load_b HIGHO HIGHA VDD VDD sg13_lv_pmos w=1u l=8u
+xhigh_park HIGHO ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u          ; second stage off in power-down
+xhigh_out HIOK HIGHO VDD VDD sg13_lv_pmos w=0.3u l=4.8u          ; small gate, W/L matched to the sink so it switches near balance
+xhigh_out_sink HIOK NT VSS VSS sg13_lv_nmos w=0.9u l=4u          ; about a quarter of the tail
+xhigh_out_park HIOK ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u       ; thick oxide, as every park on ENB
+xhigh_inv_p HIBAD HIOK VDD VDD sg13_lv_pmos w=0.5u l=0.5u        ; minimum logic
+xhigh_inv_n HIBAD HIOK VSS VSS sg13_hv_nmos w=0.5u l=0.5u        ; thick oxide, off in power-down
 
-xlow_ref LOA REPLO LOTAIL VSS sg13_lv_nmos w=4u l=8u             ; as the high comparator, inputs exchanged
-xlow_vref LOOUT VREF LOTAIL VSS sg13_lv_nmos w=4u l=8u
-xlow_tail LOTAIL NT TAILSRC VSS sg13_lv_nmos w=0.5u l=4u
-xlow_load_a LOA LOA VDD VDD sg13_lv_pmos w=1u l=16u
-xlow_load_b LOOUT LOA VDD VDD sg13_lv_pmos w=1u l=16u
-xlow_park LOOUT ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
-xlow_out LOOK LOOUT VDD VDD sg13_lv_pmos w=0.5u l=4u
-xlow_out_sink LOOK NT VSS VSS sg13_lv_nmos w=0.5u l=4u
-xlow_out_park LOOK ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+* HYSTERESIS
+* About 2 nA goes into whichever side of the pair holds the present decision, so the comparator switches
+* about 0.35 mV past balance either way. Only nodes inside the comparator move.
+xhigh_hys HIGHHYS HYSBIAS VDD VDD sg13_lv_pmos w=0.5u l=7u       ; a ninth of the bias leg
+xhigh_hold_diode HIGHA HIBAD HIGHHYS VDD sg13_lv_pmos w=0.5u l=0.5u   ; minimum switch
+xhigh_hold_out HIGHO HIOK HIGHHYS VDD sg13_lv_pmos w=0.5u l=0.5u
+
+xlow_vref LOWA VREF LOWTAIL VSS sg13_lv_nmos w=8u l=16u          ; as the high comparator, device for device
+xlow_ref LOWO REPLO LOWTAIL VSS sg13_lv_nmos w=8u l=16u
+xlow_tail LOWTAIL NT TAILSRC VSS sg13_lv_nmos w=3u l=4u
+xlow_load_a LOWA LOWA VDD VDD sg13_lv_pmos w=1u l=8u
+xlow_load_b LOWO LOWA VDD VDD sg13_lv_pmos w=1u l=8u
+xlow_park LOWO ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xlow_out LOBAD LOWO VDD VDD sg13_lv_pmos w=0.3u l=4.8u
+xlow_out_sink LOBAD NT VSS VSS sg13_lv_nmos w=0.9u l=4u
+xlow_out_park LOBAD ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+xlow_inv_p LOOK LOBAD VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xlow_inv_n LOOK LOBAD VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+xlow_hys LOWHYS HYSBIAS VDD VDD sg13_lv_pmos w=0.5u l=7u
+xlow_hold_diode LOWA LOOK LOWHYS VDD sg13_lv_pmos w=0.5u l=0.5u
+xlow_hold_out LOWO LOBAD LOWHYS VDD sg13_lv_pmos w=0.5u l=0.5u
+
+xhys_sink HYSBIAS NT VSS VSS sg13_lv_nmos w=0.5u l=40u          ; about 19 nA, long rather than narrow because a 0.15 um width ran 2.6 times its W/L
+xhys_diode HYSBIAS HYSBIAS VDD VDD sg13_lv_pmos w=2u l=2u        ; W/L nine times each source
 xwindow_gate VREFBAD HIOK LOOK WIN2 VDD VSS sg13g2_nand3_1
 
 * The three tails above return through one thick-oxide switch. With NT at VSS each pair still leaked
@@ -117,12 +136,16 @@ xraw_gate RAW WINLOW KICK HEADLOW VREFBAD VDD VSS sg13g2_nor4_1
 xraw_inv RAWB RAW VDD VSS sg13g2_inv_1
 
 * FILTER
-* A quarter-unit copy charges the MIM capacitor while RAW is high, and READY follows about 1 us later.
-* The capacitor is emptied whenever RAW falls or EN is low, so a comparator that chatters while VREF
-* crosses a window edge cannot raise READY. READY falls with RAW at once.
-xcharge_copy CHARGE PG VDD VDD sg13_lv_pmos w=1u l=12u          ; about 0.12 uA, unit length so it tracks the core
-xcharge_switch DELAY RAWB CHARGE VDD sg13_lv_pmos w=0.5u l=0.5u
-xdelay_cap DELAY VSS cap_cmim w=13u l=13u                        ; 0.25 pF, READY about 1 us after RAW at typical
+* A quarter-unit NT mirror charges the MIM capacitor while RAW is high, and READY follows about 2.2 us
+* later. The capacitor is emptied whenever RAW falls or EN is low, so READY needs VREF inside the window
+* for that long, which covers a window edge that mismatch has brought close to a settling VREF. READY
+* falls with RAW at once. The charging current has a pMOS mirror of its own, because any device with its
+* gate on PG and its drain switched by RAW kicks PG through its channel.
+xfilter_sink FILTERBIAS NT VSS VSS sg13_lv_nmos w=0.5u l=4u     ; quarter NT unit, about 90 nA
+xfilter_diode FILTERBIAS FILTERBIAS VDD VDD sg13_lv_pmos w=1u l=4u  ; equal to the source below
+xcharge_source CHARGE FILTERBIAS VDD VDD sg13_lv_pmos w=1u l=4u
+xcharge_switch DELAY RAWB CHARGE VDD sg13_lv_pmos w=0.5u l=0.5u     ; minimum switch
+xdelay_cap DELAY VSS cap_cmim w=14u l=14u                        ; 0.29 pF
 xdelay_reset DELAY RAWB VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xdelay_park DELAY ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u      ; discharges in power-down, thick oxide
 xdelayb_p DELAYB DELAY VDD VDD sg13_lv_pmos w=0.5u l=2u       ; small gate: on in power-down, 2 by 2 um drew 7 nA at fast 85 C

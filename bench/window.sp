@@ -1,0 +1,34 @@
+plumbvref READY window from a slow push and pull on VREF
+.include netlist/plumbvref.sp
+
+* SUPPLIES
+vmacro VDD 0 {vdd}
+vdrive VDRV 0 {vdd}
+vground VSS 0 0
+
+* ENABLE
+ven ENN 0 pwl(0 {vdd} 5u {vdd} 5.002u 0)
+xdrive EN ENN VDRV VSS sg13g2_inv_1
+
+* MACRO AND LOADS
+xdut VDD VSS EN VREF READY plumbvref
+cload VREF VSS 2p
+xload READYBUF READY VDRV VSS sg13g2_buf_1
+
+* PUSH AND PULL
+* The source rests near VREF behind 50 MOhm, so it barely loads the wake-up and the hold. Against VREF's
+* own 460 to 550 kOhm, 1.2 V of ramp moves VREF by about 1.8% in 25 us. It starts at 0 V, so the
+* operating point is the wake bench's, and reaches its rest in power-down.
+.param vrest = 0.66
+vpush PUSH 0 pwl(0 0 1u 0 4u {vrest} 85u {vrest} 110u {vrest + 1.2} 135u {vrest} 150u {vrest}
++ 175u {vrest - 1.2} 200u {vrest} 215u {vrest})
+rpush PUSH VREF 50Meg
+
+.control
+save v(vdd) v(vref) v(ready)
+tran 10n 215u
+set pushfrom = 85e-6
+set pullfrom = 150e-6
+.endc
+.include bench/window.inc
+.end

@@ -136,7 +136,7 @@ xraw_gate RAW WINLOW KICK HEADLOW VREFBAD VDD VSS sg13g2_nor4_1
 xraw_inv RAWB RAW VDD VSS sg13g2_inv_1
 
 * FILTER
-* A quarter-unit NT mirror charges the MIM capacitor while RAW is high, and READY follows about 2.2 us
+* A quarter-unit NT mirror charges the MIM capacitor while RAW is high, and READY follows about 2.5 us
 * later. The capacitor is emptied whenever RAW falls or EN is low, so READY needs VREF inside the window
 * for that long, which covers a window edge that mismatch has brought close to a settling VREF. READY
 * falls with RAW at once. The charging current has a pMOS mirror of its own, because any device with its

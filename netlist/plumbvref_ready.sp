@@ -45,7 +45,7 @@ xrep_bridge12 REPB_11 REPHI VSS rppd w=0.5u l=96.86u b=0
 xhigh_vref HIGHA VREF HIGHTAIL VSS sg13_lv_nmos w=8u l=16u       ; 128 um2, 0.34 mV of Vth sigma
 xhigh_ref HIGHO REPHI HIGHTAIL VSS sg13_lv_nmos w=8u l=16u       ; equal to its partner
 xhigh_tail HIGHTAIL NT TAILSRC VSS sg13_lv_nmos w=3u l=4u        ; 1.5 NT units, about 0.5 uA for speed
-xhigh_load_a HIGHA HIGHA VDD VDD sg13_lv_pmos w=1u l=8u          ; small gates keep the mirror pole near 0.1 us
+xhigh_load_a HIGHA HIGHA VDD VDD sg13_lv_pmos w=1u l=8u          ; small gates, for a fast mirror pole
 xhigh_load_b HIGHO HIGHA VDD VDD sg13_lv_pmos w=1u l=8u
 xhigh_park HIGHO ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u          ; second stage off in power-down
 xhigh_out HIOK HIGHO VDD VDD sg13_lv_pmos w=0.3u l=4.8u          ; small gate, W/L matched to the sink so it switches near balance

@@ -18,10 +18,12 @@ cload VREF VSS 2p
 xload READYBUF READY VDRV VSS sg13g2_buf_1
 
 .control
-save v(vdd) v(en) v(vref) v(ready) i(vmacro)
+save v(vdd) v(en) v(vref) v(ready) i(vmacro) v(xdut.eni)
 tran 10n 82u
+let eni = v(xdut.eni)
 .endc
 .include bench/pulse.inc
+.include bench/offtime.inc
 .include bench/settle.inc
 .include bench/peak.inc
 .end

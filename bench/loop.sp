@@ -7,14 +7,15 @@ plumbvref loop gain at the amplifier output, Tian double injection
 .subckt plumbvref_opened VDD VSS EN VREF READY PG PGAMP
 xpd VDD VSS EN ENI ENB PG VA VB VREF plumbvref_pd
 xcore VDD VSS PG VA VB VREF plumbvref_core
-xamp VDD VSS VB VA PGAMP NT ENI ENB plumbvref_amp
+xamp VDD VSS VB VA PGAMP NT BIAS ENI ENB plumbvref_amp
 xstartup VDD VSS PG NT KICK HEADOK ENI ENB plumbvref_startup
-xready VDD VSS PG VA VB VREF NT KICK HEADOK ENI ENB READY plumbvref_ready
+xready VDD VSS PG VA VB VREF NT BIAS KICK HEADOK ENI ENB READY plumbvref_ready
 xcwpg PG VSS cparasitic c=20f
 xcwva VA VSS cparasitic c=12f
 xcwvb VB VSS cparasitic c=12f
 xcwvref VREF VSS cparasitic c=10f
 xcwnt NT VSS cparasitic c=30f
+xcwbias BIAS VSS cparasitic c=10f
 xcwkick KICK VSS cparasitic c=10f
 xcwheadok HEADOK VSS cparasitic c=10f
 xcweni ENI VSS cparasitic c=30f

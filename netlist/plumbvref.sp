@@ -4,9 +4,9 @@
 * BLOCKS
 xpd VDD VSS EN ENI ENB PG VA VB VREF plumbvref_pd
 xcore VDD VSS PG VA VB VREF plumbvref_core
-xamp VDD VSS VB VA PG NT ENI ENB plumbvref_amp
+xamp VDD VSS VB VA PG NT BIAS ENI ENB plumbvref_amp
 xstartup VDD VSS PG NT KICK HEADOK ENI ENB plumbvref_startup
-xready VDD VSS PG VA VB VREF NT KICK HEADOK ENI ENB READY plumbvref_ready
+xready VDD VSS PG VA VB VREF NT BIAS KICK HEADOK ENI ENB READY plumbvref_ready
 
 * WIRE LOADS
 * Wires between the blocks only, at roughly 0.1 fF per um of Metal2 over field, with the blocks beside a
@@ -16,6 +16,7 @@ xcwva VA VSS cparasitic c=12f       ; core edge to the amplifier and the ready w
 xcwvb VB VSS cparasitic c=12f
 xcwvref VREF VSS cparasitic c=10f   ; core edge to the macro pin
 xcwnt NT VSS cparasitic c=30f       ; threshold leg to three blocks
+xcwbias BIAS VSS cparasitic c=10f   ; amplifier to the ready flag
 xcwkick KICK VSS cparasitic c=10f   ; start-up to the ready flag
 xcwheadok HEADOK VSS cparasitic c=10f    ; ready flag to the start-up
 xcweni ENI VSS cparasitic c=30f     ; enable to every block

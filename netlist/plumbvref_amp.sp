@@ -1,5 +1,5 @@
 * plumbvref error amplifier
-.subckt plumbvref_amp VDD VSS INP INN PG NT ENI ENB
+.subckt plumbvref_amp VDD VSS INP INN PG NT BIAS ENI ENB
 
 * TAIL
 * The tail and the second-stage sink are both mirrored from BIAS, a held copy of NT, so the ratio of the two
@@ -23,7 +23,7 @@ xout_park X ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u      ; second stage off in po
 * SECOND STAGE
 * The sink is mirrored from BIAS and not from PG, so it does not pull harder as PG falls.
 xcs PG X VDD VDD sg13_lv_pmos w=16u l=4u                ; 64 times the load W/L puts X next to D1, small gate so X follows PG at wake-up
-xsink_switch PG ENI SINK VSS sg13_lv_nmos w=2u l=0.5u    ; cuts the sinks' leakage from PG in power-down
+xsink_switch PG ENI SINK VSS sg13_hv_nmos w=2u l=0.5u    ; thick oxide, the thin switch leaked 12.9 nA from PG at fast 85 C
 xsink1 SINK BIAS VSS VSS sg13_lv_nmos w=2u l=4u         ; four units of the threshold diode, about 1 uA
 xsink2 SINK BIAS VSS VSS sg13_lv_nmos w=2u l=4u
 xsink3 SINK BIAS VSS VSS sg13_lv_nmos w=2u l=4u
@@ -39,13 +39,32 @@ xhold_cap BIAS VSS cap_cmim w=45u l=45u                 ; about 3 pF, 26 dB of r
 xbias_park BIAS ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u  ; tail and sinks off in power-down, thick oxide as every park on ENB
 
 * WAKE PRESET
-* Through the hold alone BIAS would take tens of microseconds to reach NT after the enable edge. The rising
-* ENI lifts SHOT for about 3 us, and the bypass then ties BIAS to PRESET, a leg of four NT units, so the
-* sinks are up before the hand-off. Charging BIAS from NT itself sagged NT and delayed the wake-up.
-xpreset_switch1 PRESETTOP ENB VDD VDD sg13_lv_pmos w=0.5u l=2u   ; one threshold-leg switch a diode unit
-xpreset_switch2 PRESETTOP ENB VDD VDD sg13_lv_pmos w=0.5u l=2u
-xpreset_switch3 PRESETTOP ENB VDD VDD sg13_lv_pmos w=0.5u l=2u
-xpreset_switch4 PRESETTOP ENB VDD VDD sg13_lv_pmos w=0.5u l=2u
+* Through the hold alone BIAS would take tens of microseconds to reach NT. While BIAS is more than about
+* 8 mV below NT, DETECT is high, SHOT is pulled up and the bypass ties BIAS to PRESET, a leg of four NT units
+* that runs only while SHOT is high. SHOT then falls through an NT-biased drain, so the bypass stays on for
+* about 2 us after the detector has released and BIAS ends close to PRESET. The preset depends on BIAS
+* alone, so a slow enable edge or a supply ramp with EN tied high gets it as well.
+xdetect_ref DETREFS NT VSS VSS sg13_lv_nmos w=1u l=16u       ; an eighth of the NT unit, about 40 nA, 16 um2 for 1 mV of Vth sigma
+xdetect_ref_switch DETREF ENI DETREFS VSS sg13_hv_nmos w=0.5u l=0.5u  ; thick oxide, a thin drain at VDD leaked about 2 nA at fast 85 C
+xdetect_mirror DETREF DETREF VDD VDD sg13_lv_pmos w=2u l=8u  ; 16 um2 each side of the mirror
+xdetect_ref_park DETREF ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u  ; holds the mirror off in power-down, where it floated and the operating point failed at fast_cold
+xdetect_copy DETECT DETREF VDD VDD sg13_lv_pmos w=2u l=8u
+xdetect_bias DETECTS BIAS VSS VSS sg13_lv_nmos w=1.25u l=16u ; 25% wider than the NT copy, so DETECT falls about 8 mV below NT
+xdetect_bias_switch DETECT ENI DETECTS VSS sg13_hv_nmos w=0.5u l=0.5u  ; as on the NT copy
+xdetect_park DETECT ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u    ; DETECT starts high, so the preset begins at the enable edge
+xdetect_inv_p DETECTB DETECT VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xdetect_inv_n DETECTB DETECT VSS VSS sg13_hv_nmos w=0.5u l=0.5u  ; thick oxide, DETECT sits at VDD in power-down
+xshot_set SHOT DETECTB SHOTTOP VDD sg13_lv_pmos w=0.5u l=0.5u  ; lifts SHOT within tens of nanoseconds
+xshot_enable SHOTTOP ENB VDD VDD sg13_lv_pmos w=0.5u l=0.5u   ; open in power-down, where DETECTB is low and the park holds SHOT
+xshot_drain SHOT NT VSS VSS sg13_lv_nmos w=0.5u l=16u        ; about 20 nA, the bypass opens some 2 us after DETECT falls
+xshot_park SHOT ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u       ; thick oxide, as every park on ENB
+xshot_cap SHOT VSS cap_cmim w=7u l=7u                     ; about 75 fF, sets how long the bypass holds after release
+xshot_inv_p SHOTB SHOT VDD VDD sg13_lv_pmos w=0.3u l=4u      ; weak, so the leg stays on until SHOT has closed the thick-oxide bypass
+xshot_inv_n SHOTB SHOT VSS VSS sg13_hv_nmos w=0.5u l=0.5u    ; thick oxide, a thin one leaked 8 nA at fast 85 C in power-down
+xpreset_switch1 PRESETTOP SHOTB VDD VDD sg13_lv_pmos w=0.5u l=2u   ; one threshold-leg switch a diode unit
+xpreset_switch2 PRESETTOP SHOTB VDD VDD sg13_lv_pmos w=0.5u l=2u
+xpreset_switch3 PRESETTOP SHOTB VDD VDD sg13_lv_pmos w=0.5u l=2u
+xpreset_switch4 PRESETTOP SHOTB VDD VDD sg13_lv_pmos w=0.5u l=2u
 xpreset1 PRESETTOP PR1 VSS rppd w=0.5u l=194u b=0     ; 8 units, a quarter of the threshold leg for four times its current
 xpreset2 PR1 PR2 VSS rppd w=0.5u l=194u b=0
 xpreset3 PR2 PR3 VSS rppd w=0.5u l=194u b=0
@@ -59,10 +78,7 @@ xpreset_diode2 PRESET PRESET VSS VSS sg13_lv_nmos w=2u l=4u
 xpreset_diode3 PRESET PRESET VSS VSS sg13_lv_nmos w=2u l=4u
 xpreset_diode4 PRESET PRESET VSS VSS sg13_lv_nmos w=2u l=4u
 xpreset_park PRESET ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u      ; defines the leg in power-down, thick oxide as every park on ENB
-xbypass PRESET SHOT BIAS VSS sg13_lv_nmos w=1u l=0.5u  ; charges BIAS in well under a microsecond
-xshot_kick ENI SHOT cap_cmim w=10u l=10u                ; about 0.15 pF against some 20 fF on SHOT, so SHOT starts near VDD
-xshot_drain SHOT NT VSS VSS sg13_lv_nmos w=0.5u l=16u   ; about 20 nA, the bypass opens some 3 us after the edge
-xshot_park SHOT ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u  ; thick oxide, as every park on ENB
+xbypass PRESET SHOT BIAS VSS sg13_hv_nmos w=2u l=0.5u  ; thick oxide, a thin one leaked BIAS into the idle leg and the preset cycled
 
 * COMPENSATION
 xrz1 X ZC1 VSS rppd w=0.5u l=194u b=0                   ; two units, 200 kOhm, above 1/gm of the second stage

@@ -1,5 +1,5 @@
 * plumbvref ready flag
-.subckt plumbvref_ready VDD VSS PG VA VB VREF NT KICK HEADOK ENI ENB READY
+.subckt plumbvref_ready VDD VSS PG VA VB VREF NT BIAS KICK HEADOK ENI ENB READY
 
 * REPLICA
 * The output leg again at twice the current and half the resistance: two MO-sized copies into R1 and the
@@ -104,6 +104,29 @@ xhead_sense HEADOK WTAIL HEADTOP VDD sg13_lv_pmos w=2u l=16u        ; two loads,
 xhead_sink HEADOK NT VSS VSS sg13_lv_nmos w=2u l=4u             ; one NT unit, about 0.3 uA
 xhead_park HEADOK ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u       ; thick oxide, as every park on ENB
 
+* SETTLING
+* The amplifier's held bias against NT, both ways. SETTLELOW is high while BIAS is more than about 8 mV
+* below NT and SETTLEHIGH while it is as far above. BIAS follows NT through a pole near 7 kHz, so a far BIAS
+* means a preset that has not finished or a supply that has just moved, and either way the loop is not at its
+* settled operating point. Each nMOS on NT or BIAS reaches its drain through a thick-oxide switch, because a
+* thin drain at VDD with its gate at VSS leaked about 2 nA at fast 85 C in power-down.
+xsettle_nt_ref SETTLENTS NT VSS VSS sg13_lv_nmos w=1u l=16u            ; an eighth of the NT unit, about 40 nA, 16 um2 for 1 mV of Vth sigma
+xsettle_nt_switch SETTLENT ENI SETTLENTS VSS sg13_hv_nmos w=0.5u l=0.5u
+xsettle_nt_mirror SETTLENT SETTLENT VDD VDD sg13_lv_pmos w=2u l=8u       ; 16 um2 each side of the mirror
+xsettle_nt_park SETTLENT ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u           ; holds the mirror off in power-down, as in the amplifier
+xsettle_nt_copy SETTLELOW SETTLENT VDD VDD sg13_lv_pmos w=2u l=8u
+xsettle_low_sink SETTLELOWS BIAS VSS VSS sg13_lv_nmos w=1.25u l=16u      ; 25% wider than the NT copy, about 8 mV at typ
+xsettle_low_switch SETTLELOW ENI SETTLELOWS VSS sg13_hv_nmos w=0.5u l=0.5u
+xsettle_low_park SETTLELOW ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u       ; unsettled in power-down
+xsettle_bias_ref SETTLEBIASS BIAS VSS VSS sg13_lv_nmos w=1u l=16u       ; as the NT copy
+xsettle_bias_switch SETTLEBIAS ENI SETTLEBIASS VSS sg13_hv_nmos w=0.5u l=0.5u
+xsettle_bias_mirror SETTLEBIAS SETTLEBIAS VDD VDD sg13_lv_pmos w=2u l=8u
+xsettle_bias_park SETTLEBIAS ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xsettle_bias_copy SETTLEHIGH SETTLEBIAS VDD VDD sg13_lv_pmos w=2u l=8u
+xsettle_high_sink SETTLEHIGHS NT VSS VSS sg13_lv_nmos w=1.25u l=16u
+xsettle_high_switch SETTLEHIGH ENI SETTLEHIGHS VSS sg13_hv_nmos w=0.5u l=0.5u
+xsettle_high_park SETTLEHIGH ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+
 * REGULATION
 * RAW is high while the core current is past the hand-off, VA - VB is inside its window from both sides,
 * VREF is inside the replica's window and the amplifier has headroom. HEADLOW is not a kit inverter: a
@@ -113,7 +136,17 @@ xhead_park HEADOK ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u       ; thick oxide, as
 xwindow_inv WINLOW WIN VDD VSS sg13g2_inv_1
 xhead_inv_p HEADLOW HEADOK VDD VDD sg13_lv_pmos w=4u l=0.5u   ; the supply hold's pMOS, so it turns on with the hold
 xhead_inv_n HEADLOW NT VSS VSS sg13_lv_nmos w=0.5u l=4u       ; quarter NT unit, about 75 nA, so it trips at the hold's turn-on
-xraw_gate RAW WINLOW KICK HEADLOW VREFBAD VDD VSS sg13g2_nor4_1
+xraw_gate FLAGSOK WINLOW KICK HEADLOW VREFBAD VDD VSS sg13g2_nor4_1
+* RAW also needs BIAS settled. The last stage is built from thick-oxide nMOS, because a kit AND and NOR
+* here added about 8 nA at fast 85 C in power-down.
+xraw_flags_p FLAGSBAD FLAGSOK VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xraw_flags_n FLAGSBAD FLAGSOK VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+xraw_p1 RAWTOP1 FLAGSBAD VDD VDD sg13_lv_pmos w=1u l=0.25u
+xraw_p2 RAWTOP2 SETTLELOW RAWTOP1 VDD sg13_lv_pmos w=1u l=0.25u
+xraw_p3 RAW SETTLEHIGH RAWTOP2 VDD sg13_lv_pmos w=1u l=0.25u
+xraw_n1 RAW FLAGSBAD VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+xraw_n2 RAW SETTLELOW VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+xraw_n3 RAW SETTLEHIGH VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 xraw_inv RAWB RAW VDD VSS sg13g2_inv_1
 
 * FILTER

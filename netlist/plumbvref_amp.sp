@@ -40,16 +40,17 @@ xbias_park BIAS ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u  ; tail and sinks off in 
 
 * WAKE PRESET
 * Through the hold alone BIAS would take tens of microseconds to reach NT. While BIAS is more than about
-* 8 mV below NT, DETECT is high, SHOT is pulled up and the bypass ties BIAS to PRESET, a leg of four NT units
+* 25 mV below NT, DETECT is high, SHOT is pulled up and the bypass ties BIAS to PRESET, a leg of four NT units
 * that runs only while SHOT is high. SHOT then falls through an NT-biased drain, so the bypass stays on for
 * about 2 us after the detector has released and BIAS ends close to PRESET. The preset depends on BIAS
-* alone, so a slow enable edge or a supply ramp with EN tied high gets it as well.
+* alone, so a slow enable edge or a supply ramp with EN tied high gets it as well. Between presets the
+* middle of the bypass follows NT, so the idle leg at VSS draws nothing from BIAS.
 xdetect_ref DETREFS NT VSS VSS sg13_lv_nmos w=1u l=16u       ; an eighth of the NT unit, about 40 nA, 16 um2 for 1 mV of Vth sigma
 xdetect_ref_switch DETREF ENI DETREFS VSS sg13_hv_nmos w=0.5u l=0.5u  ; thick oxide, a thin drain at VDD leaked about 2 nA at fast 85 C
 xdetect_mirror DETREF DETREF VDD VDD sg13_lv_pmos w=2u l=8u  ; 16 um2 each side of the mirror
 xdetect_ref_park DETREF ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u  ; holds the mirror off in power-down, where it floated and the operating point failed at fast_cold
 xdetect_copy DETECT DETREF VDD VDD sg13_lv_pmos w=2u l=8u
-xdetect_bias DETECTS BIAS VSS VSS sg13_lv_nmos w=1.25u l=16u ; 25% wider than the NT copy, so DETECT falls about 8 mV below NT
+xdetect_bias DETECTS BIAS VSS VSS sg13_lv_nmos w=2u l=16u   ; twice the NT copy, so DETECT falls about 25 mV below NT and a supply step does not fire it
 xdetect_bias_switch DETECT ENI DETECTS VSS sg13_hv_nmos w=0.5u l=0.5u  ; as on the NT copy
 xdetect_park DETECT ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u    ; DETECT starts high, so the preset begins at the enable edge
 xdetect_inv_p DETECTB DETECT VDD VDD sg13_lv_pmos w=0.5u l=0.5u
@@ -59,12 +60,16 @@ xshot_enable SHOTTOP ENB VDD VDD sg13_lv_pmos w=0.5u l=0.5u   ; open in power-do
 xshot_drain SHOT NT VSS VSS sg13_lv_nmos w=0.5u l=16u        ; about 20 nA, the bypass opens some 2 us after DETECT falls
 xshot_park SHOT ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u       ; thick oxide, as every park on ENB
 xshot_cap SHOT VSS cap_cmim w=7u l=7u                     ; about 75 fF, sets how long the bypass holds after release
-xshot_inv_p SHOTB SHOT VDD VDD sg13_lv_pmos w=0.3u l=4u      ; weak, so the leg stays on until SHOT has closed the thick-oxide bypass
+xshot_inv_p SHOTB SHOT VDD VDD sg13_lv_pmos w=0.3u l=4u      ; weak, so SHOTB rises only once SHOT is well down
 xshot_inv_n SHOTB SHOT VSS VSS sg13_hv_nmos w=0.5u l=0.5u    ; thick oxide, a thin one leaked 8 nA at fast 85 C in power-down
-xpreset_switch1 PRESETTOP SHOTB VDD VDD sg13_lv_pmos w=0.5u l=2u   ; one threshold-leg switch a diode unit
-xpreset_switch2 PRESETTOP SHOTB VDD VDD sg13_lv_pmos w=0.5u l=2u
-xpreset_switch3 PRESETTOP SHOTB VDD VDD sg13_lv_pmos w=0.5u l=2u
-xpreset_switch4 PRESETTOP SHOTB VDD VDD sg13_lv_pmos w=0.5u l=2u
+xshot_on_p SHOTON SHOTB VDD VDD sg13_lv_pmos w=0.5u l=0.5u   ; small, the bypass gates are its only load
+xshot_on_n SHOTON SHOTB VSS VSS sg13_hv_nmos w=0.5u l=0.5u    ; the bypass takes its gate from SHOTB, so it is never on while BYPASS follows NT
+xshot_off_p SHOTOFF SHOTON VDD VDD sg13_lv_pmos w=0.5u l=0.5u  ; as the stage before
+xshot_off_n SHOTOFF SHOTON VSS VSS sg13_hv_nmos w=0.5u l=0.5u  ; one stage after the bypass gate, so the leg stops only once the bypass is open
+xpreset_switch1 PRESETTOP SHOTOFF VDD VDD sg13_lv_pmos w=0.5u l=2u   ; one threshold-leg switch a diode unit
+xpreset_switch2 PRESETTOP SHOTOFF VDD VDD sg13_lv_pmos w=0.5u l=2u
+xpreset_switch3 PRESETTOP SHOTOFF VDD VDD sg13_lv_pmos w=0.5u l=2u
+xpreset_switch4 PRESETTOP SHOTOFF VDD VDD sg13_lv_pmos w=0.5u l=2u
 xpreset1 PRESETTOP PR1 VSS rppd w=0.5u l=194u b=0     ; 8 units, a quarter of the threshold leg for four times its current
 xpreset2 PR1 PR2 VSS rppd w=0.5u l=194u b=0
 xpreset3 PR2 PR3 VSS rppd w=0.5u l=194u b=0
@@ -78,7 +83,9 @@ xpreset_diode2 PRESET PRESET VSS VSS sg13_lv_nmos w=2u l=4u
 xpreset_diode3 PRESET PRESET VSS VSS sg13_lv_nmos w=2u l=4u
 xpreset_diode4 PRESET PRESET VSS VSS sg13_lv_nmos w=2u l=4u
 xpreset_park PRESET ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u      ; defines the leg in power-down, thick oxide as every park on ENB
-xbypass PRESET SHOT BIAS VSS sg13_hv_nmos w=2u l=0.5u  ; thick oxide, a thin one leaked BIAS into the idle leg and the preset cycled
+xbypass_leg PRESET SHOTON BYPASS VSS sg13_lv_nmos w=1u l=0.5u   ; thin oxide, a thick one left BIAS 11 mV short of PRESET at slow
+xbypass_bias BYPASS SHOTON BIAS VSS sg13_lv_nmos w=1u l=0.5u   ; charges BIAS in well under a microsecond
+xbypass_follow BYPASS SHOTB NT VSS sg13_lv_nmos w=0.5u l=0.5u  ; idle, BYPASS sits at NT, so the device on BIAS sees no voltage and leaks nothing
 
 * COMPENSATION
 xrz1 X ZC1 VSS rppd w=0.5u l=194u b=0                   ; two units, 200 kOhm, above 1/gm of the second stage

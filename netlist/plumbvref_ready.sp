@@ -48,6 +48,7 @@ xhigh_tail HIGHTAIL NT TAILSRC VSS sg13_lv_nmos w=3u l=4u        ; 1.5 NT units,
 xhigh_load_a HIGHA HIGHA VDD VDD sg13_lv_pmos w=1u l=8u          ; small gates, for a fast mirror pole
 xhigh_load_b HIGHO HIGHA VDD VDD sg13_lv_pmos w=1u l=8u
 xhigh_park HIGHO ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u          ; second stage off in power-down
+xhigh_edge HIGHO VSS cap_cmim w=6u l=6u                           ; about 55 fF, slows the output edge that kicked the core npn into a timestep stop at fast
 xhigh_out HIOK HIGHO VDD VDD sg13_lv_pmos w=0.3u l=4.8u          ; small gate, W/L matched to the sink so it switches near balance
 xhigh_out_sink HIOK NT VSS VSS sg13_lv_nmos w=0.9u l=4u          ; about a quarter of the tail
 xhigh_out_park HIOK ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u       ; thick oxide, as every park on ENB
@@ -58,8 +59,8 @@ xhigh_inv_n HIBAD HIOK VSS VSS sg13_hv_nmos w=0.5u l=0.5u        ; thick oxide, 
 * About 2 nA goes into whichever side of the pair holds the present decision, so the comparator switches
 * about 0.35 mV past balance either way. Only nodes inside the comparator move.
 xhigh_hys HIGHHYS HYSBIAS VDD VDD sg13_lv_pmos w=0.5u l=7u       ; a ninth of the bias leg
-xhigh_hold_diode HIGHA HIBAD HIGHHYS VDD sg13_lv_pmos w=0.5u l=0.5u   ; minimum switch
-xhigh_hold_out HIGHO HIOK HIGHHYS VDD sg13_lv_pmos w=0.5u l=0.5u
+xhigh_hold_diode HIGHA HIBAD HIGHHYS VDD sg13_lv_pmos w=0.5u l=4u   ; long, a 0.5 um switch flipped the pair fast enough to stop a core npn's timestep at fast
+xhigh_hold_out HIGHO HIOK HIGHHYS VDD sg13_lv_pmos w=0.5u l=4u
 
 xlow_vref LOWA VREF LOWTAIL VSS sg13_lv_nmos w=8u l=16u          ; as the high comparator, device for device
 xlow_ref LOWO REPLO LOWTAIL VSS sg13_lv_nmos w=8u l=16u
@@ -67,14 +68,15 @@ xlow_tail LOWTAIL NT TAILSRC VSS sg13_lv_nmos w=3u l=4u
 xlow_load_a LOWA LOWA VDD VDD sg13_lv_pmos w=1u l=8u
 xlow_load_b LOWO LOWA VDD VDD sg13_lv_pmos w=1u l=8u
 xlow_park LOWO ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xlow_edge LOWO VSS cap_cmim w=6u l=6u
 xlow_out LOBAD LOWO VDD VDD sg13_lv_pmos w=0.3u l=4.8u
 xlow_out_sink LOBAD NT VSS VSS sg13_lv_nmos w=0.9u l=4u
 xlow_out_park LOBAD ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 xlow_inv_p LOOK LOBAD VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 xlow_inv_n LOOK LOBAD VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 xlow_hys LOWHYS HYSBIAS VDD VDD sg13_lv_pmos w=0.5u l=7u
-xlow_hold_diode LOWA LOOK LOWHYS VDD sg13_lv_pmos w=0.5u l=0.5u
-xlow_hold_out LOWO LOBAD LOWHYS VDD sg13_lv_pmos w=0.5u l=0.5u
+xlow_hold_diode LOWA LOOK LOWHYS VDD sg13_lv_pmos w=0.5u l=4u
+xlow_hold_out LOWO LOBAD LOWHYS VDD sg13_lv_pmos w=0.5u l=4u
 
 xhys_sink HYSBIAS NT VSS VSS sg13_lv_nmos w=0.5u l=40u          ; about 19 nA, long rather than narrow because a 0.15 um width ran 2.6 times its W/L
 xhys_diode HYSBIAS HYSBIAS VDD VDD sg13_lv_pmos w=2u l=2u        ; W/L nine times each source

@@ -16,19 +16,21 @@ cload VREF VSS 2p
 xload READYBUF READY VDRV VSS sg13g2_buf_1
 
 * PUSH AND PULL
-* The source rests near VREF behind 50 MOhm, so it barely loads the wake-up and the hold. Against VREF's
-* own 460 to 550 kOhm, 1.2 V of ramp moves VREF by about 1.8% in 25 us. It starts at 0 V, so the
-* operating point is the wake bench's, and reaches its rest in power-down.
+* The push starts 95 us after the enable edge, so the hold after READY's first rise lasts 60 us even in a
+* part whose READY comes 35 us after the edge. The source rests near VREF behind 50 MOhm, so it barely
+* loads the wake-up and the hold. Against VREF's own 460 to 550 kOhm, 1.2 V of ramp moves VREF by about
+* 1.8% in 25 us. It starts at 0 V, so the operating point is the wake bench's, and reaches its rest in
+* power-down.
 .param vrest = 0.66
-vpush PUSH 0 pwl(0 0 1u 0 4u {vrest} 85u {vrest} 110u {vrest + 1.2} 135u {vrest} 150u {vrest}
-+ 175u {vrest - 1.2} 200u {vrest} 215u {vrest})
+vpush PUSH 0 pwl(0 0 1u 0 4u {vrest} 100u {vrest} 125u {vrest + 1.2} 150u {vrest} 165u {vrest}
++ 190u {vrest - 1.2} 215u {vrest} 230u {vrest})
 rpush PUSH VREF 50Meg
 
 .control
 save v(vdd) v(vref) v(ready)
-tran 10n 215u
-set pushfrom = 85e-6
-set pullfrom = 150e-6
+tran 10n 230u
+set pushfrom = 100e-6
+set pullfrom = 165e-6
 .endc
 .include bench/window.inc
 .end

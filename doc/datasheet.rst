@@ -78,7 +78,7 @@ Pins
    * - EN
      - input
      - CMOS level from the VDD domain. High enables, low powers down. Every power-down lasts at least
-       about 2 us (1.0 to 4.0 us over the corners), and an earlier rise of EN waits for it.
+       about 1 us (0.80 to 1.18 us over the corners), and an earlier rise of EN waits for it.
    * - VREF
      - 0.60 to 0.75
      - 0.6604
@@ -591,16 +591,26 @@ The start-up leg injects current into the core from the EN edge until a copy of 
 its threshold, near 60% of the final current, and then hands off once. The loop settles the rest. READY
 is decided on VREF itself. An unloaded replica of the output leg, two PG copies of MO into R1 and the
 bridge at half scale, shows where VREF is heading at the present core current, and two comparators hold
-READY low unless VREF lies within about 0.6% of it on either side. READY also needs the core current past
-the hand-off, VA - VB within about 10 mV either way, and amplifier headroom, all for about 1 us, and falls
-at once when any of them drops. With 10 pF on VREF READY waits for VREF (25.8 to 33.4 us), and VREF's
-worst error while READY is high is at most 0.20% (run A). READY is low in power-down, since its last
-gate takes the power-down signal.
+READY low unless VREF lies within about 0.6% of it on either side. Both window taps are resistor ratios on
+the replica, so the edges do not move with the core current over temperature, and the comparators carry
+about 0.1% of hysteresis at typ. READY also needs the core current past the hand-off, VA - VB within about
+10 mV either way, amplifier headroom, and the amplifier's held bias within about 8 mV of NT, all for about
+2.5 us at typ, and falls at once when any of them drops. READY is low in power-down, since its last gate
+takes the power-down signal.
 
-A short EN low pulse is stretched to the minimum off time, and the macro then restarts from the same state
-as after a long power-down, with VREF pulled to VSS. After EN pulses of 20 ns, 200 ns and 2 us VREF
-overshoots its final value by at most 1.28%, VREF's worst error while READY is high is at most
-0.86%, and VREF is within 1% with READY high at most 18.8 us after EN returns (run A).
+The window edges, measured by pushing VREF up and pulling it down with a slow DC current after a settled
+wake-up and a 60 us hold, read {{WIN_NOMINAL}} at the five corners, and {{WIN_SAMPLES}} over 12 mismatch
+samples each at typ and slow_hot, with no fall of READY during the hold in any sample (run A). The edges'
+spread comes mostly from MO against the replica's copies, 0.142% of VREF from MO alone, so a sigma of the
+edges near 0.15% is what this core allows. The 100-sample run of the edges at slow_hot that should give
+their spread here was not made (``signoff/pending``, key ``window_spread``). With 10 pF on VREF READY
+waits for VREF, and VREF's worst error while READY is high is at most {{WAKE10P}} (run A).
+
+Every power-down lasts at least about 1 us, set by ten rppd units into a 0.89 pF MIM capacitor: {{OFFTIME}}
+at typ, slow, fast, slow_hot and fast_cold after a 20 ns EN low pulse (run A). A short EN low pulse is
+stretched to that time, and the macro then restarts from the same state as after a long power-down, with
+VREF pulled to VSS. After EN pulses of 20 ns, 200 ns and 2 us VREF's worst error while READY is high is
+at most {{ENPULSE}}, and VREF is within 1% with READY high 20 us after EN returns at every corner (run A).
 
 PG follows VDD above the loop's crossover, because the amplifier's tail and second-stage sink are
 mirrored from BIAS, a copy of NT behind a low-pass near 7 kHz, and no longer pull PG with the supply.

@@ -953,12 +953,125 @@ each change alone (``signoff sim`` of 2026-12-25):
 Slow settling after the PG-at-VSS start
 ---------------------------------------
 
-The closing CI run (``signoff run signoff/plumbvref.toml``, 2026-12-25) lost sample 33 of the 50 dc samples
-at typ, and with it the sigma row. The wake-up macro of that sample had settled to within 1.4 uV, but the
-macro started with PG held at VSS still moved by 0.25 mV at 150 us, so the dc bench's 0.1 mV check failed
-the whole sample. A scratch rerun of that sample's deck with a 300 us transient still read 0.19 mV, and
-between 150 and 300 us the replica in that macro moved by 4.7 mV against 0.4 mV of VREF, so its READY
-fell. The node that settles this slowly has not been found; the bias hold's nMOS resistors are the first
-suspect. The dc bench now takes vref from the wake-up macro's own solution and needs all three only for
-the other figures and the spread. The slow settling stays open in ``signoff/pending``
-(``slow_settling``).
+The closing CI run of 2026-12-25 lost sample 33 of the 50 dc samples at typ, because the macro started with
+PG held at VSS still moved by 0.25 mV at 150 us. A later look found no slow node. READY toggled about every
+7 us in that settled macro, 111 times in 400 us. Each RAW edge switched the drain of the filter's charge
+copy, a pMOS with its gate on PG, and its channel charge kicked PG by about 2 mV. The replica follows PG
+at once, and in that sample the lower window edge lay within 1 mV of VREF, so every kick flipped the low
+comparator and the next RAW edge. The filter is now charged from an NT mirror with a pMOS mirror of its
+own, nothing that READY switches has a terminal on PG, VA, VB or VREF, and the window has hysteresis.
+
+A scratch deck built from the dc bench's sample 33 at typ (seed 33, the mismatch libraries, the first
+macro's instances kept in front so that the draws line up, 300 us from a ramped supply with ``uic``) read
+41 rises and 41 falls of READY on the old ready block and none after its first rise at 22.2 us on the new
+one. After 50 us PG moved by 10.6 uV, REPHI by 32.9 uV and VREF by 40.5 uV, against 4.7 mV of PG before.
+The deck was run on 2026-12-26 with the new window and filter, before the enable path and the settling
+check were merged.
+
+READY's window in every part
+----------------------------
+
+The window now holds VREF to about 0.6% either side of the replica in every mismatch sample we ran. The
+replica's copies and bridge both feed REPHI, and one window resistor of about 7.7 kΩ sits between REPHI
+and the top of the R1 copy, REPLO. Both taps are then set by resistor ratios, 0.48 and 0.52 of the window
+resistor over R1, whatever the core current does over temperature. Each comparator is a pair of 8 by
+16 um devices, four times the earlier area, with VREF on the diode side so that the node that swings
+carries no gate on VREF, a tail near 0.5 uA, and about 2 nA of hysteresis steered into the side that holds
+the present decision. The filter is charged from an NT mirror and lets READY follow RAW about 2.5 us later
+at typ.
+
+The edges cannot reach the 0.12% sigma that the plan aimed at without a larger MO. A 1 mV shift of a
+copy's threshold moves the replica by 0.446% of VREF, so MO's own 0.318 mV of sigma gives 0.142% alone.
+The replica's two copies add about 0.1% and the comparators about 0.07%. The 12-sample runs at typ and
+slow_hot read a sigma of 0.13 to 0.20%. MO is part of the drawn core, and the split of MB and MO into
+common-centroid units in the drawing of the whole macro is the place to enlarge it.
+
+We met these failures on the way (scratch runs of the window and wake benches, 2026-12-26):
+
+- Copies of MO's W/L at 2.25 times its area (6 by 18 um) put the replica 1.1% low, and READY never rose
+  at typ. The copies stay MO-sized.
+- With the upper tap taken from the copy current through a resistor, the nominal upper edge followed the
+  core current's temperature coefficient, from 0.53% at fast_cold to 0.73% at slow_hot. Feeding the copies
+  and the bridge together into REPHI made both taps resistor ratios.
+- A 0.15 by 36 um NT mirror for the hysteresis ran 7.6 nA, 2.6 times its W/L, and gave 3.5 mV of
+  hysteresis. It is now a 0.5 by 40 um mirror through a pMOS mirror.
+- A 0.5 by 8 um output pMOS gave -0.47 mV of systematic offset and 0.68 to 0.79 us of response. A 0.3 by
+  4.8 um pMOS against a 0.9 um sink gave -0.12 mV and 0.43 us at typ, and the centre still moves by
+  0.7 mV across corners. The response to 1 mV is 0.5 to 0.8 us, slower than the 0.3 us we aimed at.
+- Samples whose edge lay close to the settling VREF raised READY and dropped it once: typ sample 1 had RAW
+  high for 1.45 us first, dc sample 33 for 1.85 us. The filter went from about 1.2 to 2.5 us at typ.
+- Kit inverters as the comparators' complements raised ipd at fast to 52.5 nA. They are now inverters
+  with a thick-oxide nMOS.
+- The window bench's power-down operating point failed at slow (a singular matrix at a node of the
+  replica's R1), and a start from zero with ``uic`` stopped typ sample 1 with 'timestep too small' in Q1.
+  The push source now starts at 0 V, so the bench's operating point is the wake bench's.
+- With 50 ns steps the window bench stopped with 'timestep too small' in Q1 at 15.2 us at typ. It runs
+  at 10 ns, which also took the least CPU time (52 s against 93 s at 20 ns).
+
+After the enable path was merged, the wake at slow, the toggle at fast, the loop at fast, the wake into
+10 pF at fast and the EN pulses at fast and fast_cold stopped with 'timestep too small' in a core npn,
+0.69 us after the enable edge at fast. The window comparators were switching there, and their outputs
+swung at 45 V/us through 0.5 um hysteresis switches. Switches of 4 um length stopped all but one EN pulse
+run at fast, and 55 fF MIM capacitors on the comparators' output nodes HIGHO and LOWO stopped the rest.
+The wake, toggle and EN pulse benches then ran at fast and fast_cold, and the wake at slow, with the same
+figures to within 0.5 us (``signoff sim`` of scratch copies, 2026-12-26).
+
+Enable latch, off time and wake preset
+--------------------------------------
+
+With EN high, the latch used to have a second solution with ENB near mid-rail, 0.53 V at slow and 0.61 V
+at fast, and the macro stayed off until disturbed. WAITED was reset by ENI, so ENI, WAITED and ENB formed
+a loop that could balance. RESTART, an inverter of ENB that trips near a third of VDD, now resets WAITED.
+WAITED is then high at any ENB above that level, and the pull-up of ENB needs both ENI and WAITED low,
+which no DC solution with EN high gives. The power-down block alone solved to ENB below 21 uV at all five
+corners from three deliberately bad starting guesses, where the old latch read 0.527 V at slow and
+0.608 V at fast.
+
+The minimum off time is now ten rppd units, about 1 MΩ, charging a 0.89 pF MIM capacitor. The gate that
+reads WAITED is a wide pMOS pair against a weak nMOS, which switches near 0.6 VDD and lower at ss, where
+the RC is longer. The off time reads 0.96, 1.02, 0.94, 1.18 and 0.80 us at typ, slow, fast, slow_hot and
+fast_cold (``enpulse``, EN low for 20 ns), where the subthreshold pMOS gave 1.0 to 4.0 us. A first gate
+that switched lower at fast spread it from 0.65 to 1.14 us.
+
+The wake preset no longer depends on the enable edge. A detector compares BIAS with NT, and while BIAS is
+more than about 25 mV below NT it holds SHOT high and the bypass ties BIAS to the preset leg. The bypass
+stays on for about 2 us after the detector releases, and the preset leg runs only while SHOT is high, which
+saves its 1.2 uA while enabled. Failures on the way:
+
+- DETECT waited for NT to come up, and the preset started about 1 us late. DETECT now starts high in
+  power-down and ENB releases SHOT.
+- At fast the thin bypass leaked BIAS into the idle leg at 0 V, and the preset cycled every 12 us. A
+  thick-oxide bypass left BIAS 11 mV short of the preset at slow and failed the psrr bench's handback
+  check. The bypass is now two thin devices whose middle follows NT between presets.
+- A whole-range supply step moves NT by about 10 mV, which fired an 8 mV detector. Its threshold is now
+  about 25 mV.
+- The power-down current reached 62.9 nA at fast. A thin inverter on SHOT leaked 8 nA, kit gates in the
+  RAW stage about 8 nA, and every thin nMOS with its drain at VDD and its gate at VSS about 2 nA. Thick-oxide
+  switches and a RAW stage of our own bring ipd at fast to 42 to 44 nA.
+- Three pMOS mirror nodes floated in power-down and the operating point failed at fast_cold. They are now
+  held at VDD.
+- The step bench stopped at 200.6 us at typ with 20 ns steps. Removing either the settling check or the
+  new preset let it pass, so no single device is at fault. It runs at 10 ns.
+
+Loop settling check
+-------------------
+
+The replica follows PG, so it cannot tell a loop that is still moving, and READY rose at 50.5 us with VREF
+2.2% high when a weak preset left BIAS far below NT at slow. The ready block now compares BIAS with NT both
+ways, about 8 mV at typ, and RAW needs both comparators quiet. In a scratch deck at slow that held the
+preset off with a test switch, the old design raised READY 58.4 us after the edge with VREF 2.19% off, and
+the new one waited until 85.8 us with at most 0.49% while READY was high. The check draws about 0.25 uA at
+typ. Its branches run near 60 nA, so it answers in microseconds, not the 0.3 us we aimed at. It guards
+the held bias only. A check that sees any motion of the loop, the replica against a low-passed copy of
+itself, was not built.
+
+An operating point with EN high
+-------------------------------
+
+With the latch fixed, a deck that solves the macro's operating point with EN high finds no solution by
+Newton, gmin stepping or source stepping at any of the five corners. The npn's thermal node receives NaN
+in the first Newton iterations. More iterations and steps (``itl1=2000 gminsteps=200 srcsteps=200``), a
+shunt conductance (``rshunt=1e13``) and a larger gmin (``gmin=1e-10``) failed the same way at typ
+(scratch copies of the enabled bench, 2026-12-26). ngspice's default fallback, a 10 us transient from zero,
+started the macro at slow and fast and stopped with 'timestep too small' at the other corners, on the
+design before the numerical fix above. The own row ``enabled_start`` stays open in ``signoff/pending``.

@@ -244,3 +244,73 @@ all five corners, on the macro with the core extracted from its drawing. Figures
        (``signoff sim`` at slow_hot and typ, 2026-12-25): with EN high it failed at slow_hot and solved at
        typ, with EN low it solved at both. Every bench starts in power-down or hands an operating point
        back.
+
+Review of READY from VREF
+-------------------------
+
+The macro with READY from VREF was simulated with 40 mismatch samples of the wake-up at three corners,
+long holds, EN tied high on supply ramps, EN pulses near the minimum off time, supply steps and dips, and
+VREF pushed by a slow DC current. Every row was met, and the faults below lay outside what the rows
+measured. Figures are from the ``signoff run signoff/plumbvref.toml`` of ``.ci/run`` on a fresh clone of
+{{CI_COMMIT}} (2026-12-26) unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - READY's window edges were misplaced and spread wide. Pushed by a slow DC current, READY fell at
+       +0.69 to +1.29% and -0.07 to -0.90% over 12 samples at typ and slow_hot, because the upper edge's
+       resistor carried both replica copies' current.
+     - high
+     - The copies and the bridge both feed REPHI and one window resistor sets both taps by resistor
+       ratios. The comparator pairs are four times the area, with tails near 0.5 uA and about 2 nA of
+       hysteresis (design notes, READY's window in every part). The plan's 0.12% sigma is not reached,
+       because MO alone gives 0.142%.
+     - ``window`` bench (wake-up, a 60 us hold, then a slow push and pull): own rows ``window_high`` and
+       ``window_low`` (0.4 to 0.8% at five corners): {{WIN_NOMINAL}}; ``window_high_mismatch`` and
+       ``window_low_mismatch`` (0.2 to 0.95%, 12 samples at typ and slow_hot): {{WIN_SAMPLES}}. The
+       planted fault ``upper_edge_resistor_doubled`` must fail ``window_high``.
+   * - 21
+     - READY chattered in a settled macro: 111 toggles in 400 us in dc sample 33 at typ, started with PG
+       at VSS. Each RAW edge kicked PG by about 2 mV through the filter's charge copy.
+     - high
+     - The filter is charged from an NT mirror, nothing that READY switches touches PG, VA, VB or VREF,
+       and the window has hysteresis.
+     - Own row ``ready_chatter`` (READY's falls in the 60 us hold, zero, 12 samples at typ and slow_hot):
+       {{CHATTER}}. The rebuilt sample 33 deck read no fall in 300 us (design notes, slow settling after
+       the PG-at-VSS start). The dc bench's three starts run at the nominal corners (``dc_starts``).
+   * - 22
+     - READY trusted that the loop had converged. Released from a weak preset at slow it rose with VREF
+       2.2% high; a 2 us dip to 1.05 V at fast left it high with VREF 0.96% low.
+     - high
+     - A check of BIAS against NT both ways keeps RAW low while the held bias is away from its settled
+       point, and the wake preset fires whenever BIAS is about 25 mV below NT, whatever the enable edge.
+       The window comparators are faster (0.5 to 0.8 us for 1 mV). A check on the replica's own motion
+       was not built.
+     - Own rows ``ready_dip`` (dip bench, worst VREF error while READY is high, at most 1%, five corners):
+       {{DIP}}; ``ready_ramp_enabled`` (EN tied high, ramps of 10 us, 100 us and 1 ms at slow and slow_hot):
+       {{RAMP_ENABLED}}. The weak-preset deck (design notes, loop settling check): READY at 85.8 us with
+       at most 0.49%. ``signoff sim signoff/plumbvref.toml wake --corner fast --samples 10`` before the
+       window merge: every sample at most 0.83%.
+   * - 23
+     - The enable latch had a mid-rail solution with EN high (ENB 0.53 V at slow, 0.61 V at fast), and the
+       macro stayed off until disturbed.
+     - medium
+     - WAITED is reset from an inverter of ENB, so no DC solution with EN high holds ENB up.
+     - The power-down block alone solved to ENB below 21 uV at five corners from three bad starting
+       guesses. The own row ``enabled_start`` (EN high from the operating point) is unmet, because the
+       whole macro's operating point with EN high does not converge at any corner; it stays in
+       ``signoff/pending`` (design notes, an operating point with EN high).
+   * - 24
+     - The minimum off time spread from 1.0 to 4.0 us and made the restart after a short pulse late
+       (21.35 us in slow_hot sample 12).
+     - medium
+     - Ten rppd units into a 0.89 pF MIM capacitor, read by a gate that switches lower at ss.
+     - Own row ``en_off_time`` (0.75 to 1.25 us, EN low for 20 ns, five corners): {{OFFTIME}}.
+       ``en_pulse_restart``: {{RESTART}}.

@@ -30,11 +30,13 @@ small against the output.
 | VREF | output | about 0.66 V, unbuffered, 550 kΩ source, for 2 pF |
 | READY | output | high only while the loop regulates and VREF is within 1% of its final value, low in power-down |
 
-READY compares VREF with an unloaded replica of the output leg, a PG copy into R1 and the bridge at half
-scale, and is high while VREF lies within about 0.6% of it on either side. Beside that window it needs
-the core current past the start-up's hand-off, VA - VB within about 10 mV either way, and amplifier
-headroom, all for about 1 us. Any of them dropping takes READY low at once, so it falls when the supply
-sinks below the regulating level or a load slows VREF.
+READY compares VREF with an unloaded replica of the output leg, two PG copies into R1 and the bridge at
+half scale, and is high while VREF lies within about 0.6% of it on either side, with about 0.1% of
+hysteresis at typ (0.03 to 0.12% over the corners). Beside that window it needs the core current past the start-up's hand-off, VA - VB within
+about 10 mV either way, amplifier headroom, and the amplifier's held bias within about 8 mV of NT, all for
+about 2.5 us. Any of them dropping takes READY low at once, so it falls when the supply sinks below the
+regulating level, a load slows VREF or the loop is still moving. Every power-down lasts at least about
+1 us, set by a resistor into a capacitor.
 
 ## Results
 

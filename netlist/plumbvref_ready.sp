@@ -42,13 +42,16 @@ xrep_bridge12 REPB_11 REPHI VSS rppd w=0.5u l=96.86u b=0
 * VREF WINDOW
 * VREF goes to the diode side of each pair, so the node that swings carries no gate on VREF. A comparator's
 * output is high while its tap lies above VREF: HIOK below REPHI, LOBAD below REPLO.
+* The pairs' drains must stay well above the tails. With loads of W/L 1/8 they sat 0.1 V above at slow_hot,
+* the pairs left saturation, and their gate charge carried the supply into VREF (23 dB of rejection near
+* 1 MHz against 33 dB now).
 xhigh_vref HIGHA VREF HIGHTAIL VSS sg13_lv_nmos w=8u l=16u       ; 128 um2, 0.34 mV of Vth sigma
 xhigh_ref HIGHO REPHI HIGHTAIL VSS sg13_lv_nmos w=8u l=16u       ; equal to its partner
 xhigh_tail HIGHTAIL NT TAILSRC VSS sg13_lv_nmos w=3u l=4u        ; 1.5 NT units, about 0.5 uA for speed
-xhigh_load_a HIGHA HIGHA VDD VDD sg13_lv_pmos w=1u l=8u          ; small gates, for a fast mirror pole
-xhigh_load_b HIGHO HIGHA VDD VDD sg13_lv_pmos w=1u l=8u
+xhigh_load_a HIGHA HIGHA VDD VDD sg13_lv_pmos w=2u l=4u          ; small gates for a fast mirror pole, W/L of 1/2 for the pair's drain headroom
+xhigh_load_b HIGHO HIGHA VDD VDD sg13_lv_pmos w=2u l=4u
 xhigh_park HIGHO ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u          ; second stage off in power-down
-xhigh_out HIOK HIGHO VDD VDD sg13_lv_pmos w=0.3u l=4.8u          ; small gate, W/L matched to the sink so it switches near balance
+xhigh_out HIOK HIGHO VDD VDD sg13_lv_pmos w=0.6u l=2.4u          ; small gate, W/L matched to the sink so it switches near balance
 xhigh_out_sink HIOK NT VSS VSS sg13_lv_nmos w=0.9u l=4u          ; about a quarter of the tail
 xhigh_out_park HIOK ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u       ; thick oxide, as every park on ENB
 xhigh_inv_p HIBAD HIOK VDD VDD sg13_lv_pmos w=0.5u l=0.5u        ; minimum logic
@@ -64,10 +67,10 @@ xhigh_hold_out HIGHO HIOK HIGHHYS VDD sg13_lv_pmos w=0.5u l=0.5u
 xlow_vref LOWA VREF LOWTAIL VSS sg13_lv_nmos w=8u l=16u          ; as the high comparator, device for device
 xlow_ref LOWO REPLO LOWTAIL VSS sg13_lv_nmos w=8u l=16u
 xlow_tail LOWTAIL NT TAILSRC VSS sg13_lv_nmos w=3u l=4u
-xlow_load_a LOWA LOWA VDD VDD sg13_lv_pmos w=1u l=8u
-xlow_load_b LOWO LOWA VDD VDD sg13_lv_pmos w=1u l=8u
+xlow_load_a LOWA LOWA VDD VDD sg13_lv_pmos w=2u l=4u
+xlow_load_b LOWO LOWA VDD VDD sg13_lv_pmos w=2u l=4u
 xlow_park LOWO ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
-xlow_out LOBAD LOWO VDD VDD sg13_lv_pmos w=0.3u l=4.8u
+xlow_out LOBAD LOWO VDD VDD sg13_lv_pmos w=0.6u l=2.4u
 xlow_out_sink LOBAD NT VSS VSS sg13_lv_nmos w=0.9u l=4u
 xlow_out_park LOBAD ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 xlow_inv_p LOOK LOBAD VDD VDD sg13_lv_pmos w=0.5u l=0.5u

@@ -132,20 +132,24 @@ xhead_park HEADOK ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u       ; thick oxide, as
 * means a preset that has not finished or a supply that has just moved, and either way the loop is not at its
 * settled operating point. Each nMOS on NT or BIAS reaches its drain through a thick-oxide switch, because a
 * thin drain at VDD with its gate at VSS leaked about 2 nA at fast 85 C in power-down.
-xsettle_nt_ref SETTLENTS NT VSS VSS sg13_lv_nmos w=1u l=16u            ; an eighth of the NT unit, about 40 nA, 16 um2 for 1 mV of Vth sigma
-xsettle_nt_switch SETTLENT ENI SETTLENTS VSS sg13_hv_nmos w=0.5u l=0.5u
-xsettle_nt_mirror SETTLENT SETTLENT VDD VDD sg13_lv_pmos w=2u l=8u       ; 16 um2 each side of the mirror
-xsettle_nt_park SETTLENT ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u           ; holds the mirror off in power-down, as in the amplifier
-xsettle_nt_copy SETTLELOW SETTLENT VDD VDD sg13_lv_pmos w=2u l=8u
-xsettle_low_sink SETTLELOWS BIAS VSS VSS sg13_lv_nmos w=1.25u l=16u      ; 25% wider than the NT copy, about 8 mV at typ
-xsettle_low_switch SETTLELOW ENI SETTLELOWS VSS sg13_hv_nmos w=0.5u l=0.5u
-xsettle_low_park SETTLELOW ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u       ; unsettled in power-down
-xsettle_bias_ref SETTLEBIASS BIAS VSS VSS sg13_lv_nmos w=1u l=16u       ; as the NT copy
+*
+* Both comparisons mirror the BIAS copy against a sink on NT, so the device on BIAS stays saturated. A sink
+* on BIAS that won against an NT copy sat in triode with its drain following NT's supply ripple, and its
+* channel carried the ripple into BIAS (0.5 dB of rejection at the loop's crossover, slow_hot).
+xsettle_bias_ref SETTLEBIASS BIAS VSS VSS sg13_lv_nmos w=1u l=16u       ; an eighth of the NT unit, about 40 nA, 16 um2 for 1 mV of Vth sigma
 xsettle_bias_switch SETTLEBIAS ENI SETTLEBIASS VSS sg13_hv_nmos w=0.5u l=0.5u
-xsettle_bias_mirror SETTLEBIAS SETTLEBIAS VDD VDD sg13_lv_pmos w=2u l=8u
-xsettle_bias_park SETTLEBIAS ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
-xsettle_bias_copy SETTLEHIGH SETTLEBIAS VDD VDD sg13_lv_pmos w=2u l=8u
-xsettle_high_sink SETTLEHIGHS NT VSS VSS sg13_lv_nmos w=1.25u l=16u
+xsettle_bias_mirror SETTLEBIAS SETTLEBIAS VDD VDD sg13_lv_pmos w=2u l=8u   ; 16 um2 each side of the mirror
+xsettle_bias_park SETTLEBIAS ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u       ; holds the mirror off in power-down, as in the amplifier
+
+xsettle_low_copy SETTLELOWB SETTLEBIAS VDD VDD sg13_lv_pmos w=2u l=8u
+xsettle_low_sink SETTLELOWS NT VSS VSS sg13_lv_nmos w=1u l=20u          ; 80% of the BIAS copy's W/L, about 8 mV at typ
+xsettle_low_switch SETTLELOWB ENI SETTLELOWS VSS sg13_hv_nmos w=0.5u l=0.5u
+xsettle_low_park SETTLELOWB ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u     ; unsettled in power-down, thick oxide as every park on ENB
+xsettle_low_inv_p SETTLELOW SETTLELOWB VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xsettle_low_inv_n SETTLELOW SETTLELOWB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+
+xsettle_high_copy SETTLEHIGH SETTLEBIAS VDD VDD sg13_lv_pmos w=2u l=8u
+xsettle_high_sink SETTLEHIGHS NT VSS VSS sg13_lv_nmos w=1.25u l=16u     ; 25% wider than the BIAS copy
 xsettle_high_switch SETTLEHIGH ENI SETTLEHIGHS VSS sg13_hv_nmos w=0.5u l=0.5u
 xsettle_high_park SETTLEHIGH ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 

@@ -45,14 +45,18 @@ xbias_park BIAS ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u  ; tail and sinks off in 
 * about 2 us after the detector has released and BIAS ends close to PRESET. The preset depends on BIAS
 * alone, so a slow enable edge or a supply ramp with EN tied high gets it as well. Between presets the
 * middle of the bypass follows NT, so the idle leg at VSS draws nothing from BIAS.
-xdetect_ref DETREFS NT VSS VSS sg13_lv_nmos w=1u l=16u       ; an eighth of the NT unit, about 40 nA, 16 um2 for 1 mV of Vth sigma
-xdetect_ref_switch DETREF ENI DETREFS VSS sg13_hv_nmos w=0.5u l=0.5u  ; thick oxide, a thin drain at VDD leaked about 2 nA at fast 85 C
-xdetect_mirror DETREF DETREF VDD VDD sg13_lv_pmos w=2u l=8u  ; 16 um2 each side of the mirror
-xdetect_ref_park DETREF ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u  ; holds the mirror off in power-down, where it floated and the operating point failed at fast_cold
-xdetect_copy DETECT DETREF VDD VDD sg13_lv_pmos w=2u l=8u
-xdetect_bias DETECTS BIAS VSS VSS sg13_lv_nmos w=2u l=16u   ; twice the NT copy, so DETECT falls about 25 mV below NT and a supply step does not fire it
-xdetect_bias_switch DETECT ENI DETECTS VSS sg13_hv_nmos w=0.5u l=0.5u  ; as on the NT copy
-xdetect_park DETECT ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u    ; DETECT starts high, so the preset begins at the enable edge
+* The detector mirrors a BIAS copy against a sink on NT, so the device on BIAS stays saturated. A sink on
+* BIAS against an NT copy sat in triode with its drain following NT's supply ripple, and coupled it into BIAS.
+xdetect_bias DETBIASS BIAS VSS VSS sg13_lv_nmos w=2u l=16u     ; about 80 nA settled, 32 um2 for 0.7 mV of Vth sigma
+xdetect_bias_switch DETBIAS ENI DETBIASS VSS sg13_hv_nmos w=0.5u l=0.5u  ; thick oxide, a thin drain at VDD leaked about 2 nA at fast 85 C
+xdetect_mirror DETBIAS DETBIAS VDD VDD sg13_lv_pmos w=2u l=8u  ; 16 um2 each side of the mirror
+xdetect_bias_park DETBIAS ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u  ; holds the mirror off in power-down, where it floated and the operating point failed at fast_cold
+xdetect_copy DETOK DETBIAS VDD VDD sg13_lv_pmos w=2u l=8u
+xdetect_ref DETECTS NT VSS VSS sg13_lv_nmos w=1u l=16u      ; half the BIAS device's W/L, so DETOK rises about 25 mV below NT and a supply step does not fire it
+xdetect_ref_switch DETOK ENI DETECTS VSS sg13_hv_nmos w=0.5u l=0.5u  ; as on the BIAS side
+xdetect_park DETOK ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u    ; DETOK starts low, so the preset begins at the enable edge
+xdetect_ok_p DETECT DETOK VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xdetect_ok_n DETECT DETOK VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 xdetect_inv_p DETECTB DETECT VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 xdetect_inv_n DETECTB DETECT VSS VSS sg13_hv_nmos w=0.5u l=0.5u  ; thick oxide, DETECT sits at VDD in power-down
 xshot_set SHOT DETECTB SHOTTOP VDD sg13_lv_pmos w=0.5u l=0.5u  ; lifts SHOT within tens of nanoseconds

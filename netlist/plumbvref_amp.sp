@@ -55,8 +55,8 @@ xdetect_copy DETOK DETBIAS VDD VDD sg13_lv_pmos w=2u l=8u
 xdetect_ref DETECTS NT VSS VSS sg13_lv_nmos w=1u l=16u      ; half the BIAS device's W/L, so DETOK rises about 25 mV below NT and a supply step does not fire it
 xdetect_ref_switch DETOK ENI DETECTS VSS sg13_hv_nmos w=0.5u l=0.5u  ; as on the BIAS side
 xdetect_park DETOK ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u    ; DETOK starts low, so the preset begins at the enable edge
-xdetect_ok_p DETECT DETOK VDD VDD sg13_lv_pmos w=0.5u l=0.5u
-xdetect_ok_n DETECT DETOK VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+xdetect_ok_p DETECT DETOK VDD VDD sg13_lv_pmos w=0.5u l=0.5u  ; minimum logic, keeps DETECT's edge sharp
+xdetect_ok_n DETECT DETOK VSS VSS sg13_hv_nmos w=0.5u l=0.5u  ; thick oxide, DETECT sits at VDD in power-down
 xdetect_inv_p DETECTB DETECT VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 xdetect_inv_n DETECTB DETECT VSS VSS sg13_hv_nmos w=0.5u l=0.5u  ; thick oxide, DETECT sits at VDD in power-down
 xshot_set SHOT DETECTB SHOTTOP VDD sg13_lv_pmos w=0.5u l=0.5u  ; lifts SHOT within tens of nanoseconds

@@ -42,9 +42,9 @@ xrep_bridge12 REPB_11 REPHI VSS rppd w=0.5u l=96.86u b=0
 * VREF WINDOW
 * VREF goes to the diode side of each pair, so the node that swings carries no gate on VREF. A comparator's
 * output is high while its tap lies above VREF: HIOK below REPHI, LOBAD below REPLO.
-* The pairs' drains must stay well above the tails. With loads of W/L 1/8 they sat 0.1 V above at slow_hot,
-* the pairs left saturation, and their gate charge carried the supply into VREF (23 dB of rejection near
-* 1 MHz against 33 dB now).
+* The loads are wide for their length to keep the pairs saturated. With loads of W/L 1/8 the drains sat
+* 0.1 V above the tails at slow_hot, and the pairs' gate charge carried the supply into VREF, which cost
+* about 10 dB of supply rejection near 1 MHz.
 xhigh_vref HIGHA VREF HIGHTAIL VSS sg13_lv_nmos w=8u l=16u       ; 128 um2, 0.34 mV of Vth sigma
 xhigh_ref HIGHO REPHI HIGHTAIL VSS sg13_lv_nmos w=8u l=16u       ; equal to its partner
 xhigh_tail HIGHTAIL NT TAILSRC VSS sg13_lv_nmos w=3u l=4u        ; 1.5 NT units, about 0.5 uA for speed
@@ -141,12 +141,12 @@ xsettle_bias_switch SETTLEBIAS ENI SETTLEBIASS VSS sg13_hv_nmos w=0.5u l=0.5u
 xsettle_bias_mirror SETTLEBIAS SETTLEBIAS VDD VDD sg13_lv_pmos w=2u l=8u   ; 16 um2 each side of the mirror
 xsettle_bias_park SETTLEBIAS ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u       ; holds the mirror off in power-down, as in the amplifier
 
-xsettle_low_copy SETTLELOWB SETTLEBIAS VDD VDD sg13_lv_pmos w=2u l=8u
+xsettle_low_copy SETTLELOWB SETTLEBIAS VDD VDD sg13_lv_pmos w=2u l=8u       ; equal to the mirror
 xsettle_low_sink SETTLELOWS NT VSS VSS sg13_lv_nmos w=1u l=20u          ; 80% of the BIAS copy's W/L, about 8 mV at typ
 xsettle_low_switch SETTLELOWB ENI SETTLELOWS VSS sg13_hv_nmos w=0.5u l=0.5u
 xsettle_low_park SETTLELOWB ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u     ; unsettled in power-down, thick oxide as every park on ENB
-xsettle_low_inv_p SETTLELOW SETTLELOWB VDD VDD sg13_lv_pmos w=0.5u l=0.5u
-xsettle_low_inv_n SETTLELOW SETTLELOWB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+xsettle_low_inv_p SETTLELOW SETTLELOWB VDD VDD sg13_lv_pmos w=0.5u l=0.5u   ; minimum logic
+xsettle_low_inv_n SETTLELOW SETTLELOWB VSS VSS sg13_hv_nmos w=0.5u l=0.5u   ; thick oxide, SETTLELOW sits at VDD in power-down
 
 xsettle_high_copy SETTLEHIGH SETTLEBIAS VDD VDD sg13_lv_pmos w=2u l=8u
 xsettle_high_sink SETTLEHIGHS NT VSS VSS sg13_lv_nmos w=1.25u l=16u     ; 25% wider than the BIAS copy

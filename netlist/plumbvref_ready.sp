@@ -42,14 +42,17 @@ xrep_bridge12 REPB_11 REPHI VSS rppd w=0.5u l=96.86u b=0
 * VREF WINDOW
 * VREF goes to the diode side of each pair, so the node that swings carries no gate on VREF. A comparator's
 * output is high while its tap lies above VREF: HIOK below REPHI, LOBAD below REPLO.
+* The loads are wide for their length to keep the pairs saturated. With loads of W/L 1/8 the drains sat
+* 0.1 V above the tails at slow_hot, and the pairs' gate charge carried the supply into VREF, which cost
+* about 10 dB of supply rejection near 1 MHz.
 xhigh_vref HIGHA VREF HIGHTAIL VSS sg13_lv_nmos w=8u l=16u       ; 128 um2, 0.34 mV of Vth sigma
 xhigh_ref HIGHO REPHI HIGHTAIL VSS sg13_lv_nmos w=8u l=16u       ; equal to its partner
 xhigh_tail HIGHTAIL NT TAILSRC VSS sg13_lv_nmos w=3u l=4u        ; 1.5 NT units, about 0.5 uA for speed
-xhigh_load_a HIGHA HIGHA VDD VDD sg13_lv_pmos w=1u l=8u          ; small gates, for a fast mirror pole
-xhigh_load_b HIGHO HIGHA VDD VDD sg13_lv_pmos w=1u l=8u
+xhigh_load_a HIGHA HIGHA VDD VDD sg13_lv_pmos w=2u l=4u          ; small gates for a fast mirror pole, W/L of 1/2 for the pair's drain headroom
+xhigh_load_b HIGHO HIGHA VDD VDD sg13_lv_pmos w=2u l=4u
 xhigh_park HIGHO ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u          ; second stage off in power-down
 xhigh_edge HIGHO VSS cap_cmim w=6u l=6u                           ; about 55 fF, slows the output edge that kicked the core npn into a timestep stop at fast
-xhigh_out HIOK HIGHO VDD VDD sg13_lv_pmos w=0.3u l=4.8u          ; small gate, W/L matched to the sink so it switches near balance
+xhigh_out HIOK HIGHO VDD VDD sg13_lv_pmos w=0.6u l=2.4u          ; small gate, W/L matched to the sink so it switches near balance
 xhigh_out_sink HIOK NT VSS VSS sg13_lv_nmos w=0.9u l=4u          ; about a quarter of the tail
 xhigh_out_park HIOK ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u       ; thick oxide, as every park on ENB
 xhigh_inv_p HIBAD HIOK VDD VDD sg13_lv_pmos w=0.5u l=0.5u        ; minimum logic
@@ -65,11 +68,11 @@ xhigh_hold_out HIGHO HIOK HIGHHYS VDD sg13_lv_pmos w=0.5u l=4u
 xlow_vref LOWA VREF LOWTAIL VSS sg13_lv_nmos w=8u l=16u          ; as the high comparator, device for device
 xlow_ref LOWO REPLO LOWTAIL VSS sg13_lv_nmos w=8u l=16u
 xlow_tail LOWTAIL NT TAILSRC VSS sg13_lv_nmos w=3u l=4u
-xlow_load_a LOWA LOWA VDD VDD sg13_lv_pmos w=1u l=8u
-xlow_load_b LOWO LOWA VDD VDD sg13_lv_pmos w=1u l=8u
+xlow_load_a LOWA LOWA VDD VDD sg13_lv_pmos w=2u l=4u
+xlow_load_b LOWO LOWA VDD VDD sg13_lv_pmos w=2u l=4u
 xlow_park LOWO ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 xlow_edge LOWO VSS cap_cmim w=6u l=6u
-xlow_out LOBAD LOWO VDD VDD sg13_lv_pmos w=0.3u l=4.8u
+xlow_out LOBAD LOWO VDD VDD sg13_lv_pmos w=0.6u l=2.4u
 xlow_out_sink LOBAD NT VSS VSS sg13_lv_nmos w=0.9u l=4u
 xlow_out_park LOBAD ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 xlow_inv_p LOOK LOBAD VDD VDD sg13_lv_pmos w=0.5u l=0.5u
@@ -131,20 +134,24 @@ xhead_park HEADOK ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u       ; thick oxide, as
 * means a preset that has not finished or a supply that has just moved, and either way the loop is not at its
 * settled operating point. Each nMOS on NT or BIAS reaches its drain through a thick-oxide switch, because a
 * thin drain at VDD with its gate at VSS leaked about 2 nA at fast 85 C in power-down.
-xsettle_nt_ref SETTLENTS NT VSS VSS sg13_lv_nmos w=1u l=16u            ; an eighth of the NT unit, about 40 nA, 16 um2 for 1 mV of Vth sigma
-xsettle_nt_switch SETTLENT ENI SETTLENTS VSS sg13_hv_nmos w=0.5u l=0.5u
-xsettle_nt_mirror SETTLENT SETTLENT VDD VDD sg13_lv_pmos w=2u l=8u       ; 16 um2 each side of the mirror
-xsettle_nt_park SETTLENT ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u           ; holds the mirror off in power-down, as in the amplifier
-xsettle_nt_copy SETTLELOW SETTLENT VDD VDD sg13_lv_pmos w=2u l=8u
-xsettle_low_sink SETTLELOWS BIAS VSS VSS sg13_lv_nmos w=1.25u l=16u      ; 25% wider than the NT copy, about 8 mV at typ
-xsettle_low_switch SETTLELOW ENI SETTLELOWS VSS sg13_hv_nmos w=0.5u l=0.5u
-xsettle_low_park SETTLELOW ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u       ; unsettled in power-down
-xsettle_bias_ref SETTLEBIASS BIAS VSS VSS sg13_lv_nmos w=1u l=16u       ; as the NT copy
+*
+* Both comparisons mirror the BIAS copy against a sink on NT, so the device on BIAS stays saturated. A sink
+* on BIAS that won against an NT copy sat in triode with its drain following NT's supply ripple, and its
+* channel carried the ripple into BIAS (0.5 dB of rejection at the loop's crossover, slow_hot).
+xsettle_bias_ref SETTLEBIASS BIAS VSS VSS sg13_lv_nmos w=1u l=16u       ; an eighth of the NT unit, about 40 nA, 16 um2 for 1 mV of Vth sigma
 xsettle_bias_switch SETTLEBIAS ENI SETTLEBIASS VSS sg13_hv_nmos w=0.5u l=0.5u
-xsettle_bias_mirror SETTLEBIAS SETTLEBIAS VDD VDD sg13_lv_pmos w=2u l=8u
-xsettle_bias_park SETTLEBIAS ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
-xsettle_bias_copy SETTLEHIGH SETTLEBIAS VDD VDD sg13_lv_pmos w=2u l=8u
-xsettle_high_sink SETTLEHIGHS NT VSS VSS sg13_lv_nmos w=1.25u l=16u
+xsettle_bias_mirror SETTLEBIAS SETTLEBIAS VDD VDD sg13_lv_pmos w=2u l=8u   ; 16 um2 each side of the mirror
+xsettle_bias_park SETTLEBIAS ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u       ; holds the mirror off in power-down, as in the amplifier
+
+xsettle_low_copy SETTLELOWB SETTLEBIAS VDD VDD sg13_lv_pmos w=2u l=8u       ; equal to the mirror
+xsettle_low_sink SETTLELOWS NT VSS VSS sg13_lv_nmos w=1u l=20u          ; 80% of the BIAS copy's W/L, about 8 mV at typ
+xsettle_low_switch SETTLELOWB ENI SETTLELOWS VSS sg13_hv_nmos w=0.5u l=0.5u
+xsettle_low_park SETTLELOWB ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u     ; unsettled in power-down, thick oxide as every park on ENB
+xsettle_low_inv_p SETTLELOW SETTLELOWB VDD VDD sg13_lv_pmos w=0.5u l=0.5u   ; minimum logic
+xsettle_low_inv_n SETTLELOW SETTLELOWB VSS VSS sg13_hv_nmos w=0.5u l=0.5u   ; thick oxide, SETTLELOW sits at VDD in power-down
+
+xsettle_high_copy SETTLEHIGH SETTLEBIAS VDD VDD sg13_lv_pmos w=2u l=8u
+xsettle_high_sink SETTLEHIGHS NT VSS VSS sg13_lv_nmos w=1.25u l=16u     ; 25% wider than the BIAS copy
 xsettle_high_switch SETTLEHIGH ENI SETTLEHIGHS VSS sg13_hv_nmos w=0.5u l=0.5u
 xsettle_high_park SETTLEHIGH ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 

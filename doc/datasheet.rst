@@ -657,12 +657,11 @@ should not depend on one:
 * A deck that solves the operating point with EN already high finds no solution by Newton, gmin
   stepping or source stepping at any of the five corners, and the npn's thermal node receives NaN.
   ngspice then falls back by default to a 10 us transient from zero at full supply. That fallback
-  started the macro at slow and fast (VREF within 1% and READY high 20 us later), stopped with 'timestep
-  too small' in a core npn at slow_hot and fast_cold, and at typical solved the operating point but
-  stopped in the transient's own solve. The enable latch has a single solution with EN high, so a solve
-  that converges finds the macro on. The power-down operating point (EN low) solves at most corners and
-  temperatures, but failed with 'timestep too small' at single temperatures of slow and slow_hot (design
-  notes, power-down operating point).
+  started the macro at typ, slow, fast and fast_cold (VREF within 1% and READY high 20 us later, ENB
+  below 33 uV) and stopped with 'timestep too small' in a core npn at slow_hot. The enable latch has a
+  single solution with EN high, so a solve that converges finds the macro on. The power-down operating
+  point (EN low) solves at most corners and temperatures, but failed with 'timestep too small' at single
+  temperatures of slow and slow_hot (design notes, power-down operating point).
 * Where EN must be high from the start, hand back an operating point from a settled transient as
   ``.nodeset``, as the dc and loop benches do.
 * Use the options the benches use, ``reltol=1e-4`` and ``method=gear``, and one thread a run.
@@ -671,7 +670,7 @@ should not depend on one:
 
 The behaviour with EN low at time zero comes from a scratch deck run with ``signoff sim`` at slow_hot and
 typ on 2026-12-25, and that with EN high from the enabled bench and a copy of it with the fallback on, at
-the five corners on 2026-12-26.
+the five corners on 2026-12-26 (the copy on the macro before the window pairs' loads were widened).
 
 Verilog-A model
 ---------------

@@ -1016,6 +1016,25 @@ run at fast, and 55 fF MIM capacitors on the comparators' output nodes HIGHO and
 The wake, toggle and EN pulse benches then ran at fast and fast_cold, and the wake at slow, with the same
 figures to within 0.5 us (``signoff sim`` of scratch copies, 2026-12-26).
 
+Supply rejection after the READY changes
+----------------------------------------
+
+With the new window and enable path the lowest supply rejection at slow_hot fell from 26.3 to 23.0 dB, with
+one dip near the loop's crossover (23.6 dB near 65 kHz) and one near 1 MHz (23.0 dB). An AC probe at 1 MHz
+read HIGHTAIL and LOWTAIL at -15 dB of the supply while VREF sat at -23 dB. Four changes each moved the
+figure by less than 0.5 dB: a 1 pF MIM capacitor from REPHI to VSS, 0.5 and 1 pF from PG to VDD, the
+comparator tails mirrored from BIAS, and 55 or 220 fF on the comparators' output nodes. With the input
+pairs back at 4 by 8 um the 1 MHz dip went to 34.4 dB, which located it in the comparators.
+
+The cause was headroom. With loads of W/L 1/8 the comparators' drains sat only 0.1 V above their tails at
+slow_hot, so the pairs ran in triode, and their gate charge carried the supply into VREF. Loads of W/L 1/2
+keep them saturated. The settling check and the preset's detector had a sink on BIAS that sat in triode
+against an NT copy, with its drain following NT's supply ripple, and that cost about 0.5 dB near the
+crossover. Both now mirror a BIAS copy against a sink on NT, so the device on BIAS stays saturated. The
+lowest rejection reads 31.3, 29.3, 31.7, 27.1 and 31.4 dB at typ, slow, fast, slow_hot and fast_cold
+(``signoff sim signoff/plumbvref.toml psrr``, 2026-12-26, on the merged macro before the edge capacitors
+of the numerical fix).
+
 Enable latch, off time and wake preset
 --------------------------------------
 
@@ -1073,5 +1092,6 @@ Newton, gmin stepping or source stepping at any of the five corners. The npn's t
 in the first Newton iterations. More iterations and steps (``itl1=2000 gminsteps=200 srcsteps=200``), a
 shunt conductance (``rshunt=1e13``) and a larger gmin (``gmin=1e-10``) failed the same way at typ
 (scratch copies of the enabled bench, 2026-12-26). ngspice's default fallback, a 10 us transient from zero,
-started the macro at slow and fast and stopped with 'timestep too small' at the other corners, on the
-design before the numerical fix above. The own row ``enabled_start`` stays open in ``signoff/pending``.
+started the macro at typ, slow, fast and fast_cold and stopped with 'timestep too small' in a core npn at
+slow_hot (a copy of the enabled bench with the fallback on, after the numerical fix above and before the
+window pairs' loads were widened). The own row ``enabled_start`` stays open in ``signoff/pending``.

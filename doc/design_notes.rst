@@ -982,9 +982,19 @@ at typ.
 
 The edges cannot reach the 0.12% sigma that the plan aimed at without a larger MO. A 1 mV shift of a
 copy's threshold moves the replica by 0.446% of VREF, so MO's own 0.318 mV of sigma gives 0.142% alone.
-The replica's two copies add about 0.1% and the comparators about 0.07%. The 12-sample runs at typ and
-slow_hot read a sigma of 0.13 to 0.20%. MO is part of the drawn core, and the split of MB and MO into
+The replica's two copies add about 0.1% and the comparators about 0.07%. The first 12-sample runs at typ and
+slow_hot, before the comparators' loads were widened, read a sigma of 0.13 to 0.20%. MO is part of the drawn core, and the split of MB and MO into
 common-centroid units in the drawing of the whole macro is the place to enlarge it.
+
+Widening the comparators' loads for the supply rejection (below) also kept the pairs saturated at
+slow_hot, which cut the edges' spread there from a sigma near 0.25% to 0.12 to 0.15% and moved the
+nominal edges out to 0.65 to 0.72%. Over 12 samples at typ and 12 at slow_hot the upper edge reads 0.27
+to 0.88% and the lower edge 0.46 to 0.98%, and READY never fell during the hold
+(``signoff sim signoff/plumbvref.toml window --samples 12``, 2026-12-26, commit 047c194). Two lower edges
+lie above the 0.95% limit (typ and slow_hot sample 11). A shorter window resistor would pull them in, but
+it moves both edges together and would push typ sample 10's upper edge (0.27%) under 0.2%, so it was not
+tried. In the same run at fast READY had not come back 15 us after the upward push ended, although it
+was back before the run's end. The cause was not looked into.
 
 We met these failures on the way (scratch runs of the window and wake benches, 2026-12-26):
 

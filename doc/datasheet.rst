@@ -80,6 +80,64 @@ Pins
      - CMOS level from the VDD domain. High enables, low powers down. Every power-down lasts at least
        about 1 us (0.80 to 1.18 us over the corners), and an earlier rise of EN waits for it.
    * - VREF
+     - output
+     - about 0.66 V, unbuffered, about 460 kΩ source. Characterized with 2 pF. Pulled to VSS in
+       power-down.
+   * - READY
+     - output
+     - CMOS level. High only while the loop regulates, its held bias has settled and VREF lies within
+       about 0.6 to 0.7% of the replica's value, so within 1% of its final value. Low in power-down.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.1
+     - 1.32
+     - V
+   * - Junction temperature
+     - -20
+     - 85
+     - C
+   * - Load capacitance on VREF (the loop was characterized at 2 pF)
+     -
+     - 2
+     - pF
+   * - DC load current on VREF for a shift of at most 1%, at slow_hot
+     -
+     - 13
+     - nA
+
+Electrical characteristics
+--------------------------
+
+The corners are typ (tt, 1.2 V, 27 C), slow (ss with wcs resistors, capacitors and npn, 1.1 V, -20 C),
+fast (ff with bcs, 1.32 V, 85 C), slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
+Limits are the specification's. Rows marked (own) are ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 9 9 9 9 9 5 5 5
+
+   * - Figure
+     - Limit
+     - typ
+     - slow
+     - fast
+     - slow_hot
+     - fast_cold
+     - Unit
+     - Tag
+     - Run
+   * - VREF
      - 0.60 to 0.75
      - 0.6604
      - 0.6629

@@ -1087,7 +1087,8 @@ Loop settling check
 
 The replica follows PG, so it cannot tell a loop that is still moving, and READY rose at 50.5 us with VREF
 2.2% high when a weak preset left BIAS far below NT at slow. The ready block now compares BIAS with NT both
-ways, about 8 mV at typ, and RAW needs both comparators quiet. In a scratch deck at slow that held the
+ways, about 8 mV at typ, and RAW needs both comparators quiet. Each comparison mirrors a BIAS copy against
+a sink on NT, so the device on BIAS stays saturated (see the supply rejection above). In a scratch deck at slow that held the
 preset off with a test switch, the old design raised READY 58.4 us after the edge with VREF 2.19% off, and
 the new one waited until 85.8 us with at most 0.49% while READY was high. The check draws about 0.25 uA at
 typ. Its branches run near 60 nA, so it answers in microseconds, not the 0.3 us we aimed at. It guards
@@ -1105,3 +1106,23 @@ shunt conductance (``rshunt=1e13``) and a larger gmin (``gmin=1e-10``) failed th
 started the macro at typ, slow, fast and fast_cold and stopped with 'timestep too small' in a core npn at
 slow_hot (a copy of the enabled bench with the fallback on, after the numerical fix above and before the
 window pairs' loads were widened). The own row ``enabled_start`` stays open in ``signoff/pending``.
+
+Wake-up under mismatch after the READY changes
+----------------------------------------------
+
+The first full sign-off of the new READY (``signoff run signoff/plumbvref.toml`` in ``.ci/run`` on a fresh
+clone of e7d1bd0, 2026-12-26) lost three mismatch rows. Two of the 30 wake samples at slow (4 and 21) had
+READY up only 22.6 and 23.5 us after the edge, sample 21 at fast_cold stopped with 'timestep too small'
+in Q1 at 37.6 us, and sample 21 of the dc bench at typ gave no vref. The nominal wake-up had already
+grown from 12.7 to 17.1 us at slow and from 15.4 to 19.0 us at slow_hot.
+
+Scratch reruns of the two wake decks with the inner nodes saved point at the settling check. In slow
+sample 4 every other flag was good at 24 us, but SETTLELOW stayed high until about 29 us with BIAS only
+1.6 mV below NT, and READY rose at about 33 us. In fast_cold sample 21 READY rose near 29 us and fell
+again at 37 us as BIAS crept 0.4 mV above NT, and the solver stopped on that edge. The preset leaves BIAS
+at PRESET, which mismatch puts a few millivolts from NT, BIAS then relaxes to NT with a time constant of
+tens of microseconds, and the check's own offset (16 um² devices, about 1.6 mV of sigma over its mirror
+and sinks) can bring its 6 to 8 mV window down to almost nothing. The window must be several times wider
+than that offset, or the preset must land on NT itself, or the held bias must go, which would remove the
+check's reason. The 2.5 us filter adds to every wake-up and should become a resistor into a capacitor so
+that it stops growing at the slow corners. None of this was tried yet.

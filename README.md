@@ -110,11 +110,12 @@ The datasheet, `doc/datasheet.rst`, gives these figures with their sources, and 
 supply rejection, the DC load, the 300-sample sigma, the Verilog-A model's fit, the supply-ramp and
 supply-dip records and the yield estimate on the model, the plots and the macro's estimated area.
 
-Four planted faults, each a patch under tests/faults/ that signoff applies to a copy, show that the
+Five planted faults, each a patch under tests/faults/ that signoff applies to a copy, show that the
 checks catch a designer's slip: the Miller capacitor a hundredth of its size fails `wake`, MO drawn at the
 length of an MA unit (schematic and drawing alike, so LVS still matches) drives VREF to about 1.04 V and
 fails `vref`, the ready block's window edges exchanged (REPLO on the high comparator, REPHI on the low
-one) keeps READY low and fails `ready_wake_10p`, and Q1 wired into the Q0 group in the drawing fails LVS
+one) keeps READY low and fails `ready_wake_10p`, the window resistor drawn at twice its length moves both
+edges out to about 1% and fails `window_high`, and Q1 wired into the Q0 group in the drawing fails LVS
 of the core.
 
 Rows still missed, and parts not built yet, are listed in `signoff/pending`, which CI prints. The

@@ -656,19 +656,25 @@ about 0.1% of hysteresis at typ. READY also needs the core current past the hand
 2.5 us at typ, and falls at once when any of them drops. READY is low in power-down, since its last gate
 takes the power-down signal.
 
-The window edges, measured by pushing VREF up and pulling it down with a slow DC current after a settled
-wake-up and a 60 us hold, read {{WIN_NOMINAL}} at the five corners, and {{WIN_SAMPLES}} over 12 mismatch
-samples each at typ and slow_hot, with no fall of READY during the hold in any sample (run A). The edges'
-spread comes mostly from MO against the replica's copies, 0.142% of VREF from MO alone, so a sigma of the
-edges near 0.15% is what this core allows. The 100-sample run of the edges at slow_hot that should give
-their spread here was not made (``signoff/pending``, key ``window_spread``). With 10 pF on VREF READY
-waits for VREF, and VREF's worst error while READY is high is at most {{WAKE10P}} (run A).
+The window edges are measured by pushing VREF up and pulling it down with a slow DC current after a
+settled wake-up and a 60 us hold. They read 0.65 to 0.72% (upper) and 0.62 to 0.71% (lower) at the five
+corners. Over 12 mismatch samples each at typ and slow_hot the upper edge reads 0.27 to 0.88% and the
+lower edge 0.46 to 0.98%, and READY never fell during the hold. Two lower edges lie above the own limit
+of 0.95% (``signoff/pending``), so in those parts READY stays high with VREF up to 0.98% low, still inside
+1%. These come from ``signoff sim signoff/plumbvref.toml window --samples 12`` on 047c194 (2026-12-26).
+The edges' spread comes mostly from MO against the replica's copies, 0.142% of VREF from MO alone. The
+100-sample run of the edges at slow_hot that should give their spread here was not made
+(``signoff/pending``, key ``window_spread``). With 10 pF on VREF READY waits for VREF, and VREF's worst
+error while READY is high is at most 0.17% (``signoff sim signoff/plumbvref.toml wake``, 2026-12-26,
+before the window loads were widened).
 
-Every power-down lasts at least about 1 us, set by ten rppd units into a 0.89 pF MIM capacitor: {{OFFTIME}}
-at typ, slow, fast, slow_hot and fast_cold after a 20 ns EN low pulse (run A). A short EN low pulse is
-stretched to that time, and the macro then restarts from the same state as after a long power-down, with
-VREF pulled to VSS. After EN pulses of 20 ns, 200 ns and 2 us VREF's worst error while READY is high is
-at most {{ENPULSE}}, and VREF is within 1% with READY high 20 us after EN returns at every corner (run A).
+Every power-down lasts at least about 1 us, set by ten rppd units into a 0.89 pF MIM capacitor. After a
+20 ns EN low pulse the off time reads 0.96, 1.02, 0.94, 1.18 and 0.80 us at typ, slow, fast, slow_hot and
+fast_cold. A short EN low pulse is stretched to that time, and the macro then restarts from the same state
+as after a long power-down, with VREF pulled to VSS. After EN pulses of 20 ns, 200 ns and 2 us VREF's
+worst error while READY is high is at most 0.48%, and VREF is within 1% with READY high 20 us after EN
+returns at every corner. These come from ``signoff sim signoff/plumbvref.toml enpulse`` (2026-12-26, before
+the window loads were widened).
 
 PG follows VDD above the loop's crossover, because the amplifier's tail and second-stage sink are
 mirrored from BIAS, a copy of NT behind a low-pass near 7 kHz, and no longer pull PG with the supply.

@@ -129,11 +129,13 @@ xhead_sink HEADOK NT VSS VSS sg13_lv_nmos w=2u l=4u             ; one NT unit, a
 xhead_park HEADOK ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u       ; thick oxide, as every park on ENB
 
 * SETTLING
-* The amplifier's held bias against NT, both ways. SETTLELOW is high while BIAS is more than about 8 mV
+* The amplifier's held bias against NT, both ways. SETTLELOW is high while BIAS is more than about 24 mV
 * below NT and SETTLEHIGH while it is as far above. BIAS follows NT through a pole near 7 kHz, so a far BIAS
 * means a preset that has not finished or a supply that has just moved, and either way the loop is not at its
-* settled operating point. Each nMOS on NT or BIAS reaches its drain through a thick-oxide switch, because a
-* thin drain at VDD with its gate at VSS leaked about 2 nA at fast 85 C in power-down.
+* settled operating point. A window of 8 mV lay too close to the check's own offset and to the few
+* millivolts that the preset leaves, and held READY back for tens of microseconds in some parts. Each nMOS
+* on NT or BIAS reaches its drain through a thick-oxide switch, because a thin drain at VDD with its gate
+* at VSS leaked about 2 nA at fast 85 C in power-down.
 *
 * Both comparisons mirror the BIAS copy against a sink on NT, so the device on BIAS stays saturated. A sink
 * on BIAS that won against an NT copy sat in triode with its drain following NT's supply ripple, and its
@@ -144,14 +146,14 @@ xsettle_bias_mirror SETTLEBIAS SETTLEBIAS VDD VDD sg13_lv_pmos w=2u l=8u   ; 16 
 xsettle_bias_park SETTLEBIAS ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u       ; holds the mirror off in power-down, as in the amplifier
 
 xsettle_low_copy SETTLELOWB SETTLEBIAS VDD VDD sg13_lv_pmos w=2u l=8u       ; equal to the mirror
-xsettle_low_sink SETTLELOWS NT VSS VSS sg13_lv_nmos w=1u l=20u          ; 80% of the BIAS copy's W/L, about 8 mV at typ
+xsettle_low_sink SETTLELOWS NT VSS VSS sg13_lv_nmos w=1u l=32u          ; half the BIAS copy's W/L, about 24 mV at typ, several times the check's own offset
 xsettle_low_switch SETTLELOWB ENI SETTLELOWS VSS sg13_hv_nmos w=0.5u l=0.5u
 xsettle_low_park SETTLELOWB ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u     ; unsettled in power-down, thick oxide as every park on ENB
 xsettle_low_inv_p SETTLELOW SETTLELOWB VDD VDD sg13_lv_pmos w=0.5u l=0.5u   ; minimum logic
 xsettle_low_inv_n SETTLELOW SETTLELOWB VSS VSS sg13_hv_nmos w=0.5u l=0.5u   ; thick oxide, SETTLELOW sits at VDD in power-down
 
 xsettle_high_copy SETTLEHIGH SETTLEBIAS VDD VDD sg13_lv_pmos w=2u l=8u
-xsettle_high_sink SETTLEHIGHS NT VSS VSS sg13_lv_nmos w=1.25u l=16u     ; 25% wider than the BIAS copy
+xsettle_high_sink SETTLEHIGHS NT VSS VSS sg13_lv_nmos w=2u l=16u        ; twice the BIAS copy's W/L, about 24 mV at typ
 xsettle_high_switch SETTLEHIGH ENI SETTLEHIGHS VSS sg13_hv_nmos w=0.5u l=0.5u
 xsettle_high_park SETTLEHIGH ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 

@@ -652,7 +652,7 @@ bridge at half scale, shows where VREF is heading at the present core current, a
 READY low unless VREF lies within about 0.6% of it on either side. Both window taps are resistor ratios on
 the replica, so the edges do not move with the core current over temperature, and the comparators carry
 about 0.1% of hysteresis at typ. READY also needs the core current past the hand-off, VA - VB within about
-10 mV either way, amplifier headroom, and the amplifier's held bias within about 8 mV of NT, all for about
+10 mV either way, amplifier headroom, and the amplifier's held bias within about 24 mV of NT, all for about
 2.5 us at typ, and falls at once when any of them drops. READY is low in power-down, since its last gate
 takes the power-down signal.
 

@@ -1085,15 +1085,15 @@ saves its 1.2 uA while enabled. Failures on the way:
 Loop settling check
 -------------------
 
-The replica follows PG, so it cannot tell a loop that is still moving, and READY rose at 50.5 us with VREF
-2.2% high when a weak preset left BIAS far below NT at slow. The ready block now compares BIAS with NT both
-ways, about 8 mV at typ, and RAW needs both comparators quiet. Each comparison mirrors a BIAS copy against
-a sink on NT, so the device on BIAS stays saturated (see the supply rejection above). In a scratch deck at slow that held the
-preset off with a test switch, the old design raised READY 58.4 us after the edge with VREF 2.19% off, and
-the new one waited until 85.8 us with at most 0.49% while READY was high. The check draws about 0.25 uA at
-typ. Its branches run near 60 nA, so it answers in microseconds, not the 0.3 us we aimed at. It guards
-the held bias only. A check that sees any motion of the loop, the replica against a low-passed copy of
-itself, was not built.
+The replica follows PG, so it cannot tell a loop that is still moving, and READY rose at 50.5 us with
+VREF 2.2% high when a weak preset left BIAS far below NT at slow. The ready block now compares BIAS with
+NT both ways, about 24 mV at typ since the first full sign-off (below), and RAW needs both comparators
+quiet. Each comparison mirrors a BIAS copy against a sink on NT, so the device on BIAS stays saturated
+(see the supply rejection above). In a scratch deck at slow that held the preset off with a test switch,
+the old design raised READY 58.4 us after the edge with VREF 2.19% off, and the new one, with the 8 mV window of that
+time, waited until 85.8 us with at most 0.49% while READY was high. The check draws about 0.25 uA at typ. Its branches run near
+60 nA, so it answers in microseconds, not the 0.3 us we aimed at. It guards the held bias only. A check
+that sees any motion of the loop, the replica against a low-passed copy of itself, was not built.
 
 An operating point with EN high
 -------------------------------
@@ -1122,7 +1122,16 @@ sample 4 every other flag was good at 24 us, but SETTLELOW stayed high until abo
 again at 37 us as BIAS crept 0.4 mV above NT, and the solver stopped on that edge. The preset leaves BIAS
 at PRESET, which mismatch puts a few millivolts from NT, BIAS then relaxes to NT with a time constant of
 tens of microseconds, and the check's own offset (16 um² devices, about 1.6 mV of sigma over its mirror
-and sinks) can bring its 6 to 8 mV window down to almost nothing. The window must be several times wider
-than that offset, or the preset must land on NT itself, or the held bias must go, which would remove the
-check's reason. The 2.5 us filter adds to every wake-up and should become a resistor into a capacitor so
-that it stops growing at the slow corners. None of this was tried yet.
+and sinks) can bring its 6 to 8 mV window down to almost nothing. The window is now about 24 mV either way
+(NT sinks of half and twice the BIAS copy's W/L), several times that offset and still far inside the
+160 mV that the weak preset of finding 22 left. A preset that lands on NT itself, or a bias without the
+slow hold, would remove the check's reason altogether. The 2.5 us filter adds to every wake-up and should
+become a resistor into a capacitor, so that it stops growing at the slow corners. That was not tried.
+
+With the 24 mV window, slow sample 4 wakes in 16.9 us, but slow sample 21 still takes 23.5 us
+(``signoff sim signoff/plumbvref.toml wake --samples 30`` on 9983615, 2026-12-26). A rerun with the inner
+nodes saved shows the cause. VREF overshoots its final value by 0.69% at 22 us while the loop settles at
+slow, the upper window edge of that sample lies 0.47% above the final value, and HIOK stays low until
+the overshoot has decayed near 29 us. The filter then adds about 3 us. The loop's overshoot and slow tail
+at slow, together with the filter, have to come down before the wake row holds in every sample. This is
+open.

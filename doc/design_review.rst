@@ -289,8 +289,8 @@ e7d1bd0, whose run lost three mismatch rows (design notes, wake-up under mismatc
      - READY trusted that the loop had converged. Released from a weak preset at slow it rose with VREF
        2.2% high; a 2 us dip to 1.05 V at fast left it high with VREF 0.96% low.
      - high
-     - A check of BIAS against NT both ways keeps RAW low while the held bias is away from its settled
-       point, and the wake preset fires whenever BIAS is about 25 mV below NT, whatever the enable edge.
+     - A check of BIAS against NT both ways (about 24 mV) keeps RAW low while the held bias is away from
+       its settled point, and the wake preset fires whenever BIAS is about 25 mV below NT, whatever the enable edge.
        The window comparators are faster (0.5 to 0.8 us for 1 mV). A check on the replica's own motion
        was not built.
      - Own rows ``ready_dip`` (dip bench, worst VREF error while READY is high, at most 1%, five corners):

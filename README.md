@@ -1,11 +1,11 @@
 # plumbvref
 
 plumbvref is a sub-1 V bandgap reference hard macro on IHP SG13G2 for the always-on domain of an image
-sensor. It gives about 0.66 V from a 1.1 to 1.32 V supply, draws 20 uA, and wakes from power-down to 1%
-of its final output with READY high within 16 us at every corner. The core averages a Vbe source and a
-mirrored PTAT voltage through two equal resistors, as in *A bandgap reference for 90nm and beyond*
-(Figures 5 to 8), with the two diode legs run at a current ratio of 32 so that the npn mismatch stays
-small against the output.
+sensor. It gives about 0.66 V from a 1.1 to 1.32 V supply, draws 23.4 uA at typ, and wakes from
+power-down to 1% of its final output with READY high within 9.7 to 19.0 us over the corners. The core
+averages a Vbe source and a mirrored PTAT voltage through two equal resistors, as in *A bandgap reference
+for 90nm and beyond* (Figures 5 to 8), with the two diode legs run at a current ratio of 32 so that the
+npn mismatch stays small against the output.
 
 ```
             VDD ────┬──────────────┬─────────────────┬──────────────┬──────────────┐
@@ -31,12 +31,12 @@ small against the output.
 | READY | output | high only while the loop regulates and VREF is within 1% of its final value, low in power-down |
 
 READY compares VREF with an unloaded replica of the output leg, two PG copies into R1 and the bridge at
-half scale, and is high while VREF lies within about 0.6% of it on either side, with about 0.1% of
-hysteresis at typ (0.03 to 0.12% over the corners). Beside that window it needs the core current past the start-up's hand-off, VA - VB within
-about 10 mV either way, amplifier headroom, and the amplifier's held bias within about 8 mV of NT, all for
-about 2.5 us. Any of them dropping takes READY low at once, so it falls when the supply sinks below the
-regulating level, a load slows VREF or the loop is still moving. Every power-down lasts at least about
-1 us, set by a resistor into a capacitor.
+half scale, and is high while VREF lies within about 0.6 to 0.7% of it on either side, with about 0.1% of
+hysteresis at typ (0.03 to 0.12% over the corners). Beside that window it needs the core current past the
+start-up's hand-off, VA - VB within about 10 mV either way, amplifier headroom, and the amplifier's held
+bias within about 24 mV of NT, all for about 2.5 us. Any of them dropping takes READY low at once, so it
+falls when the supply sinks below the regulating level, a load slows VREF or the loop is still moving.
+Every power-down lasts at least about 1 us, set by a resistor into a capacitor.
 
 ## Results
 

@@ -1135,3 +1135,8 @@ slow, the upper window edge of that sample lies 0.47% above the final value, and
 the overshoot has decayed near 29 us. The filter then adds about 3 us. The loop's overshoot and slow tail
 at slow, together with the filter, have to come down before the wake row holds in every sample. This is
 open.
+
+Two more failures of the same runs are open. Sample 21 of the dc bench at typ settles to 0.652 V in its
+transient, but the handed-back operating point then fails with NaN, so the sigma row gets no vref from it.
+At fast, READY had not come back 15 us after the window bench's upward push, so the lower edge there reads
+its failing value and the own row ``window_low`` misses at fast. The causes were not looked into.

@@ -12,7 +12,7 @@
 * 0.52 of the window resistor over R1, whatever the core current does over temperature.
 xrep_copy1 REPHI PG VDD VDD sg13_lv_pmos w=4u l=12u           ; equal to MO, since a longer copy of its W/L put the replica 1.1% low
 xrep_copy2 REPHI PG VDD VDD sg13_lv_pmos w=4u l=12u
-xrep_window REPHI REPLO VSS rppd w=0.5u l=14.8u b=0           ; 7.7 kOhm, READY falls near 0.6% either side
+xrep_window REPHI REPLO VSS rppd w=0.5u l=14.8u b=0           ; 7.7 kOhm, READY falls 0.6 to 0.7% either side
 xrep_r1_1 REPLO REP1_1 VSS rppd w=0.5u l=96.86u b=0            ; R1 in 13 units. 96.86 um holds half a core unit, contacts included
 xrep_r1_2 REP1_1 REP1_2 VSS rppd w=0.5u l=96.86u b=0
 xrep_r1_3 REP1_2 REP1_3 VSS rppd w=0.5u l=96.86u b=0

@@ -67,7 +67,7 @@ xshot_cap SHOT VSS cap_cmim w=7u l=7u                     ; about 75 fF, sets ho
 xshot_inv_p SHOTB SHOT VDD VDD sg13_lv_pmos w=0.3u l=4u      ; weak, so SHOTB rises only once SHOT is well down
 xshot_inv_n SHOTB SHOT VSS VSS sg13_hv_nmos w=0.5u l=0.5u    ; thick oxide, a thin one leaked 8 nA at fast 85 C in power-down
 xshot_on_p SHOTON SHOTB VDD VDD sg13_lv_pmos w=0.5u l=0.5u   ; small, the bypass gates are its only load
-xshot_on_n SHOTON SHOTB VSS VSS sg13_hv_nmos w=0.5u l=0.5u    ; the bypass takes its gate from SHOTB, so it is never on while BYPASS follows NT
+xshot_on_n SHOTON SHOTB VSS VSS sg13_hv_nmos w=0.5u l=0.5u    ; the bypass takes its gate here, the complement of SHOTB, so it is never on while BYPASS follows NT
 xshot_off_p SHOTOFF SHOTON VDD VDD sg13_lv_pmos w=0.5u l=0.5u  ; as the stage before
 xshot_off_n SHOTOFF SHOTON VSS VSS sg13_hv_nmos w=0.5u l=0.5u  ; one stage after the bypass gate, so the leg stops only once the bypass is open
 xpreset_switch1 PRESETTOP SHOTOFF VDD VDD sg13_lv_pmos w=0.5u l=2u   ; one threshold-leg switch a diode unit

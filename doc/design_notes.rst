@@ -1136,7 +1136,56 @@ the overshoot has decayed near 29 us. The filter then adds about 3 us. The loop'
 at slow, together with the filter, have to come down before the wake row holds in every sample. This is
 open.
 
-Two more failures of the same runs are open. Sample 21 of the dc bench at typ settles to 0.652 V in its
-transient, but the handed-back operating point then fails with NaN, so the sigma row gets no vref from it.
-At fast, READY had not come back 15 us after the window bench's upward push, so the lower edge there reads
-its failing value and the own row ``window_low`` misses at fast. The causes were not looked into.
+Two more failures of the same runs had one cause. Sample 21 of the dc bench at typ settled to 0.652 V in
+its transient, but the handed-back operating point failed with NaN, so the sigma row got no vref from it.
+At fast, the window bench stopped with 'timestep too small' during the pull, so both edges there read
+their failing values. In both, a window comparator sat at its edge and cycled, which the next section
+explains and removes.
+
+Window hysteresis from the replica's taps
+-----------------------------------------
+
+The window comparators used to get their hysteresis from about 2 nA switched into the pair's own nodes,
+into the diode node through a switch gated by HIBAD and into the output node through a switch gated by
+HIOK, the analog output of the second stage. Both switches shared one source node. In dc sample 21 at
+typ, VREF settled about 0.45% under REPHI, where that part's upper comparator balanced. HIOK came to
+rest near 0.71 V, which left the switch on the output node off, and the 2 nA then had to recharge the
+shared source by 0.3 V before either side took it. The comparator cycled with HIBAD swinging between 0.22
+and 1.12 V for the whole 100 us, and the operating point handed back from that transient failed with
+NaN. That is why the sigma row lost the sample.
+
+Gating the output switch from a logic level instead (a second inverter) removed the dead band but made
+things worse. The switch's gate overlap, about 7 fF at 4 um length, kicked the output node by more than
+0.1 V against each new decision, and the dc sample then ran for minutes without reaching 30 us. Moving
+all the switched current to the diode node did not help, because the mirror copies the kick to the
+output.
+
+The hysteresis now comes from the replica. The window resistor has two end pieces of about 0.55 kΩ, so
+REPHIRET and REPLORET lie about 0.1% of VREF inside REPHI and REPLO. Each comparator's reference gate
+(HIGHREF, LOWREF) is connected to its edge tap while VREF is inside the window and to its return tap
+once VREF has left, through transmission gates driven by complementary logic levels. With 0.5 by 0.5 um
+gates their channel charge moved HIGHREF by more than the 0.5 mV between the taps, and the comparator
+toggled five times in 60 ns at each edge of the window bench at typ, which stopped typ sample 4 with
+'timestep too small' at the upper edge. Gates of the minimum 0.15 by 0.13 um switch once. The 19 nA
+bias leg and the switches of the old scheme are gone. The taps give about 0.08% of static hysteresis.
+At the window bench's slew of about 0.07% per microsecond the comparator's own delay adds about as much
+again each way, so the upper comparator trips at +0.56% and returns at +0.27% at typ. Sample 21 now settles with
+HIOK at 1.17 V and READY high from 20 us, and its operating point hands back 9 uV from the transient
+(scratch copy of ``dc`` at typ, seed 21, 2026-12-26).
+
+The window bench now runs at fast, where it stopped with 'timestep too small' at node EN during the
+pull, and READY comes back after both the push and the pull at all five corners. The nominal edges read
+0.57 and 0.53% at typ, 0.61 and 0.53% at slow, 0.52 and 0.50% at fast, 0.61 and 0.56% at slow_hot and
+0.51 and 0.47% at fast_cold (``signoff sim signoff/plumbvref.toml window --samples 0``, uncommitted tree
+of 2026-12-26). They lie about 0.1% closer to VREF than with the current hysteresis, which had moved each
+trip point out by its own 0.35 mV.
+
+Numerical stops on a slow ramp
+------------------------------
+
+The 1 ms supply ramp at slow stopped with 'timestep too small' in Q1 at 888.5 us in the full sign-off of
+af3f086, and at 960 us after the change above, both times while a window comparator was switching on the
+rising supply. A shunt of 10 TΩ from every node to ground (``rshunt=1e13``) and a tighter truncation
+check (``trtol=1``) each let the run finish, with figures that agree to 1e-6. We took the shunt, which
+leaves the step control as it was. It adds at most tens of picoamperes to any current. The same shunt also carried the window
+bench at fast past its stop in the old design.

@@ -9,10 +9,13 @@
 *
 * Copies and bridge both feed REPHI, and the window resistor sits between REPHI and the top of the R1
 * copy. REPHI and REPLO then lie above and below the replica's VREF by resistor ratios alone, 0.48 and
-* 0.52 of the window resistor over R1, whatever the core current does over temperature.
+* 0.52 of the window resistor over R1, whatever the core current does over temperature. Its end pieces
+* give the two return taps, REPHIRET and REPLORET, about 0.1% of VREF inside the edges.
 xrep_copy1 REPHI PG VDD VDD sg13_lv_pmos w=4u l=12u           ; equal to MO, since a longer copy of its W/L put the replica 1.1% low
 xrep_copy2 REPHI PG VDD VDD sg13_lv_pmos w=4u l=12u
-xrep_window REPHI REPLO VSS rppd w=0.5u l=14.8u b=0           ; 7.7 kOhm, READY falls 0.6 to 0.7% either side
+xrep_window_high REPHI REPHIRET VSS rppd w=0.5u l=0.8u b=0   ; 0.55 kOhm, about 0.1% of hysteresis
+xrep_window REPHIRET REPLORET VSS rppd w=0.5u l=13.75u b=0  ; 8.2 kOhm in all, READY falls about 0.6% either side
+xrep_window_low REPLORET REPLO VSS rppd w=0.5u l=0.8u b=0
 xrep_r1_1 REPLO REP1_1 VSS rppd w=0.5u l=96.86u b=0            ; R1 in 13 units. 96.86 um holds half a core unit, contacts included
 xrep_r1_2 REP1_1 REP1_2 VSS rppd w=0.5u l=96.86u b=0
 xrep_r1_3 REP1_2 REP1_3 VSS rppd w=0.5u l=96.86u b=0
@@ -46,7 +49,7 @@ xrep_bridge12 REPB_11 REPHI VSS rppd w=0.5u l=96.86u b=0
 * 0.1 V above the tails at slow_hot, and the pairs' gate charge carried the supply into VREF, which cost
 * about 10 dB of supply rejection near 1 MHz.
 xhigh_vref HIGHA VREF HIGHTAIL VSS sg13_lv_nmos w=8u l=16u       ; 128 um2, 0.34 mV of Vth sigma
-xhigh_ref HIGHO REPHI HIGHTAIL VSS sg13_lv_nmos w=8u l=16u       ; equal to its partner
+xhigh_ref HIGHO HIGHREF HIGHTAIL VSS sg13_lv_nmos w=8u l=16u     ; equal to its partner
 xhigh_tail HIGHTAIL NT TAILSRC VSS sg13_lv_nmos w=3u l=4u        ; 1.5 NT units, about 0.5 uA for speed
 xhigh_load_a HIGHA HIGHA VDD VDD sg13_lv_pmos w=2u l=4u          ; small gates for a fast mirror pole, W/L of 1/2 for the pair's drain headroom
 xhigh_load_b HIGHO HIGHA VDD VDD sg13_lv_pmos w=2u l=4u
@@ -57,16 +60,22 @@ xhigh_out_sink HIOK NT VSS VSS sg13_lv_nmos w=0.9u l=4u          ; about a quart
 xhigh_out_park HIOK ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u       ; thick oxide, as every park on ENB
 xhigh_inv_p HIBAD HIOK VDD VDD sg13_lv_pmos w=0.5u l=0.5u        ; minimum logic
 xhigh_inv_n HIBAD HIOK VSS VSS sg13_hv_nmos w=0.5u l=0.5u        ; thick oxide, off in power-down
+xhigh_buf_p HIOKBUF HIBAD VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xhigh_buf_n HIOKBUF HIBAD VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 
 * HYSTERESIS
-* About 2 nA goes into whichever side of the pair holds the present decision, so the comparator switches
-* about 0.35 mV past balance either way. Only nodes inside the comparator move.
-xhigh_hys HIGHHYS HYSBIAS VDD VDD sg13_lv_pmos w=0.5u l=7u       ; a ninth of the bias leg
-xhigh_hold_diode HIGHA HIBAD HIGHHYS VDD sg13_lv_pmos w=0.5u l=4u   ; long, a 0.5 um switch flipped the pair fast enough to stop a core npn's timestep at fast
-xhigh_hold_out HIGHO HIOK HIGHHYS VDD sg13_lv_pmos w=0.5u l=4u
+* Each comparator's reference gate moves to the return tap once VREF has left the window, through
+* transmission gates driven from logic levels. A current of about 2 nA switched into the pair's own
+* nodes did the same job, but its switches kicked the output node through their gate overlap harder than
+* the current held it, and with the output switch gated from the analog output the comparator cycled
+* for as long as VREF sat at its edge.
+xhigh_trip_n REPHI HIOKBUF HIGHREF VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum size, 0.5 by 0.5 um gates kicked HIGHREF past the hysteresis and the comparator chattered
+xhigh_trip_p REPHI HIBAD HIGHREF VDD sg13_lv_pmos w=0.15u l=0.13u
+xhigh_return_n REPHIRET HIBAD HIGHREF VSS sg13_lv_nmos w=0.15u l=0.13u
+xhigh_return_p REPHIRET HIOKBUF HIGHREF VDD sg13_lv_pmos w=0.15u l=0.13u
 
 xlow_vref LOWA VREF LOWTAIL VSS sg13_lv_nmos w=8u l=16u          ; as the high comparator, device for device
-xlow_ref LOWO REPLO LOWTAIL VSS sg13_lv_nmos w=8u l=16u
+xlow_ref LOWO LOWREF LOWTAIL VSS sg13_lv_nmos w=8u l=16u
 xlow_tail LOWTAIL NT TAILSRC VSS sg13_lv_nmos w=3u l=4u
 xlow_load_a LOWA LOWA VDD VDD sg13_lv_pmos w=2u l=4u
 xlow_load_b LOWO LOWA VDD VDD sg13_lv_pmos w=2u l=4u
@@ -77,13 +86,14 @@ xlow_out_sink LOBAD NT VSS VSS sg13_lv_nmos w=0.9u l=4u
 xlow_out_park LOBAD ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 xlow_inv_p LOOK LOBAD VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 xlow_inv_n LOOK LOBAD VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-xlow_hys LOWHYS HYSBIAS VDD VDD sg13_lv_pmos w=0.5u l=7u
-xlow_hold_diode LOWA LOOK LOWHYS VDD sg13_lv_pmos w=0.5u l=4u
-xlow_hold_out LOWO LOBAD LOWHYS VDD sg13_lv_pmos w=0.5u l=4u
+xlow_buf_p LOBADBUF LOOK VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+xlow_buf_n LOBADBUF LOOK VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+xlow_trip_n REPLO LOOK LOWREF VSS sg13_lv_nmos w=0.15u l=0.13u
+xlow_trip_p REPLO LOBADBUF LOWREF VDD sg13_lv_pmos w=0.15u l=0.13u
+xlow_return_n REPLORET LOBADBUF LOWREF VSS sg13_lv_nmos w=0.15u l=0.13u
+xlow_return_p REPLORET LOOK LOWREF VDD sg13_lv_pmos w=0.15u l=0.13u
 
-xhys_sink HYSBIAS NT VSS VSS sg13_lv_nmos w=0.5u l=40u          ; about 19 nA, long rather than narrow because a 0.15 um width ran 2.6 times its W/L
-xhys_diode HYSBIAS HYSBIAS VDD VDD sg13_lv_pmos w=2u l=2u        ; W/L nine times each source
-xwindow_gate VREFBAD HIOK LOOK WIN2 VDD VSS sg13g2_nand3_1
+xwindow_gate VREFBAD HIOKBUF LOOK WIN2 VDD VSS sg13g2_nand3_1
 
 * The three tails above return through one thick-oxide switch. With NT at VSS each pair still leaked
 * about 1.9 nA at fast 85 C from its parked output, and the switch stacks a second off device under them.

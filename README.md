@@ -31,8 +31,9 @@ npn mismatch stays small against the output.
 | READY | output | high only while the loop regulates and VREF is within 1% of its final value, low in power-down |
 
 READY compares VREF with an unloaded replica of the output leg, two PG copies into R1 and the bridge at
-half scale, and is high while VREF lies within about 0.6 to 0.7% of it on either side, with about 0.1% of
-hysteresis at typ (0.03 to 0.12% over the corners). Beside that window it needs the core current past the
+half scale, and is high while VREF lies within about 0.5 to 0.6% of it on either side. Once VREF has left
+the window, each comparator takes a return tap about 0.08% further in, which gives the flag its
+hysteresis. Beside that window it needs the core current past the
 start-up's hand-off, VA - VB within about 10 mV either way, amplifier headroom, and the amplifier's held
 bias within about 24 mV of NT, all for about 2.5 us. Any of them dropping takes READY low at once, so it
 falls when the supply sinks below the regulating level, a load slows VREF or the loop is still moving.

@@ -180,16 +180,17 @@ xraw_n3 RAW SETTLEHIGH VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 xraw_inv RAWB RAW VDD VSS sg13g2_inv_1
 
 * FILTER
-* A quarter-unit NT mirror charges the MIM capacitor while RAW is high, and READY follows about 2.5 us
-* later. The capacitor is emptied whenever RAW falls or EN is low, so READY needs VREF inside the window
-* for that long, which covers a window edge that mismatch has brought close to a settling VREF. READY
-* falls with RAW at once. The charging current has a pMOS mirror of its own, because any device with its
-* gate on PG and its drain switched by RAW kicks PG through its channel.
-xfilter_sink FILTERBIAS NT VSS VSS sg13_lv_nmos w=0.5u l=4u     ; quarter NT unit, about 90 nA
-xfilter_diode FILTERBIAS FILTERBIAS VDD VDD sg13_lv_pmos w=1u l=4u  ; equal to the source below
-xcharge_source CHARGE FILTERBIAS VDD VDD sg13_lv_pmos w=1u l=4u
-xcharge_switch DELAY RAWB CHARGE VDD sg13_lv_pmos w=0.5u l=0.5u     ; minimum switch
-xdelay_cap DELAY VSS cap_cmim w=14u l=14u                        ; 0.29 pF
+* RAW charges the MIM capacitor through rppd, and READY follows about 1 us later. The capacitor is emptied
+* whenever RAW falls or EN is low, so READY needs VREF inside the window for that long, and a comparator
+* that chatters at a window edge cannot raise it. READY falls with RAW at once. Resistor and capacitor set
+* the delay, about 0.75 to 1.2 us over the corners, where an NT current took 4.8 us at slow.
+xcharge_switch CHARGE RAWB VDD VDD sg13_lv_pmos w=0.5u l=0.5u     ; minimum switch, a few kOhm beside the resistor
+xcharge1 CHARGE CHARGE1 VSS rppd w=0.5u l=194u b=0                 ; five core units, 500 kOhm
+xcharge2 CHARGE1 CHARGE2 VSS rppd w=0.5u l=194u b=0
+xcharge3 CHARGE2 CHARGE3 VSS rppd w=0.5u l=194u b=0
+xcharge4 CHARGE3 CHARGE4 VSS rppd w=0.5u l=194u b=0
+xcharge5 CHARGE4 DELAY VSS rppd w=0.5u l=194u b=0
+xdelay_cap DELAY VSS cap_cmim w=36u l=36u                        ; about 2 pF, five units and this area give the least area for the RC
 xdelay_reset DELAY RAWB VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xdelay_park DELAY ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u      ; discharges in power-down, thick oxide
 xdelayb_p DELAYB DELAY VDD VDD sg13_lv_pmos w=0.5u l=2u       ; small gate: on in power-down, 2 by 2 um drew 7 nA at fast 85 C

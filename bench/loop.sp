@@ -7,8 +7,8 @@ plumbvref loop gain at the amplifier output, Tian double injection
 .subckt plumbvref_opened VDD VSS EN VREF READY PG PGAMP
 xpd VDD VSS EN ENI ENB PG VA VB VREF plumbvref_pd
 xcore VDD VSS PG VA VB VREF plumbvref_core
-xamp VDD VSS VB VA PGAMP NT BIAS ENI ENB plumbvref_amp
-xstartup VDD VSS PG NT KICK HEADOK ENI ENB plumbvref_startup
+xamp VDD VSS VB VA PGAMP NT BIAS FADE ENI ENB plumbvref_amp
+xstartup VDD VSS PG VA VB NT KICK FADE HEADOK ENI ENB plumbvref_startup
 xready VDD VSS PG VA VB VREF NT BIAS KICK HEADOK ENI ENB READY plumbvref_ready
 xcwpg PG VSS cparasitic c=20f
 xcwva VA VSS cparasitic c=12f

@@ -7,8 +7,8 @@ plumbvref loop gain at the amplifier output, Tian double injection
 .subckt plumbvref_opened VDD VSS EN VREF READY PG PGAMP
 xpd VDD VSS EN ENI ENB PG VA VB VREF plumbvref_pd
 xcore VDD VSS PG VA VB VREF plumbvref_core
-xamp VDD VSS VB VA PGAMP NT BIAS FADE ENI ENB plumbvref_amp
-xstartup VDD VSS PG VA VB NT KICK FADE HEADOK ENI ENB plumbvref_startup
+xamp VDD VSS VB VA PGAMP NT BIAS ENI ENB plumbvref_amp
+xstartup VDD VSS PG NT KICK HEADOK ENI ENB plumbvref_startup
 xready VDD VSS PG VA VB VREF NT BIAS KICK HEADOK ENI ENB READY plumbvref_ready
 xcwpg PG VSS cparasitic c=20f
 xcwva VA VSS cparasitic c=12f
@@ -129,7 +129,9 @@ else
   set gain = -999
   optran 1 1 1 0 1u 0
   save v(vref1) v(vref2)
-  tran 10n 50u uic
+  * 80 us: at 50 us the held bias still moved VREF by up to 91 uV (fast, 10 pF), close to what the
+  * handback accepts.
+  tran 10n 80u uic
   if $sim_status = 0
     let last = length(time) - 1
     let vrefend1 = v(vref1)[last]

@@ -1199,44 +1199,35 @@ Wake-up time after the READY changes
 ------------------------------------
 
 After the READY and preset changes the nominal wake-up took 17.1 us at slow and 19.0 us at slow_hot,
-against 12.7 and 15.4 us at 2fa4c18. Scratch reruns of the slow deck with the inner nodes saved found
-three causes. The runs below are ``signoff sim signoff/plumbvref.toml wake --samples 0`` and scratch
-copies of its decks, on the uncommitted tree of the ``wake`` branch, 2026-12-26.
+against 12.7 and 15.4 us at 2fa4c18, and slow sample 21 took 23.5 us. Scratch reruns of the slow deck
+with the inner nodes saved found three causes.
 
 The filter charged its 0.29 pF from a quarter NT unit. At slow NT's current is low and the thick-oxide
 DELAYB inverter switches near 0.68 V, so READY came 4.8 us after RAW, against 2.5 us at typ. The filter is
-now five rppd units (500 kOhm) from VDD into about 2 pF of MIM. A scratch deck of the filter alone put the
-delay between 0.76 us (fast_cold) and 1.2 us (slow), and in the slow wake deck READY now follows RAW by
-1.2 us. The filter draws no current once charged.
+now five rppd units (500 kΩ) from VDD into about 2 pF of MIM. A scratch deck of the filter alone put the
+delay between 0.76 us (fast_cold) and 1.2 us (slow). It draws no current once charged.
 
-The start was later because NT carries about three times the gate area it had (191 against 66 um², from
-the window comparators, the settling check and the wake detector). NT's initial slope gives about 1.1 pF
-against 0.67 pF, so NT was at 0.106 V 0.5 us after the edge instead of 0.179 V. The enable latch is not the
-cause: ENB falls within 22 ns of EN (13 ns at 2fa4c18). Tying NT to PRESET while the preset runs, whose
-leg carries four NT units, brought NT to 0.144 V at the same point, but PG fell only about 40 ns earlier,
-because BIAS then shares the leg. It was not kept.
+WTAIL, the tail of the VA - VB window, floated in power-down, and the operating point left it near 1.0 V
+in some runs and near 0.06 V in others, for the same netlist and corner. HEADOK, and with it the
+hand-off, waits for WTAIL, and from 1.0 V the window's 60 nA tail needed about 0.8 us to bring it down,
+so the hand-off at slow came at 12.4 us or at 11.5 us. Both window tails are now parked at VSS in
+power-down.
 
-The larger part was the hand-off. While the injector runs, the amplifier's second stage carries the
-injector's current as well, and X lies that much low. When KICK fell, PG jumped up by 25 to 50 mV, and the
-60 nA tail slewed it back at about 20 mV/us. VB, which leg B charges with about 0.3 uA into about 1 pF,
-lagged VA by 0.4 V, so the amplifier drove PG 8 mV past its final value, and VREF overshot by 0.68% with a
-tail of several microseconds. We now fade the injector out over about 1.5 us (FADE falls from an NT-biased
-drain after KICK), tie VB to VA while KICK is high, and add a second tail of two units to the pair while
-FADE is high. VREF then overshoots by 0.24% at slow. Nominal wake-up is 12.2, 12.5, 11.4, 15.5 and 9.8 us at typ, slow,
-fast, slow_hot and fast_cold, and all 30 slow samples start, the slowest at 16.0 us and sample 21 at 12.8 us
-(``--samples 30``). These runs still had the NT tie above. Tried and dropped on the way: the VB tie alone (14.5 us
-at slow, PG still jumped), X tied to D1 or to a quarter copy of the second stage during the kick (X still
-sat 25 to 45 mV from its settled value), and a tail of three units without the fade (PG 16 mV past its
-final value, VREF 1.3% high, and two hand-offs at slow_hot).
+The start also comes later than at 2fa4c18 because NT carries about three times the gate area it had
+(191 against 66 um², from the window comparators, the settling check and the wake detector), so NT was
+at 0.106 V 0.5 us after the edge instead of 0.179 V. The enable latch is not the cause: ENB falls within
+22 ns of EN (13 ns at 2fa4c18).
 
-A fourth effect is open. HEADOK, and with it the hand-off, waits for WTAIL, the tail of the VA - VB window.
-WTAIL floats in power-down, and the operating point leaves it near 1.0 V in some runs and near 0.06 V in
-others, for the same netlist and corner. From 1.0 V the window's 60 nA tail needs about 0.8 us to bring it
-down, so the hand-off at slow comes at 12.4 us or at 11.5 us. A park on WTAIL in power-down would remove the
-spread. The window is being reworked separately, so it was left alone here.
+With the filter, the parked tails and the window's new hysteresis (above), the wake-up takes 13.5 us at
+slow, and slow sample 21 takes 13.6 us with VREF 0.51% from its final value as READY rises (``signoff sim
+signoff/plumbvref.toml wake --corner slow`` and a scratch copy of its deck with seed 21, 2026-12-26).
 
-The loop bench does not yet take the new hand-off. Its operating point pass lands 0.11 to 0.15 mV from
-where the 50 us transient ended, against the 100 uV that it accepts, so ``pm`` and ``pm_10p`` read -999 at
-slow_hot and fast (``signoff sim signoff/plumbvref.toml loop --corner slow_hot,fast``). At the commit
-before these changes the same bench gave 73.1 degrees at slow_hot. Whether the transient has not settled
-or the two solutions differ was not looked into. This is open.
+We also tried to shorten the loop's recovery after the hand-off, and kept none of it. While the injector
+runs, the amplifier's second stage carries its current as well, so when KICK falls PG jumps up by 25 to
+50 mV, the 60 nA tail slews it back at about 20 mV/us, and VREF overshoots by about 0.7% at slow. Fading
+the injector out over about 1.5 us, tying VB to VA while KICK is high and adding two tail units while the
+injector fades brought the overshoot to 0.24% and the slow wake-up to 12.6 us. But with EN tied high on
+supply ramps of 100 us and 1 ms at slow and slow_hot, KICK stayed high, the tie held VA and VB together,
+and VREF ended near 0 V. The extra tail mirrored from BIAS also left the held bias about 2 mV low when it
+was cut, which moved the loop bench's handed-back operating point by up to 0.2 mV. The fade alone gained
+0.2 us in slow sample 21. The overshoot stays, and the window now has room for it.

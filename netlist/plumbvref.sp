@@ -4,8 +4,8 @@
 * BLOCKS
 xpd VDD VSS EN ENI ENB PG VA VB VREF plumbvref_pd
 xcore VDD VSS PG VA VB VREF plumbvref_core
-xamp VDD VSS VB VA PG NT BIAS FADE ENI ENB plumbvref_amp
-xstartup VDD VSS PG VA VB NT KICK FADE HEADOK ENI ENB plumbvref_startup
+xamp VDD VSS VB VA PG NT BIAS ENI ENB plumbvref_amp
+xstartup VDD VSS PG NT KICK HEADOK ENI ENB plumbvref_startup
 xready VDD VSS PG VA VB VREF NT BIAS KICK HEADOK ENI ENB READY plumbvref_ready
 
 * WIRE LOADS

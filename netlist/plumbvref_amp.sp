@@ -1,5 +1,5 @@
 * plumbvref error amplifier
-.subckt plumbvref_amp VDD VSS INP INN PG NT BIAS FADE ENI ENB
+.subckt plumbvref_amp VDD VSS INP INN PG NT BIAS ENI ENB
 
 * TAIL
 * The tail and the second-stage sink are both mirrored from BIAS, a held copy of NT, so the ratio of the two
@@ -90,12 +90,6 @@ xpreset_park PRESET ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u      ; defines the le
 xbypass_leg PRESET SHOTON BYPASS VSS sg13_lv_nmos w=1u l=0.5u   ; thin oxide, a thick one left BIAS 11 mV short of PRESET at slow
 xbypass_bias BYPASS SHOTON BIAS VSS sg13_lv_nmos w=1u l=0.5u   ; charges BIAS in well under a microsecond
 xbypass_follow BYPASS SHOTB NT VSS sg13_lv_nmos w=0.5u l=0.5u  ; idle, BYPASS sits at NT, so the device on BIAS sees no voltage and leaks nothing
-
-* SLEW BOOST
-* A second tail of two units shares the pair while FADE is high, from the enable edge until the injector
-* has faded out, so the pair moves X by the injector's share of the second-stage current within the fade.
-xboost_tail TAIL FADE BOOSTTAIL VSS sg13_lv_nmos w=1u l=0.5u        ; fades with FADE
-xboost_source BOOSTTAIL BIAS VSS VSS sg13_lv_nmos w=2u l=8u         ; two tails
 
 * COMPENSATION
 xrz1 X ZC1 VSS rppd w=0.5u l=194u b=0                   ; two units, 200 kOhm, above 1/gm of the second stage

@@ -1,5 +1,5 @@
 * plumbvref start-up
-.subckt plumbvref_startup VDD VSS PG VA VB NT KICK FADE HEADOK ENI ENB
+.subckt plumbvref_startup VDD VSS PG NT KICK HEADOK ENI ENB
 
 * THRESHOLD LEG
 * NT comes from VDD and rppd alone, so it never follows PG. It biases the amplifier, the injector and
@@ -91,22 +91,7 @@ xkick_hold KICK HEADOK HOLDTOP VDD sg13_lv_pmos w=4u l=0.5u          ; W/L 16 ti
 * INJECTOR
 * Pulling PG down raises every mirror leg at once. The current is limited and set from NT, so
 * it is zero in power-down and cannot fight the amplifier hard once it is handed off.
-xinject_switch PG FADE INJECT1 VSS sg13_lv_nmos w=1u l=0.5u     ; on while the copy is below the threshold
+xinject_switch PG KICK INJECT1 VSS sg13_lv_nmos w=1u l=0.5u     ; on while the copy is below the threshold
 xinject_enable INJECT1 ENI INJECT2 VSS sg13_lv_nmos w=1u l=0.5u ; second cut, keeps PG leakage low in power-down
 xinject_source INJECT2 NT VSS VSS sg13_lv_nmos w=4u l=1u         ; W/L eight times the diode, about 2.5 uA
-
-* HAND-OFF
-* FADE follows KICK up at once and falls at about 0.25 V/us after it, so the injector lets go of PG over
-* about 1.5 us while the boosted amplifier takes over. Stopped at once, the injector left its current in
-* the second stage, and PG jumped up by 25 to 50 mV. While KICK is high, VB is also tied to VA, which leg A
-* charges 32 times faster. Left alone, VB lagged VA by 0.4 V at the hand-off and the amplifier drove PG
-* past its final value. VA and VB are equal once settled, so the open gate leaks nothing.
-xfade_set FADE KICKB VDD VDD sg13_lv_pmos w=0.5u l=0.5u        ; lifts FADE within tens of nanoseconds
-xfade_drain FADE NT VSS VSS sg13_lv_nmos w=0.5u l=16u          ; about 20 nA
-xfade_cap FADE VSS cap_cmim w=7u l=7u                           ; about 75 fF
-xfade_park FADE ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u         ; thick oxide, as every park on ENB
-xtie_n VA KICK VB VSS sg13_lv_nmos w=0.5u l=0.5u              ; carries VB up to about 0.5 V
-xtie_p VA KICKB VB VDD sg13_lv_pmos w=2u l=0.5u               ; the rest of the way, tens of kOhm at 0.7 V
-xkickb_p KICKB KICK VDD VDD sg13_lv_pmos w=0.5u l=0.5u         ; minimum logic
-xkickb_n KICKB KICK VSS VSS sg13_hv_nmos w=0.5u l=0.5u         ; thick oxide, KICKB sits at VDD in power-down
 .ends plumbvref_startup

@@ -86,7 +86,8 @@ Pins
    * - READY
      - output
      - CMOS level. High only while the loop regulates, its held bias has settled and VREF lies within
-       about 0.6 to 0.7% of the replica's value, so within 1% of its final value. Low in power-down.
+       about 0.6% of the replica's value, so within 1% of its final value in all but a few parts in a
+       hundred (see Wake-up and READY). Low in power-down.
 
 Operating conditions
 --------------------
@@ -728,7 +729,9 @@ should not depend on one:
   temperatures of slow and slow_hot (design notes, power-down operating point).
 * Where EN must be high from the start, hand back an operating point from a settled transient as
   ``.nodeset``, as the dc and loop benches do.
-* Use the options the benches use, ``reltol=1e-4`` and ``method=gear``, and one thread a run.
+* Use the options the benches use, ``reltol=1e-4 method=gear rshunt=1e13 trtol=3``, and one thread a
+  run. Without the shunt and the tighter truncation check, runs stopped with 'timestep too small' in a
+  core npn while a window comparator switched (design notes, numerical stops on a slow ramp).
 * Where the macro only needs to give VREF and READY to other blocks, use the Verilog-A model below,
   compiled with OpenVAF. It has one operating point at every corner and runs far faster.
 

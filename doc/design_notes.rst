@@ -1186,9 +1186,13 @@ Numerical stops on a slow ramp
 The 1 ms supply ramp at slow stopped with 'timestep too small' in Q1 at 888.5 us in the full sign-off of
 af3f086, and at 960 us after the change above, both times while a window comparator was switching on the
 rising supply. A shunt of 10 TΩ from every node to ground (``rshunt=1e13``) and a tighter truncation
-check (``trtol=1``) each let the run finish, with figures that agree to 1e-6. We took the shunt, which
-leaves the step control as it was. It adds at most tens of picoamperes to any current. The same shunt also carried the window
-bench at fast past its stop in the old design.
+check (``trtol=1``) each let the run finish, with figures that agree to 1e-6. The shunt adds at most tens
+of picoamperes to any current, and it also carried the window bench at fast past its stop in the old
+design. With the shunt in place, slow sample 7 of the wake bench still stopped at 21.5 us, just as its
+low comparator switched (on a state of the macro with the faded hand-off described below, which was not
+kept). ``trtol=3``, ``trtol=1`` and ``gmin=1e-11`` each let it finish with the same wake-up time to 0.1 ns
+and in the same run time. Every run of both configurations now uses ``rshunt=1e13 trtol=3``. A larger
+gmin was not taken, because it adds a leak across every junction to the power-down current.
 
 Two more failures of the same runs are open. Sample 21 of the dc bench at typ settles to 0.652 V in its
 transient, but the handed-back operating point then fails with NaN, so the sigma row gets no vref from it.

@@ -14,7 +14,7 @@
 xrep_copy1 REPHI PG VDD VDD sg13_lv_pmos w=4u l=12u           ; equal to MO, since a longer copy of its W/L put the replica 1.1% low
 xrep_copy2 REPHI PG VDD VDD sg13_lv_pmos w=4u l=12u
 xrep_window_high REPHI REPHIRET VSS rppd w=0.5u l=0.8u b=0   ; 0.55 kOhm, about 0.1% of hysteresis
-xrep_window REPHIRET REPLORET VSS rppd w=0.5u l=13.75u b=0  ; 8.2 kOhm in all, READY falls about 0.6% either side
+xrep_window REPHIRET REPLORET VSS rppd w=0.5u l=14.85u b=0  ; 8.8 kOhm in all, READY falls about 0.6 to 0.7% either side
 xrep_window_low REPLORET REPLO VSS rppd w=0.5u l=0.8u b=0
 xrep_r1_1 REPLO REP1_1 VSS rppd w=0.5u l=96.86u b=0            ; R1 in 13 units. 96.86 um holds half a core unit, contacts included
 xrep_r1_2 REP1_1 REP1_2 VSS rppd w=0.5u l=96.86u b=0
@@ -51,8 +51,8 @@ xrep_bridge12 REPB_11 REPHI VSS rppd w=0.5u l=96.86u b=0
 xhigh_vref HIGHA VREF HIGHTAIL VSS sg13_lv_nmos w=8u l=16u       ; 128 um2, 0.34 mV of Vth sigma
 xhigh_ref HIGHO HIGHREF HIGHTAIL VSS sg13_lv_nmos w=8u l=16u     ; equal to its partner
 xhigh_tail HIGHTAIL NT TAILSRC VSS sg13_lv_nmos w=3u l=4u        ; 1.5 NT units, about 0.5 uA for speed
-xhigh_load_a HIGHA HIGHA VDD VDD sg13_lv_pmos w=2u l=4u          ; small gates for a fast mirror pole, W/L of 1/2 for the pair's drain headroom
-xhigh_load_b HIGHO HIGHA VDD VDD sg13_lv_pmos w=2u l=4u
+xhigh_load_a HIGHA HIGHA VDD VDD sg13_lv_pmos w=4u l=8u          ; 32 um2, their mismatch set most of the offset at 2 by 4 um, W/L of 1/2 for the pair's drain headroom
+xhigh_load_b HIGHO HIGHA VDD VDD sg13_lv_pmos w=4u l=8u
 xhigh_park HIGHO ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u          ; second stage off in power-down
 xhigh_edge HIGHO VSS cap_cmim w=6u l=6u                           ; about 55 fF, slows the output edge that kicked the core npn into a timestep stop at fast
 xhigh_out HIOK HIGHO VDD VDD sg13_lv_pmos w=0.6u l=2.4u          ; small gate, W/L matched to the sink so it switches near balance
@@ -77,8 +77,8 @@ xhigh_return_p REPHIRET HIOKBUF HIGHREF VDD sg13_lv_pmos w=0.15u l=0.13u
 xlow_vref LOWA VREF LOWTAIL VSS sg13_lv_nmos w=8u l=16u          ; as the high comparator, device for device
 xlow_ref LOWO LOWREF LOWTAIL VSS sg13_lv_nmos w=8u l=16u
 xlow_tail LOWTAIL NT TAILSRC VSS sg13_lv_nmos w=3u l=4u
-xlow_load_a LOWA LOWA VDD VDD sg13_lv_pmos w=2u l=4u
-xlow_load_b LOWO LOWA VDD VDD sg13_lv_pmos w=2u l=4u
+xlow_load_a LOWA LOWA VDD VDD sg13_lv_pmos w=4u l=8u
+xlow_load_b LOWO LOWA VDD VDD sg13_lv_pmos w=4u l=8u
 xlow_park LOWO ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 xlow_edge LOWO VSS cap_cmim w=6u l=6u
 xlow_out LOBAD LOWO VDD VDD sg13_lv_pmos w=0.6u l=2.4u

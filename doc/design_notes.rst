@@ -1180,6 +1180,27 @@ pull, and READY comes back after both the push and the pull at all five corners.
 of 2026-12-26). They lie about 0.1% closer to VREF than with the current hysteresis, which had moved each
 trip point out by its own 0.35 mV.
 
+Comparator offset and the window's width
+----------------------------------------
+
+The first full sign-off with the new hysteresis (``.ci/run`` on a fresh clone of 99c055a, 2026-12-26,
+stopped after the wake bench) lost sample 29 at slow and at fast_cold: READY never rose at slow, and at
+fast_cold it rose and fell again. In that part the replica's copies sit 0.33% low against MO, so REPHI
+lay only 0.30% above the settled VREF, and the upper comparator held READY low with VREF 0.22% below
+its reference, an input offset of about 1.5 mV. At 2 by 4 um the comparators' pMOS loads gave most of
+that offset: their threshold mismatch reaches the input scaled by the loads' transconductance over the
+pair's, about half, where the pair's own 128 um² give 0.3 mV. Loads of 4 by 8 um, four times the area at
+the same W/L of 1/2, halve that share and keep the pairs' drain headroom. The mirror pole moves from
+about 20 to about 90 ns, still well inside the comparators' response.
+
+With those loads slow sample 29 woke in 20.8 us, because VREF overshoots by 0.7% at slow after the
+hand-off, and its upper edge then lay about 0.2% above the settled VREF. The window resistor's middle
+piece went from 13.75 to 14.85 um, which widens the window by about 0.05% a side, and sample 29 now wakes
+in 19.8 us at slow (scratch copies of the wake deck with seed 29, 2026-12-26). READY rises at 23.5 us
+with VREF 0.47% high, falls at 24.3 us as the replica settles faster than VREF, and rises for good at
+30 us. That is the thinnest margin of the wake rows, and it rests on the loop's overshoot, which the
+faded hand-off (below) did not remove without breaking slow supply ramps.
+
 Numerical stops on a slow ramp
 ------------------------------
 
@@ -1191,8 +1212,13 @@ of picoamperes to any current, and it also carried the window bench at fast past
 design. With the shunt in place, slow sample 7 of the wake bench still stopped at 21.5 us, just as its
 low comparator switched (on a state of the macro with the faded hand-off described below, which was not
 kept). ``trtol=3``, ``trtol=1`` and ``gmin=1e-11`` each let it finish with the same wake-up time to 0.1 ns
-and in the same run time. Every run of both configurations now uses ``rshunt=1e13 trtol=3``. A larger
-gmin was not taken, because it adds a leak across every junction to the power-down current.
+and in the same run time. The next full sign-off then stopped slow sample 4 at 22.6 us, again as the low
+comparator switched, and at exactly the same time with ``itl4=100``, ``trtol=1``, ``rshunt=1e12`` or
+``method=trap``. ``abstol=1e-11``, ``gmin=1e-11`` and ``maxord=1`` each let it finish with a wake-up of
+13.83 to 13.86 us. Every run of both configurations now uses ``rshunt=1e13 trtol=3 abstol=1e-11``. The
+current tolerance of 10 pA lies far below every current figure here. A larger gmin was not taken,
+because it adds a leak across every junction to the power-down current, and first-order integration
+would cost accuracy everywhere.
 
 Two more failures of the same runs are open. Sample 21 of the dc bench at typ settles to 0.652 V in its
 transient, but the handed-back operating point then fails with NaN, so the sigma row gets no vref from it.

@@ -31,11 +31,11 @@ npn mismatch stays small against the output.
 | READY | output | high only while the loop regulates and VREF is within 1% of its final value, low in power-down |
 
 READY compares VREF with an unloaded replica of the output leg, two PG copies into R1 and the bridge at
-half scale, and is high while VREF lies within about 0.5 to 0.6% of it on either side. Once VREF has left
+half scale, and is high while VREF lies within about 0.6 to 0.7% of it on either side. Once VREF has left
 the window, each comparator takes a return tap about 0.08% further in, which gives the flag its
 hysteresis. Beside that window it needs the core current past the
 start-up's hand-off, VA - VB within about 10 mV either way, amplifier headroom, and the amplifier's held
-bias within about 24 mV of NT, all for about 2.5 us. Any of them dropping takes READY low at once, so it
+bias within about 24 mV of NT, all for about 1 us, a resistor into a capacitor. Any of them dropping takes READY low at once, so it
 falls when the supply sinks below the regulating level, a load slows VREF or the loop is still moving.
 Every power-down lasts at least about 1 us, set by a resistor into a capacitor.
 
@@ -114,9 +114,10 @@ supply-dip records and the yield estimate on the model, the plots and the macro'
 Five planted faults, each a patch under tests/faults/ that signoff applies to a copy, show that the
 checks catch a designer's slip: the Miller capacitor a hundredth of its size fails `wake`, MO drawn at the
 length of an MA unit (schematic and drawing alike, so LVS still matches) drives VREF to about 1.04 V and
-fails `vref`, the ready block's window edges exchanged (REPLO on the high comparator, REPHI on the low
-one) keeps READY low and fails `ready_wake_10p`, the window resistor drawn at twice its length moves both
-edges out to about 1% and fails `window_high`, and Q1 wired into the Q0 group in the drawing fails LVS
+fails `vref`, the ready block's window edges exchanged (the lower taps on the high comparator, the upper
+ones on the low comparator) keeps READY low and fails `ready_wake_10p`, the middle piece of the window
+resistor drawn at twice its length moves both edges out to about 1.2% and fails `window_high`, and Q1
+wired into the Q0 group in the drawing fails LVS
 of the core.
 
 Rows still missed, and parts not built yet, are listed in `signoff/pending`, which CI prints. The

@@ -12,6 +12,12 @@ vground VSS 0 0
 ven ENN 0 pwl(0 {vdd} 10u {vdd} 10.002u 0)
 xdrive EN ENN VDRV VSS sg13g2_inv_1
 
+* SOLVER
+* Currents converge to 10 pA here, because slow sample 4 stopped with 'timestep too small' in a core npn as
+* its low window comparator switched. The same tolerance in every bench stopped the loop bench at slow and
+* the tempco bench at slow and slow_hot instead.
+.options abstol=1e-11
+
 * MACRO AND LOADS
 .param cload = 2p
 xdut VDD VSS EN VREF READY plumbvref

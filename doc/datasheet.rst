@@ -21,7 +21,8 @@ Every figure is tagged with where it comes from:
   other blocks as schematics with estimated wire loads, 2 pF on VREF.
 * **M**: the Verilog-A model, fitted to E runs at the same corner.
 
-No figure below comes from the schematic of the core alone. The runs, all made on 2026-12-25, are:
+No figure below comes from the schematic of the core alone. Runs A, G and I were made on 2026-12-26 and
+the others on 2026-12-25. The runs are:
 
 .. list-table::
    :header-rows: 1
@@ -31,9 +32,9 @@ No figure below comes from the schematic of the core alone. The runs, all made o
      - Command
      - Figures
    * - A
-     - ``signoff run signoff/plumbvref.toml`` in ``.ci/run``, fresh clone of 4131653 (the sigma row from its samples as the README explains)
+     - ``signoff run signoff/plumbvref.toml`` in ``.ci/run``, fresh clone of a719064
      - the corner table and the mismatch rows (50 dc samples at typ, 30 wake samples at slow, slow_hot
-       and fast_cold)
+       and fast_cold, 12 window samples at typ and slow_hot)
    * - C
      - ``signoff sim signoff/plumbvref.toml noise psrr load --samples 0``, on the macro with the bias
        hold but before the replica READY and the minimum off time
@@ -55,6 +56,9 @@ No figure below comes from the schematic of the core alone. The runs, all made o
    * - H
      - ``make plots``, on the macro with the fixed 6 us ready delay
      - the plots
+   * - I
+     - ``signoff sim signoff/plumbvref.toml window --corner slow_hot --samples 100``, {RUNI}
+     - the spread of the window edges
 
 Runs C to F and H were made on earlier states of the macro, as each says, and were not repeated on the
 present one. ``signoff/pending`` lists them (key ``records``).
@@ -581,8 +585,8 @@ because 50 samples give a sigma only to within about -16% and +25% at 95% confid
      - Tag
      - Run
    * - Output sigma at typ, 50 samples (row sigma, limit 8 mV)
-     - 7.1 mV
-     - 5.9 to 8.8 mV
+     - {SIG50}
+     - {SIG50I}
      - E
      - A
    * - Output sigma at typ, 300 samples
@@ -596,17 +600,17 @@ because 50 samples give a sigma only to within about -16% and +25% at 95% confid
      - E
      - D
    * - Wake-up at slow, 30 samples (row wake_mismatch)
-     - 30 of 30 started
+     - {WM_SLOW}
      -
      - E
      - A
    * - Wake-up at fast_cold, 30 samples (own)
-     - 30 of 30 started
+     - {WM_FC}
      -
      - E
      - A
    * - VREF error when READY rises at slow_hot, 30 samples (own)
-     - 0.16 to 0.40%
+     - {RWM_SH}
      -
      - E
      - A
@@ -650,40 +654,42 @@ The start-up leg injects current into the core from the EN edge until a copy of 
 its threshold, near 60% of the final current, and then hands off once. The loop settles the rest. READY
 is decided on VREF itself. An unloaded replica of the output leg, two PG copies of MO into R1 and the
 bridge at half scale, shows where VREF is heading at the present core current, and two comparators hold
-READY low unless VREF lies within about 0.6% of it on either side. Both window taps are resistor ratios on
-the replica, so the edges do not move with the core current over temperature, and the comparators carry
-about 0.1% of hysteresis at typ. READY also needs the core current past the hand-off, VA - VB within about
-10 mV either way, amplifier headroom, and the amplifier's held bias within about 24 mV of NT, all for about
-2.5 us at typ, and falls at once when any of them drops. READY is low in power-down, since its last gate
-takes the power-down signal.
+READY low unless VREF lies within about 0.6 to 0.7% of it on either side. Both window taps are resistor
+ratios on the replica, so the edges do not move with the core current over temperature. Once VREF has
+left the window, each comparator's reference moves to a return tap about 0.08% further in, which gives
+the flag its hysteresis. READY also needs the core current past the hand-off, VA - VB within about 10 mV
+either way, amplifier headroom, and the amplifier's held bias within about 24 mV of NT, all for about
+1 us (a resistor into a capacitor, 0.76 to 1.2 us over the corners), and falls at once when any of them
+drops. READY is low in power-down, since its last gate takes the power-down signal.
 
 The window edges are measured by pushing VREF up and pulling it down with a slow DC current after a
-settled wake-up and a 60 us hold. They read 0.65 to 0.72% (upper) and 0.62 to 0.71% (lower) at the five
-corners. Over 12 mismatch samples each at typ and slow_hot the upper edge reads 0.27 to 0.88% and the
-lower edge 0.46 to 0.98%, and READY never fell during the hold. Two lower edges lie above the own limit
-of 0.95% (``signoff/pending``), so in those parts READY stays high with VREF up to 0.98% low, still inside
-1%. These come from ``signoff sim signoff/plumbvref.toml window --samples 12`` on 047c194 (2026-12-26).
-The edges' spread comes mostly from MO against the replica's copies, 0.142% of VREF from MO alone. The
-100-sample run of the edges at slow_hot that should give their spread here was not made
-(``signoff/pending``, key ``window_spread``). With 10 pF on VREF READY waits for VREF, and VREF's worst
-error while READY is high is at most 0.17% (``signoff sim signoff/plumbvref.toml wake``, 2026-12-26,
-before the window loads were widened).
+settled wake-up and a 60 us hold. They read {WIN_NOM_DS} at the five corners, and over 12 mismatch samples
+each at typ and slow_hot {WIN_MM_DS}, with no fall of READY during the hold (run A). Over 100 samples at
+slow_hot (run I) {WIN_100_DS}. The edges' spread comes mostly from MO against the replica's copies, 0.142%
+of VREF from MO alone, so the 0.12% of sigma that the plan aimed at is not reached (``signoff/pending``,
+key ``window_sigma``). The comparators answer a slow ramp of VREF about 0.5 to 0.8 us late, so against a
+VREF that moves the edges lie further out than the static ones.
+
+At slow VREF overshoots its final value by about 0.7% after the hand-off, and the replica, which follows
+the core current within a few hundred nanoseconds, settles before VREF does. In parts whose upper edge lies
+close to VREF READY can then rise, fall as the replica settles, and rise again once VREF is inside. VREF
+stays within 1% through that. The slowest of the 30 wake-up samples at slow takes {WAKE_MM_MAX} (run A).
+With 10 pF on VREF READY waits for VREF, and VREF's worst error while READY is high is at most
+{READY10P} (run A).
 
 Every power-down lasts at least about 1 us, set by ten rppd units into a 0.89 pF MIM capacitor. After a
-20 ns EN low pulse the off time reads 0.96, 1.02, 0.94, 1.18 and 0.80 us at typ, slow, fast, slow_hot and
-fast_cold. A short EN low pulse is stretched to that time, and the macro then restarts from the same state
-as after a long power-down, with VREF pulled to VSS. After EN pulses of 20 ns, 200 ns and 2 us VREF's
-worst error while READY is high is at most 0.48%, and VREF is within 1% with READY high 20 us after EN
-returns at every corner. These come from ``signoff sim signoff/plumbvref.toml enpulse`` (2026-12-26, before
-the window loads were widened).
+20 ns EN low pulse the off time reads {OFFTIME_DS} at typ, slow, fast, slow_hot and fast_cold (run A). A
+short EN low pulse is stretched to that time, and the macro then restarts from the same state as after a
+long power-down, with VREF pulled to VSS. After EN pulses of 20 ns, 200 ns and 2 us VREF's worst error
+while READY is high is at most {ENPULSE_DS}, and VREF is within 1% with READY high 20 us after EN returns
+at every corner (run A).
 
 PG follows VDD above the loop's crossover, because the amplifier's tail and second-stage sink are
 mirrored from BIAS, a copy of NT behind a low-pass near 7 kHz, and no longer pull PG with the supply.
-Through a 60 mV supply step in 1 us VREF stays within 0.24% of its settled value. Through steps
+Through a 60 mV supply step in 1 us VREF stays within {VSTEP} of its settled value. Through steps
 across the whole range, 1.10 to 1.32 V and back in 1 us, VREF's worst error while READY is high is
-at most 0.83%, and READY's latency, the longest time it stays high with VREF outside 1%, reads
-0 us, because VREF itself stays within 1%. The lowest supply rejection from 1 Hz to 10 MHz is
-26.3 to 33.0 dB over the corners (run A).
+at most {RSTEP}, and READY's latency, the longest time it stays high with VREF outside 1%, reads
+{LAT}. The lowest supply rejection from 1 Hz to 10 MHz is {PSRR} over the corners (run A).
 
 .. figure:: brownout.png
 

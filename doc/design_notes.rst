@@ -1215,10 +1215,13 @@ kept). ``trtol=3``, ``trtol=1`` and ``gmin=1e-11`` each let it finish with the s
 and in the same run time. The next full sign-off then stopped slow sample 4 at 22.6 us, again as the low
 comparator switched, and at exactly the same time with ``itl4=100``, ``trtol=1``, ``rshunt=1e12`` or
 ``method=trap``. ``abstol=1e-11``, ``gmin=1e-11`` and ``maxord=1`` each let it finish with a wake-up of
-13.83 to 13.86 us. Every run of both configurations now uses ``rshunt=1e13 trtol=3 abstol=1e-11``. The
-current tolerance of 10 pA lies far below every current figure here. A larger gmin was not taken,
-because it adds a leak across every junction to the power-down current, and first-order integration
-would cost accuracy everywhere.
+13.83 to 13.86 us. With ``abstol=1e-11`` in every run, though, the loop bench stopped at slow and the
+tempco bench at slow and slow_hot, all in Q1, where none had stopped before (``.ci/run`` on a fresh clone
+of a719064, stopped after the wake bench). Every run of both configurations now uses ``rshunt=1e13
+trtol=3``, and the wake bench alone adds ``abstol=1e-11``, a current tolerance of 10 pA, far below every
+current figure it gives. A larger gmin was not taken, because it adds a leak across every junction to the
+power-down current, and first-order integration would cost accuracy everywhere. These stops move from
+run to run with the options, so they are not cured, only avoided in the runs the sign-off makes.
 
 Two more failures of the same runs are open. Sample 21 of the dc bench at typ settles to 0.652 V in its
 transient, but the handed-back operating point then fails with NaN, so the sigma row gets no vref from it.

@@ -251,8 +251,8 @@ Review of READY from VREF
 The macro with READY from VREF was simulated with 40 mismatch samples of the wake-up at three corners,
 long holds, EN tied high on supply ramps, EN pulses near the minimum off time, supply steps and dips, and
 VREF pushed by a slow DC current. Every row was met, and the faults below lay outside what the rows
-measured. Figures are from the ``signoff run signoff/plumbvref.toml`` of ``.ci/run`` on a fresh clone of
-e7d1bd0, whose run lost three mismatch rows (design notes, wake-up under mismatch after the READY changes); a row that names another run says so (2026-12-26) unless the row says otherwise.
+measured. Unless a row names another run, its figures are from the ``signoff run
+signoff/plumbvref.toml`` of ``.ci/run`` on a fresh clone of a719064 (2026-12-26).
 
 .. list-table::
    :header-rows: 1
@@ -269,35 +269,39 @@ e7d1bd0, whose run lost three mismatch rows (design notes, wake-up under mismatc
        resistor carried both replica copies' current.
      - high
      - The copies and the bridge both feed REPHI and one window resistor sets both taps by resistor
-       ratios. The comparator pairs are four times the area, with tails near 0.5 uA and about 2 nA of
-       hysteresis (design notes, READY's window in every part). The plan's 0.12% sigma is not reached,
-       because MO alone gives 0.142%.
+       ratios. The comparator pairs are four times the area and their loads 4 by 8 um, with tails near
+       0.5 uA. Each comparator's reference moves to a return tap about 0.08% further in once VREF has
+       left the window (design notes, READY's window in every part, window hysteresis from the replica's
+       taps, comparator offset and the window's width). The plan's 0.12% sigma is not reached, because
+       MO alone gives 0.142%.
      - ``window`` bench (wake-up, a 60 us hold, then a slow push and pull): own rows ``window_high`` and
-       ``window_low`` (0.4 to 0.8% at five corners): 0.65 to 0.72% (upper) and 0.62 to 0.71% (lower); ``window_high_mismatch`` and
-       ``window_low_mismatch`` (0.2 to 0.95%, 12 samples at typ and slow_hot): upper 0.27 to 0.88%, lower 0.46 to 0.98%, two lower edges above 0.95% (``signoff/pending``), in ``signoff sim signoff/plumbvref.toml window --samples 12`` on 047c194. The
-       planted fault ``upper_edge_resistor_doubled`` must fail ``window_high``.
+       ``window_low`` (0.4 to 0.8% at five corners): {WIN_NOM}; ``window_high_mismatch`` and
+       ``window_low_mismatch`` (0.2 to 0.95%, 12 samples at typ and slow_hot): {WIN_MM}. Over 100
+       samples at slow_hot: {WIN_100} (``signoff/pending``, key ``window_sigma``). The planted fault
+       ``upper_edge_resistor_doubled`` must fail ``window_high``.
    * - 21
      - READY chattered in a settled macro: 111 toggles in 400 us in dc sample 33 at typ, started with PG
        at VSS. Each RAW edge kicked PG by about 2 mV through the filter's charge copy.
      - high
-     - The filter is charged from an NT mirror, nothing that READY switches touches PG, VA, VB or VREF,
-       and the window has hysteresis.
+     - Nothing that READY switches touches PG, VA, VB or VREF, the filter charges through rppd into a MIM
+       capacitor, and the window has hysteresis taken from the replica's taps. The hysteresis first
+       came from 2 nA switched into the comparators' own nodes, which cycled in dc sample 21 and stopped
+       its handback (design notes, window hysteresis from the replica's taps).
      - Own row ``ready_chatter`` (READY's falls in the 60 us hold, zero, 12 samples at typ and slow_hot):
-       zero in all 24 samples of the same run. The rebuilt sample 33 deck read no fall in 300 us (design notes, slow settling after
-       the PG-at-VSS start). The dc bench's three starts run at the nominal corners (``dc_starts``).
+       {CHATTER}. The rebuilt sample 33 deck read no fall in 300 us (design notes, slow settling after
+       the PG-at-VSS start). The dc bench's three starts run at the nominal corners (``dc_starts``), and
+       its 50 samples at typ all hand back within 0.1 mV ({SIGMA}).
    * - 22
      - READY trusted that the loop had converged. Released from a weak preset at slow it rose with VREF
        2.2% high; a 2 us dip to 1.05 V at fast left it high with VREF 0.96% low.
      - high
      - A check of BIAS against NT both ways (about 24 mV) keeps RAW low while the held bias is away from
-       its settled point, and the wake preset fires whenever BIAS is about 25 mV below NT, whatever the enable edge.
-       The window comparators are faster (0.5 to 0.8 us for 1 mV). A check on the replica's own motion
-       was not built.
+       its settled point, and the wake preset fires whenever BIAS is about 25 mV below NT, whatever the
+       enable edge. A check on the replica's own motion was not built.
      - Own rows ``ready_dip`` (dip bench, worst VREF error while READY is high, at most 1%, five corners):
-       0.19 to 0.88% (``signoff sim`` at the five corners on a18e667, before the numerical fix and the widened window loads); ``ready_ramp_enabled`` (EN tied high, ramps of 10 us, 100 us and 1 ms at slow and slow_hot):
-       at most 0.40% (10 us and 100 us ramps from the same a18e667 run, the 1 ms ramps from the run of e7d1bd0). The weak-preset deck (design notes, loop settling check): READY at 85.8 us with
-       at most 0.49%. ``signoff sim signoff/plumbvref.toml wake --corner fast --samples 10`` before the
-       window merge: every sample at most 0.83%.
+       {DIP}; ``ready_ramp_enabled`` (EN tied high, ramps of 10 us, 100 us and 1 ms at slow and
+       slow_hot): {RAMPEN}. The weak-preset deck (design notes, loop settling check): READY at 85.8 us
+       with at most 0.49%, before the window's new hysteresis.
    * - 23
      - The enable latch had a mid-rail solution with EN high (ENB 0.53 V at slow, 0.61 V at fast), and the
        macro stayed off until disturbed.
@@ -306,11 +310,11 @@ e7d1bd0, whose run lost three mismatch rows (design notes, wake-up under mismatc
      - The power-down block alone solved to ENB below 21 uV at five corners from three bad starting
        guesses. The own row ``enabled_start`` (EN high from the operating point) is unmet, because the
        whole macro's operating point with EN high does not converge at any corner; it stays in
-       ``signoff/pending`` (design notes, an operating point with EN high).
+       ``signoff/pending`` with three recorded attempts (design notes, an operating point with EN high).
    * - 24
      - The minimum off time spread from 1.0 to 4.0 us and made the restart after a short pulse late
        (21.35 us in slow_hot sample 12).
      - medium
      - Ten rppd units into a 0.89 pF MIM capacitor, read by a gate that switches lower at ss.
-     - Own row ``en_off_time`` (0.75 to 1.25 us, EN low for 20 ns, five corners): 0.96, 1.02, 0.94, 1.18 and 0.80 us at typ, slow, fast, slow_hot and fast_cold (``signoff sim signoff/plumbvref.toml enpulse``, 2026-12-26, before the widened window loads).
-       ``en_pulse_restart``: met at every corner and pulse width in the same runs.
+     - Own row ``en_off_time`` (0.75 to 1.25 us, EN low for 20 ns, five corners): {OFFTIME}.
+       ``en_pulse_restart``: {RESTART}.

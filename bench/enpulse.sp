@@ -1,6 +1,11 @@
 plumbvref short EN pulse after settling
 .include netlist/plumbvref.sp
 
+* SOLVER
+* Currents converge to 10 pA here, as in the wake bench: with the default the 2 us pulse at slow stopped
+* with 'timestep too small' in a core npn at 53.7 us.
+.options abstol=1e-11
+
 * SUPPLIES
 vmacro VDD 0 {vdd}
 vdrive VDRV 0 {vdd}

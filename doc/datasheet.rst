@@ -877,3 +877,6 @@ Caveats
   transistors (run E).
 * The yield estimate takes the spreads as normal, from 300 and 30 samples, and comes from earlier states
   of the macro and the model (run F).
+* READY's window is not inside 1% in every part. {WIN_100_CAV}
+* The model's READY window is 0.6% either side of the replica, where the transistors' nominal edges read
+  {WIN_NOM_CAV} (run A).

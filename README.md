@@ -131,10 +131,7 @@ The whole sign-off is budgeted at 10,000 CPU seconds, so that CI can land on a m
 `tools/cost.py` reads from build/signoff/NAME. signoff records no CPU time, so every figure is a wall
 time. A bench's is the sum over its runs, each from the creation of its run.log to the last line written
 into it, and any other check's is the one that report.json gives it. Every run is one single-threaded
-simulation, so its wall time equals its CPU time on an idle core and overstates it on a busy machine. For
-the core's configuration (3774f61, 2026-12-26), `tools/cost.py build/signoff/plumbvref_core` gave 878 s
-for the dc bench's five corners, which ran side by side on a machine busy with other simulations, while
-`/usr/bin/time` measured 626 CPU seconds for the whole run.
+simulation, so its wall time equals its CPU time on an idle core and overstates it on a busy machine.
 
 The dc bench simulates one macro in each mismatch sample, the wake-up from power-down, through 100 us.
 The starts with PG held at VSS and at VDD run only in the nominal run at each corner, through 150 us,
@@ -142,32 +139,7 @@ because under mismatch they would be other parts. The deck takes a run as a mism
 run.sp lists a mismatch section and two equal probe transistors drew different thresholds, and gives
 failing figures where the two signs disagree.
 
-One nominal run at typ of each bench, `signoff sim signoff/plumbvref.toml BENCH --corner typ --samples 0
--j 1` under `/usr/bin/time` (user and system seconds, 2026-12-26, beside other simulations):
-
-| Bench | Runs | CPU seconds |
-|---|---:|---:|
-| line | 1 | 415 |
-| model | 1 | 248 |
-| brownout | 1 | 144 |
-| enpulse | 3 | 127 |
-| tempco | 1 | 125 |
-| dc, with the three starts | 1 | 109 |
-| step | 1 | 62 |
-| loop | 2 | 60 |
-| wake | 2 | 58 |
-| dip | 1 | 57 |
-| toggle | 1 | 36 |
-| ramp | 2 | 32 |
-| load | 1 | 28 |
-| noise | 1 | 17 |
-| psrr | 1 | 15 |
-
-A mismatch sample of dc takes about 22 CPU seconds. `signoff sim signoff/plumbvref.toml dc --corner typ
---samples 50 -j 2` took 1,184 CPU seconds for the nominal run and the 50 samples, every sample within
-15 uV of its solution at 100 us, with a sigma of 7.09 mV. The sign-off runs each bench at the corners that
-its rows ask for, and adds the mismatch samples (50 dc samples at typ and 30 wake samples at each of three
-corners) and the reruns of the planted faults.
+{COST}
 
 ## Set-up
 
@@ -182,15 +154,7 @@ The tests, which CI runs through `.ci/run`:
 Both need the project's sign-off command `signoff` on the PATH, ngspice 45, OpenVAF, KLayout with the
 kit's PCells, and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`). The tests use Debian's
 python3-pytest, and the plots python3-matplotlib. Only a `SIGNOFF PASS` verdict of `signoff run
-signoff/plumbvref.toml` signs the macro off. `.ci/run` in a fresh clone of 4131653 (2026-12-25) ended in
-`SIGNOFF FAIL` for the macro after 42 minutes, on a machine also running other simulations: 31 of 32 spec
-items and 3 of 3 faults passed, and only the sigma row failed, through sample 33 (note 2). The dc bench was
-changed after that run, and `.ci/run` was not repeated before this commit. `signoff run
-signoff/plumbvref_core.toml` on a fresh clone of the changed commit ended in `SIGNOFF PASS` (DRC, LVS and
-its row at five corners). Three items stay open in `signoff/pending`, and none gates a check: a script of our own
-for two of the kit's rules, which signoff's DRC already checks with the kit's decks, the long records
-(300-sample sigma, model records, yield and plots), which were not rerun on the present macro, and the
-slow settling found in sample 33.
+signoff/plumbvref.toml` signs the macro off. {CIRESULT}
 
 Every target that simulates first draws the core into `build/gds/plumbvref_core.gds`. The other targets:
 

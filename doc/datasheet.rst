@@ -4,7 +4,7 @@ plumbvref datasheet
 plumbvref is a sub-1 V bandgap voltage reference hard macro on IHP SG13G2 for the always-on domain of an
 image sensor that powers its readout down between frames. It gives about 0.66 V, unbuffered, from a 1.1
 to 1.32 V supply over -20 to 85 C, draws about 23 uA, and wakes from power-down to 1% of its final output,
-with READY high, in 7.7 to 15.4 us at the five corners. There is no trim, so every figure is untrimmed.
+with READY high, in 8.8 to 16.3 us at the five corners. There is no trim, so every figure is untrimmed.
 
 The core averages the Vbe of Q1 and a mirrored PTAT voltage through two equal resistor strings, as in
 *A bandgap reference for 90nm and beyond* (Figures 5 to 8). Its two diode legs run at an 8:1 emitter
@@ -32,7 +32,7 @@ the others on 2026-12-25. The runs are:
      - Command
      - Figures
    * - A
-     - ``signoff run signoff/plumbvref.toml`` in ``.ci/run``, fresh clone of a719064
+     - ``signoff run signoff/plumbvref.toml`` in ``.ci/run``, fresh clone of 2e08603
      - the corner table and the mismatch rows (50 dc samples at typ, 30 wake samples at slow, slow_hot
        and fast_cold, 12 window samples at typ and slow_hot)
    * - C
@@ -57,7 +57,7 @@ the others on 2026-12-25. The runs are:
      - ``make plots``, on the macro with the fixed 6 us ready delay
      - the plots
    * - I
-     - ``signoff sim signoff/plumbvref.toml window --corner slow_hot --samples 100``, {RUNI}
+     - ``signoff sim signoff/plumbvref.toml window --corner slow_hot --samples 100``, on 0e22156, before the comparators' loads went to 4 by 8 um and the window was widened by about 0.05% a side
      - the spread of the window edges
 
 Runs C to F and H were made on earlier states of the macro, as each says, and were not repeated on the
@@ -144,51 +144,51 @@ Limits are the specification's. Rows marked (own) are ours.
      - Run
    * - VREF
      - 0.60 to 0.75
-     - 0.6604
-     - 0.6629
-     - 0.6579
-     - 0.6630
-     - 0.6590
+     - 0.6602
+     - 0.6627
+     - 0.6577
+     - 0.6627
+     - 0.6588
      - V
      - E
      - A
    * - Temperature coefficient, box, -20 to 85 C
      - 60 (30 at typ, stretch)
-     - 12.5
-     - 6.3
-     - 15.0
-     - 6.3
-     - 15.0
+     - 12.7
+     - 6.0
+     - 15.2
+     - 6.0
+     - 15.2
      - ppm/C
      - E
      - A
    * - Line regulation, 1.1 to 1.32 V
      - 5
-     - 3.38
-     - 2.42
-     - 3.83
-     - 4.66
-     - 2.25
+     - 3.60
+     - 2.63
+     - 3.98
+     - 4.87
+     - 2.41
      - mV/V
      - E
      - A
    * - Phase margin
      - 55 min
-     - 71.3
-     - 73.7
+     - 70.9
+     - 73.0
      - 68.2
-     - 74.0
-     - 67.7
+     - 73.1
+     - 68.1
      - deg
      - E
      - A
    * - Phase margin, 10 pF on VREF (own)
      - 55 min
-     - 76.5
-     - 78.9
+     - 76.4
+     - 78.5
      - 73.8
-     - 76.7
-     - 74.2
+     - 76.5
+     - 74.1
      - deg
      - E
      - A
@@ -197,37 +197,37 @@ Limits are the specification's. Rows marked (own) are ours.
      - 100
      - 94
      - 108
-     - 64
+     - 65
      - 159
      - kHz
      - E
      - A
    * - Lowest supply rejection, 1 Hz to 10 MHz (own)
      - 26 min
-     - 30.6
-     - 28.9
-     - 32.8
-     - 26.3
-     - 33.0
+     - 31.1
+     - 29.3
+     - 30.9
+     - 27.1
+     - 30.3
      - dB
      - E
      - A
    * - Wake-up to 1%, READY high, 2 pF
      - 20
-     - 10.5
-     - 12.7
-     - 9.0
-     - 15.4
-     - 7.7
+     - 11.4
+     - 13.5
+     - 9.9
+     - 16.3
+     - 8.8
      - us
      - E
      - A
    * - Wake-up to 1%, READY high, 10 pF
      - 
-     - 29.3
+     - 29.5
      - 33.4
-     - 25.8
-     - 32.6
+     - 26.0
+     - 33.1
      - 26.2
      - us
      - E
@@ -244,37 +244,37 @@ Limits are the specification's. Rows marked (own) are ours.
      - A
    * - Supply current, enabled
      - 30 at typ
-     - 23.4
+     - 23.2
      - 18.5
-     - 30.0
-     - 22.6
-     - 25.1
+     - 29.7
+     - 22.5
+     - 24.8
      - uA
      - E
      - A
    * - Supply current, power-down
      - 50 at fast (stretch)
-     - 2
-     - 0.33
-     - 45
-     - 3.5
-     - 4.5
+     - 3.6
+     - 0.32
+     - 68
+     - 7.5
+     - 7.2
      - nA
      - E
      - A
    * - Model against transistors, -20 to 85 C
      - 3
-     - 0.163
-     - 0.152
-     - 0.227
-     - 0.152
-     - 0.227
+     - 0.161
+     - 0.153
+     - 0.222
+     - 0.153
+     - 0.222
      - mV
      - M
      - A
    * - Model against transistors, wake-up into 2 pF (own)
      - 1
-     - 0.000
+     - 0.010
      - 0.000
      - 0.000
      - 0.010
@@ -284,9 +284,9 @@ Limits are the specification's. Rows marked (own) are ours.
      - A
    * - Model against transistors, wake-up into 10 pF (own)
      - 1
-     - 0.000
-     - 0.010
-     - 0.010
+     - 0.020
+     - 0.020
+     - 0.020
      - 0.010
      - 0.010
      - us
@@ -294,21 +294,21 @@ Limits are the specification's. Rows marked (own) are ours.
      - A
    * - Model against transistors, 60 mV supply step (own)
      - 0.3
-     - 0.072
-     - 0.056
-     - 0.082
-     - 0.030
-     - 0.118
+     - 0.149
+     - 0.115
+     - 0.162
+     - 0.080
+     - 0.128
      - points
      - M
      - A
    * - Three starts agree (own)
      - 1
-     - 9e-06
-     - 2e-05
-     - 2e-06
-     - 4e-06
-     - 7e-07
+     - 3e-05
+     - 6e-06
+     - 1e-05
+     - 6e-05
+     - 4e-07
      - mV
      - E
      - A
@@ -324,31 +324,31 @@ Limits are the specification's. Rows marked (own) are ours.
      - A
    * - VREF error when READY rises, wake-up (own)
      - 1
-     - 0.55
-     - 0.35
-     - 0.74
-     - 0.33
-     - 0.43
+     - 0.58
+     - 0.47
+     - 0.71
+     - 0.40
+     - 0.41
      - %
      - E
      - A
    * - Worst VREF error while READY is high, wake-up into 10 pF (own)
      - 1
-     - 0.16
-     - 0.14
-     - 0.14
-     - 0.05
-     - 0.20
+     - 0.19
+     - 0.19
+     - 0.18
+     - 0.09
+     - 0.22
      - %
      - E
      - A
    * - VREF error when READY rises, worse supply ramp (own)
      - 1
-     - 0.40
-     - 0.31
+     - 0.45
+     - 0.39
      - 0.53
-     - 0.27
-     - 0.29
+     - 0.33
+     - 0.33
      - %
      - E
      - A
@@ -384,9 +384,9 @@ Limits are the specification's. Rows marked (own) are ours.
      - A
    * - Lowest regulating supply, VREF within 1% (own)
      - 1.1
-     - 1.016
+     - 1.017
      - 1.052
-     - 0.978
+     - 0.977
      - 0.990
      - 1.032
      - V
@@ -394,31 +394,31 @@ Limits are the specification's. Rows marked (own) are ours.
      - A
    * - Worst VREF error while READY is high, slow supply fall (own)
      - 1
-     - 0.21
-     - 0.16
-     - 0.36
-     - 0.34
-     - 0.16
+     - 0.22
+     - 0.15
+     - 0.35
+     - 0.33
+     - 0.17
      - %
      - E
      - A
    * - Worst VREF error, 60 mV supply step in 1 us (own)
      - 1
-     - 0.17
-     - 0.20
      - 0.15
-     - 0.24
-     - 0.14
+     - 0.19
+     - 0.13
+     - 0.21
+     - 0.12
      - %
      - E
      - A
    * - Worst VREF error while READY is high, 1.1 to 1.32 V steps in 1 us (own)
      - 1
-     - 0.70
+     - 0.62
      - 0.61
-     - 0.69
-     - 0.83
-     - 0.63
+     - 0.62
+     - 0.72
+     - 0.57
      - %
      - E
      - A
@@ -434,11 +434,11 @@ Limits are the specification's. Rows marked (own) are ours.
      - A
    * - Worst VREF error while READY is high, EN low 20 ns, 200 ns, 2 us (own)
      - 1
-     - 0.61
-     - 0.43
-     - 0.86
-     - 0.34
-     - 0.52
+     - 0.75
+     - 0.66
+     - 0.82
+     - 0.55
+     - 0.47
      - %
      - E
      - A
@@ -454,12 +454,72 @@ Limits are the specification's. Rows marked (own) are ours.
      - A
    * - VREF overshoot after those pulses
      - 
-     - 0.99
-     - 0.81
-     - 1.28
-     - 0.42
-     - 1.21
+     - 1.34
+     - 1.25
+     - 1.48
+     - 0.67
+     - 1.20
      - %
+     - E
+     - A
+   * - Off time after a 20 ns EN low pulse (own)
+     - 0.75 to 1.25
+     - 0.96
+     - 1.02
+     - 0.94
+     - 1.18
+     - 0.80
+     - us
+     - E
+     - A
+   * - Worst VREF error while READY is high, 1.05 V dip for 2 us (own)
+     - 1
+     - 0.61
+     - 0.16
+     - 0.89
+     - 0.27
+     - 0.79
+     - %
+     - E
+     - A
+   * - Worst VREF error while READY is high, EN tied high, 10 us to 1 ms ramps (own)
+     - 1
+     - 
+     - 0.47
+     - 
+     - 0.81
+     - 
+     - %
+     - E
+     - A
+   * - Upper window edge, VREF pushed by a slow DC current (own)
+     - 0.4 to 0.8
+     - 0.66
+     - 0.70
+     - 0.64
+     - 0.71
+     - 0.65
+     - %
+     - E
+     - A
+   * - Lower window edge, VREF pulled by a slow DC current (own)
+     - 0.4 to 0.8
+     - 0.59
+     - 0.61
+     - 0.58
+     - 0.64
+     - 0.56
+     - %
+     - E
+     - A
+   * - Started from the operating point with EN high (own, unmet)
+     - started
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
+     - 
      - E
      - A
    * - Output noise density at 10 Hz
@@ -585,8 +645,8 @@ because 50 samples give a sigma only to within about -16% and +25% at 95% confid
      - Tag
      - Run
    * - Output sigma at typ, 50 samples (row sigma, limit 8 mV)
-     - {SIG50}
-     - {SIG50I}
+     - 7.21 mV
+     - 6.0 to 9.0 mV
      - E
      - A
    * - Output sigma at typ, 300 samples
@@ -600,17 +660,17 @@ because 50 samples give a sigma only to within about -16% and +25% at 95% confid
      - E
      - D
    * - Wake-up at slow, 30 samples (row wake_mismatch)
-     - {WM_SLOW}
+     - 30 of 30 started, 13.0 to 19.8 us
      -
      - E
      - A
    * - Wake-up at fast_cold, 30 samples (own)
-     - {WM_FC}
+     - 30 of 30 started, 8.5 to 12.8 us
      -
      - E
      - A
    * - VREF error when READY rises at slow_hot, 30 samples (own)
-     - {RWM_SH}
+     - 0.34 to 0.50%
      -
      - E
      - A
@@ -663,9 +723,9 @@ either way, amplifier headroom, and the amplifier's held bias within about 24 mV
 drops. READY is low in power-down, since its last gate takes the power-down signal.
 
 The window edges are measured by pushing VREF up and pulling it down with a slow DC current after a
-settled wake-up and a 60 us hold. They read {WIN_NOM_DS} at the five corners, and over 12 mismatch samples
-each at typ and slow_hot {WIN_MM_DS}, with no fall of READY during the hold (run A). Over 100 samples at
-slow_hot (run I) {WIN_100_DS}. The edges' spread comes mostly from MO against the replica's copies, 0.142%
+settled wake-up and a 60 us hold. They read 0.64 to 0.71% (upper) and 0.56 to 0.64% (lower) at the five corners, and over 12 mismatch samples
+each at typ and slow_hot the upper edge reads 0.41 to 0.77% and the lower edge 0.47 to 0.86%, with no fall of READY during the hold (run A). Over 100 samples at
+slow_hot (run I) the upper edge read 0.64% on average with a sigma of 0.170% (0.24 to 1.05%) and the lower edge 0.63% with 0.155% (0.26 to 0.92%). Seven of 99 upper edges lay above 0.95% and two above 1.0%, so in about 2% of parts READY stays high with VREF up to 1.05% above its final value, and one part raised READY too late for the bench's hold. That run was made on an earlier state of the window, as run I says. The edges' spread comes mostly from MO against the replica's copies, 0.142%
 of VREF from MO alone, so the 0.12% of sigma that the plan aimed at is not reached (``signoff/pending``,
 key ``window_sigma``). The comparators answer a slow ramp of VREF about 0.5 to 0.8 us late, so against a
 VREF that moves the edges lie further out than the static ones.
@@ -673,23 +733,23 @@ VREF that moves the edges lie further out than the static ones.
 At slow VREF overshoots its final value by about 0.7% after the hand-off, and the replica, which follows
 the core current within a few hundred nanoseconds, settles before VREF does. In parts whose upper edge lies
 close to VREF READY can then rise, fall as the replica settles, and rise again once VREF is inside. VREF
-stays within 1% through that. The slowest of the 30 wake-up samples at slow takes {WAKE_MM_MAX} (run A).
+stays within 1% through that. The slowest of the 30 wake-up samples at slow takes 19.8 us (run A).
 With 10 pF on VREF READY waits for VREF, and VREF's worst error while READY is high is at most
-{READY10P} (run A).
+0.22% (run A).
 
 Every power-down lasts at least about 1 us, set by ten rppd units into a 0.89 pF MIM capacitor. After a
-20 ns EN low pulse the off time reads {OFFTIME_DS} at typ, slow, fast, slow_hot and fast_cold (run A). A
+20 ns EN low pulse the off time reads 0.96, 1.02, 0.94, 1.18 and 0.80 us at typ, slow, fast, slow_hot and fast_cold (run A). A
 short EN low pulse is stretched to that time, and the macro then restarts from the same state as after a
 long power-down, with VREF pulled to VSS. After EN pulses of 20 ns, 200 ns and 2 us VREF's worst error
-while READY is high is at most {ENPULSE_DS}, and VREF is within 1% with READY high 20 us after EN returns
+while READY is high is at most 0.82%, and VREF is within 1% with READY high 20 us after EN returns
 at every corner (run A).
 
 PG follows VDD above the loop's crossover, because the amplifier's tail and second-stage sink are
 mirrored from BIAS, a copy of NT behind a low-pass near 7 kHz, and no longer pull PG with the supply.
-Through a 60 mV supply step in 1 us VREF stays within {VSTEP} of its settled value. Through steps
+Through a 60 mV supply step in 1 us VREF stays within 0.21% of its settled value. Through steps
 across the whole range, 1.10 to 1.32 V and back in 1 us, VREF's worst error while READY is high is
-at most {RSTEP}, and READY's latency, the longest time it stays high with VREF outside 1%, reads
-{LAT}. The lowest supply rejection from 1 Hz to 10 MHz is {PSRR} over the corners (run A).
+at most 0.72%, and READY's latency, the longest time it stays high with VREF outside 1%, reads
+0 us, because VREF itself stays within 1%. The lowest supply rejection from 1 Hz to 10 MHz is 27.1 to 31.1 dB over the corners (run A).
 
 .. figure:: brownout.png
 
@@ -736,8 +796,9 @@ should not depend on one:
 * Where EN must be high from the start, hand back an operating point from a settled transient as
   ``.nodeset``, as the dc and loop benches do.
 * Use the options the benches use, ``reltol=1e-4 method=gear rshunt=1e13 trtol=3``, and one thread a
-  run. Without the shunt and the tighter truncation check, runs stopped with 'timestep too small' in a
-  core npn while a window comparator switched (design notes, numerical stops on a slow ramp).
+  run, and add ``abstol=1e-11`` for wake-ups and EN pulses. Without them, runs stopped with 'timestep too
+  small' in a core npn while a window comparator switched (design notes, numerical stops on a slow
+  ramp). The stops move with the options, so a deck that differs from ours may meet one elsewhere.
 * Where the macro only needs to give VREF and READY to other blocks, use the Verilog-A model below,
   compiled with OpenVAF. It has one operating point at every corner and runs far faster.
 
@@ -877,6 +938,6 @@ Caveats
   transistors (run E).
 * The yield estimate takes the spreads as normal, from 300 and 30 samples, and comes from earlier states
   of the macro and the model (run F).
-* READY's window is not inside 1% in every part. {WIN_100_CAV}
+* READY's window is not inside 1% in every part. Over 100 samples at slow_hot of an earlier state of the window (run I), two of 99 upper edges lay above 1.0% (at most 1.05%), so in about 2% of parts READY can stay high with VREF just over 1% above its final value.
 * The model's READY window is 0.6% either side of the replica, where the transistors' nominal edges read
-  {WIN_NOM_CAV} (run A).
+  0.64 to 0.71% (upper) and 0.56 to 0.64% (lower) (run A).

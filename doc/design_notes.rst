@@ -971,8 +971,8 @@ check were merged.
 READY's window in every part
 ----------------------------
 
-The window now holds VREF to about 0.6% either side of the replica in every mismatch sample we ran. The
-replica's copies and bridge both feed REPHI, and one window resistor of about 7.7 kΩ sits between REPHI
+The window was rebuilt to hold VREF to about 0.6% either side of the replica, and the sections below
+take it further. The replica's copies and bridge both feed REPHI, and one window resistor of about 7.7 kΩ sits between REPHI
 and the top of the R1 copy, REPLO. Both taps are then set by resistor ratios, 0.48 and 0.52 of the window
 resistor over R1, whatever the core current does over temperature. Each comparator is a pair of 8 by
 16 um devices, four times the earlier area, with VREF on the diode side so that the node that swings
@@ -994,7 +994,7 @@ to 0.88% and the lower edge 0.46 to 0.98%, and READY never fell during the hold
 lie above the 0.95% limit (typ and slow_hot sample 11). A shorter window resistor would pull them in, but
 it moves both edges together and would push typ sample 10's upper edge (0.27%) under 0.2%, so it was not
 tried. In the same run at fast READY had not come back 15 us after the upward push ended, although it
-was back before the run's end. The cause was not looked into.
+was back before the run's end. The window hysteresis below explains it.
 
 We met these failures on the way (scratch runs of the window and wake benches, 2026-12-26):
 
@@ -1133,8 +1133,8 @@ With the 24 mV window, slow sample 4 wakes in 16.9 us, but slow sample 21 still 
 nodes saved shows the cause. VREF overshoots its final value by 0.69% at 22 us while the loop settles at
 slow, the upper window edge of that sample lies 0.47% above the final value, and HIOK stays low until
 the overshoot has decayed near 29 us. The filter then adds about 3 us. The loop's overshoot and slow tail
-at slow, together with the filter, have to come down before the wake row holds in every sample. This is
-open.
+at slow, together with the filter, have to come down before the wake row holds in every sample. The
+sections below do that (wake-up time after the READY changes).
 
 Two more failures of the same runs had one cause. Sample 21 of the dc bench at typ settled to 0.652 V in
 its transient, but the handed-back operating point failed with NaN, so the sigma row got no vref from it.
@@ -1174,11 +1174,15 @@ HIOK at 1.17 V and READY high from 20 us, and its operating point hands back 9 u
 (scratch copy of ``dc`` at typ, seed 21, 2026-12-26).
 
 The window bench now runs at fast, where it stopped with 'timestep too small' at node EN during the
-pull, and READY comes back after both the push and the pull at all five corners. The nominal edges read
-0.57 and 0.53% at typ, 0.61 and 0.53% at slow, 0.52 and 0.50% at fast, 0.61 and 0.56% at slow_hot and
-0.51 and 0.47% at fast_cold (``signoff sim signoff/plumbvref.toml window --samples 0``, uncommitted tree
-of 2026-12-26). They lie about 0.1% closer to VREF than with the current hysteresis, which had moved each
-trip point out by its own 0.35 mV.
+pull, and READY comes back after both the push and the pull at all five corners. The edges first lay
+about 0.1% closer to VREF than with the current hysteresis, which had moved each trip point out by its
+own 0.35 mV. With the larger loads and the wider window of the next section, the closing run reads
+0.64 to 0.71% (upper) and 0.56 to 0.64% (lower) at the five corners, and over 12 samples each at typ and
+slow_hot 0.41 to 0.77% and 0.47 to 0.86%, with no fall of READY in any hold (``.ci/run`` on a fresh clone
+of 2e08603, 2026-12-26). Over 100 samples at slow_hot, before those two changes, the upper edge read
+0.24 to 1.05% (0.170% sigma) and the lower edge 0.26 to 0.92% (0.155% sigma), two upper edges lay above
+1.0%, and one part raised READY too late for the bench's hold (``signoff sim signoff/plumbvref.toml
+window --corner slow_hot --samples 100`` on 0e22156). That spread stays open in ``signoff/pending``.
 
 Comparator offset and the window's width
 ----------------------------------------
@@ -1218,8 +1222,9 @@ comparator switched, and at exactly the same time with ``itl4=100``, ``trtol=1``
 13.83 to 13.86 us. With ``abstol=1e-11`` in every run, though, the loop bench stopped at slow and the
 tempco bench at slow and slow_hot, all in Q1, where none had stopped before (``.ci/run`` on a fresh clone
 of a719064, stopped after the wake bench). Every run of both configurations now uses ``rshunt=1e13
-trtol=3``, and the wake bench alone adds ``abstol=1e-11``, a current tolerance of 10 pA, far below every
-current figure it gives. A larger gmin was not taken, because it adds a leak across every junction to the
+trtol=3``, and the wake and EN pulse benches add ``abstol=1e-11``, a current tolerance of 10 pA, far
+below every current figure they give. The EN pulse bench needed it after its 2 us pulse at slow stopped
+at 53.7 us in the next full sign-off (fresh clone of 3a0c3f4, stopped after the window bench). A larger gmin was not taken, because it adds a leak across every junction to the
 power-down current, and first-order integration would cost accuracy everywhere. These stops move from
 run to run with the options, so they are not cured, only avoided in the runs the sign-off makes.
 
@@ -1244,7 +1249,11 @@ WTAIL, the tail of the VA - VB window, floated in power-down, and the operating 
 in some runs and near 0.06 V in others, for the same netlist and corner. HEADOK, and with it the
 hand-off, waits for WTAIL, and from 1.0 V the window's 60 nA tail needed about 0.8 us to bring it down,
 so the hand-off at slow came at 12.4 us or at 11.5 us. Both window tails are now parked at VSS in
-power-down.
+power-down. The parks cost power-down current, though. With their sources at VSS the four window
+devices leak from their drains near VDD, and ipd at fast rose from 43.9 to 68 nA, above the stretch
+row's 50 nA (the closing ``.ci/run`` on a fresh clone of 2e08603). A scratch copy of the wake deck at fast
+without the parks read 39.1 nA. A park that holds the tails without opening that leak is still to be
+built.
 
 The start also comes later than at 2fa4c18 because NT carries about three times the gate area it had
 (191 against 66 um², from the window comparators, the settling check and the wake detector), so NT was

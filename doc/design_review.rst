@@ -252,7 +252,7 @@ The macro with READY from VREF was simulated with 40 mismatch samples of the wak
 long holds, EN tied high on supply ramps, EN pulses near the minimum off time, supply steps and dips, and
 VREF pushed by a slow DC current. Every row was met, and the faults below lay outside what the rows
 measured. Unless a row names another run, its figures are from the ``signoff run
-signoff/plumbvref.toml`` of ``.ci/run`` on a fresh clone of a719064 (2026-12-26).
+signoff/plumbvref.toml`` of ``.ci/run`` on a fresh clone of 2e08603 (2026-12-26).
 
 .. list-table::
    :header-rows: 1
@@ -275,9 +275,9 @@ signoff/plumbvref.toml`` of ``.ci/run`` on a fresh clone of a719064 (2026-12-26)
        taps, comparator offset and the window's width). The plan's 0.12% sigma is not reached, because
        MO alone gives 0.142%.
      - ``window`` bench (wake-up, a 60 us hold, then a slow push and pull): own rows ``window_high`` and
-       ``window_low`` (0.4 to 0.8% at five corners): {WIN_NOM}; ``window_high_mismatch`` and
-       ``window_low_mismatch`` (0.2 to 0.95%, 12 samples at typ and slow_hot): {WIN_MM}. Over 100
-       samples at slow_hot: {WIN_100} (``signoff/pending``, key ``window_sigma``). The planted fault
+       ``window_low`` (0.4 to 0.8% at five corners): upper 0.64 to 0.71%, lower 0.56 to 0.64%; ``window_high_mismatch`` and
+       ``window_low_mismatch`` (0.2 to 0.95%, 12 samples at typ and slow_hot): upper 0.41 to 0.74% at typ and 0.46 to 0.77% at slow_hot, lower 0.47 to 0.81% and 0.51 to 0.86%. Over 100
+       samples at slow_hot: upper edge 0.64% on average, 0.170% sigma, 0.24 to 1.05%, two of 99 above 1.0%; lower edge 0.63%, 0.155% sigma, 0.26 to 0.92% (``signoff sim signoff/plumbvref.toml window --corner slow_hot --samples 100`` on 0e22156, before the larger loads and the wider window) (``signoff/pending``, key ``window_sigma``). The planted fault
        ``upper_edge_resistor_doubled`` must fail ``window_high``.
    * - 21
      - READY chattered in a settled macro: 111 toggles in 400 us in dc sample 33 at typ, started with PG
@@ -288,9 +288,9 @@ signoff/plumbvref.toml`` of ``.ci/run`` on a fresh clone of a719064 (2026-12-26)
        came from 2 nA switched into the comparators' own nodes, which cycled in dc sample 21 and stopped
        its handback (design notes, window hysteresis from the replica's taps).
      - Own row ``ready_chatter`` (READY's falls in the 60 us hold, zero, 12 samples at typ and slow_hot):
-       {CHATTER}. The rebuilt sample 33 deck read no fall in 300 us (design notes, slow settling after
+       zero in all 24 samples. The rebuilt sample 33 deck read no fall in 300 us (design notes, slow settling after
        the PG-at-VSS start). The dc bench's three starts run at the nominal corners (``dc_starts``), and
-       its 50 samples at typ all hand back within 0.1 mV ({SIGMA}).
+       its 50 samples at typ all hand back within 0.1 mV (sigma 7.21 mV).
    * - 22
      - READY trusted that the loop had converged. Released from a weak preset at slow it rose with VREF
        2.2% high; a 2 us dip to 1.05 V at fast left it high with VREF 0.96% low.
@@ -299,8 +299,8 @@ signoff/plumbvref.toml`` of ``.ci/run`` on a fresh clone of a719064 (2026-12-26)
        its settled point, and the wake preset fires whenever BIAS is about 25 mV below NT, whatever the
        enable edge. A check on the replica's own motion was not built.
      - Own rows ``ready_dip`` (dip bench, worst VREF error while READY is high, at most 1%, five corners):
-       {DIP}; ``ready_ramp_enabled`` (EN tied high, ramps of 10 us, 100 us and 1 ms at slow and
-       slow_hot): {RAMPEN}. The weak-preset deck (design notes, loop settling check): READY at 85.8 us
+       0.16 to 0.89%; ``ready_ramp_enabled`` (EN tied high, ramps of 10 us, 100 us and 1 ms at slow and
+       slow_hot): at most 0.81%. The weak-preset deck (design notes, loop settling check): READY at 85.8 us
        with at most 0.49%, before the window's new hysteresis.
    * - 23
      - The enable latch had a mid-rail solution with EN high (ENB 0.53 V at slow, 0.61 V at fast), and the
@@ -316,5 +316,5 @@ signoff/plumbvref.toml`` of ``.ci/run`` on a fresh clone of a719064 (2026-12-26)
        (21.35 us in slow_hot sample 12).
      - medium
      - Ten rppd units into a 0.89 pF MIM capacitor, read by a gate that switches lower at ss.
-     - Own row ``en_off_time`` (0.75 to 1.25 us, EN low for 20 ns, five corners): {OFFTIME}.
-       ``en_pulse_restart``: {RESTART}.
+     - Own row ``en_off_time`` (0.75 to 1.25 us, EN low for 20 ns, five corners): 0.96, 1.02, 0.94, 1.18 and 0.80 us at typ, slow, fast, slow_hot and fast_cold.
+       ``en_pulse_restart``: met at every corner and pulse width.

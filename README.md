@@ -1,8 +1,8 @@
 # plumbvref
 
 plumbvref is a sub-1 V bandgap reference hard macro on IHP SG13G2 for the always-on domain of an image
-sensor. It gives about 0.66 V from a 1.1 to 1.32 V supply, draws 23.4 uA at typ, and wakes from
-power-down to 1% of its final output with READY high within 9.7 to 19.0 us over the corners. The core
+sensor. It gives about 0.66 V from a 1.1 to 1.32 V supply, draws 23.2 uA at typ, and wakes from
+power-down to 1% of its final output with READY high within 8.8 to 16.3 us over the corners. The core
 averages a Vbe source and a mirrored PTAT voltage through two equal resistors, as in *A bandgap reference
 for 90nm and beyond* (Figures 5 to 8), with the two diode legs run at a current ratio of 32 so that the
 npn mismatch stays small against the output.
@@ -28,73 +28,82 @@ npn mismatch stays small against the output.
 | VSS | supply | ground and substrate |
 | EN | input | high enables, low powers down |
 | VREF | output | about 0.66 V, unbuffered, 550 kΩ source, for 2 pF |
-| READY | output | high only while the loop regulates and VREF is within 1% of its final value, low in power-down |
+| READY | output | high only while the loop regulates and VREF is within about 0.7% of the replica, so within 1% of its final value in all but a few parts in a hundred (datasheet, wake-up and READY), low in power-down |
 
 READY compares VREF with an unloaded replica of the output leg, two PG copies into R1 and the bridge at
 half scale, and is high while VREF lies within about 0.6 to 0.7% of it on either side. Once VREF has left
 the window, each comparator takes a return tap about 0.08% further in, which gives the flag its
-hysteresis. Beside that window it needs the core current past the
-start-up's hand-off, VA - VB within about 10 mV either way, amplifier headroom, and the amplifier's held
-bias within about 24 mV of NT, all for about 1 us, a resistor into a capacitor. Any of them dropping takes READY low at once, so it
-falls when the supply sinks below the regulating level, a load slows VREF or the loop is still moving.
-Every power-down lasts at least about 1 us, set by a resistor into a capacitor.
+hysteresis. Beside that window it needs the core current past the start-up's hand-off, VA - VB within
+about 10 mV either way, amplifier headroom, and the amplifier's held bias within about 24 mV of NT, all
+for about 1 us, timed by a resistor into a capacitor. Any of them dropping takes READY low at once, so it falls
+when the supply sinks below the regulating level, a load slows VREF or the loop is still moving. Every
+power-down lasts at least about 1 us, set by a resistor into a capacitor.
 
 ## Results
 
 The core is drawn (`layout/plumbvref_core.py`) and every figure below comes from the macro with the
 extracted core inside it, the other blocks as schematics with estimated wire loads, and 2 pF on VREF
 unless the row says 10 pF. All figures come from one run, `signoff run signoff/plumbvref.toml` in `.ci/run`
-on a fresh clone of 4131653 (2026-12-25), except where a note says otherwise. The corners are typ (tt,
+on a fresh clone of 2e08603 (2026-12-26), except where a note says otherwise. The corners are typ (tt,
 1.2 V, 27 C), slow (ss, wcs resistors, capacitors and npn, 1.1 V, -20 C), fast (ff, bcs, 1.32 V, 85 C),
 slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
 
 | Row | Limit | typ | slow | fast | slow_hot | fast_cold | Bench |
 |---|---|---|---|---|---|---|---|
-| vref, vref_corners | 0.60 to 0.75 V | 0.6604 V | 0.6629 V | 0.6579 V | 0.6630 V | 0.6590 V | dc |
-| sigma, 50 mismatch samples | at most 8 mV | 7.1 mV (2) |  |  |  |  | dc |
-| tc (box, -20 to 85 C) | at most 60 ppm/C | 12.5 | 6.3 | 15.0 | 6.3 | 15.0 | tempco |
-| tc_typ (stretch) | at most 30 ppm/C | 12.5 |  |  |  |  | tempco |
-| line, 1.1 to 1.32 V | at most 5 mV/V | 3.38 | 2.42 | 3.83 | 4.66 | 2.25 | line |
-| pm | at least 55 deg | 71.3 | 73.7 | 68.2 | 74.0 | 67.7 | loop |
-| pm_10p (own), 10 pF on VREF | at least 55 deg | 76.5 | 78.9 | 73.8 | 76.7 | 74.2 | loop |
-| crossover (no limit) |  | 100 kHz | 94 kHz | 108 kHz | 64 kHz | 159 kHz | loop |
-| psrr_min (own), 1 Hz to 10 MHz | at least 26 dB | 30.6 | 28.9 | 32.8 | 26.3 | 33.0 | psrr |
-| wake | at most 20 us | 10.5 | 12.7 | 9.0 | 15.4 | 7.7 | wake |
-| wake_mismatch, 30 samples | every sample started |  | 30 of 30 |  |  |  | wake |
+| vref, vref_corners | 0.60 to 0.75 V | 0.6602 V | 0.6627 V | 0.6577 V | 0.6627 V | 0.6588 V | dc |
+| sigma, 50 mismatch samples | at most 8 mV | 7.21 mV |  |  |  |  | dc |
+| tc (box, -20 to 85 C) | at most 60 ppm/C | 12.7 | 6.0 | 15.2 | 6.0 | 15.2 | tempco |
+| tc_typ (stretch) | at most 30 ppm/C | 12.7 |  |  |  |  | tempco |
+| line, 1.1 to 1.32 V | at most 5 mV/V | 3.60 | 2.63 | 3.98 | 4.87 | 2.41 | line |
+| pm | at least 55 deg | 70.9 | 73.0 | 68.2 | 73.1 | 68.1 | loop |
+| pm_10p (own), 10 pF on VREF | at least 55 deg | 76.4 | 78.5 | 73.8 | 76.5 | 74.1 | loop |
+| crossover (no limit) |  | 100 kHz | 94 kHz | 108 kHz | 65 kHz | 159 kHz | loop |
+| psrr_min (own), 1 Hz to 10 MHz | at least 26 dB | 31.1 | 29.3 | 30.9 | 27.1 | 30.3 | psrr |
+| wake | at most 20 us | 11.4 | 13.5 | 9.9 | 16.3 | 8.8 | wake |
+| wake_mismatch, 30 samples | every sample started |  | 30 of 30, 13.0 to 19.8 us |  |  |  | wake |
 | ramp, 1 us and 1 ms | started | both | both | both | both | both | ramp |
-| idd (limit at typ) | at most 30 uA | 23.4 | 18.5 | 30.0 | 22.6 | 25.1 | wake |
-| ipd (stretch) | at most 50 nA at fast | 2 nA | 0.33 nA | 45 nA | 3.5 nA | 4.5 nA | wake |
-| model (1) | at most 3 mV | 0.163 | 0.152 | 0.227 | 0.152 | 0.227 | model |
-| model_wake_2p (own) (1) | at most 1 us | 0.000 | 0.000 | 0.000 | 0.010 | 0.000 | model |
-| model_wake_10p (own) (1) | at most 1 us | 0.000 | 0.010 | 0.010 | 0.010 | 0.010 | model |
-| model_step (own), 60 mV supply step (1) | at most 0.3 points | 0.072 | 0.056 | 0.082 | 0.030 | 0.118 | model |
-| dc_starts (own) | three starts within 1 mV | 9e-06 mV | 2e-05 mV | 2e-06 mV | 4e-06 mV | 7e-07 mV | dc |
+| idd (limit at typ) | at most 30 uA | 23.2 | 18.5 | 29.7 | 22.5 | 24.8 | wake |
+| ipd (stretch) | at most 50 nA at fast | 3.6 nA | 0.32 nA | 68 nA | 7.5 nA | 7.2 nA | wake |
+| model (1) | at most 3 mV | 0.161 | 0.153 | 0.222 | 0.153 | 0.222 | model |
+| model_wake_2p (own) (1) | at most 1 us | 0.010 | 0.000 | 0.000 | 0.010 | 0.000 | model |
+| model_wake_10p (own) (1) | at most 1 us | 0.020 | 0.020 | 0.020 | 0.010 | 0.010 | model |
+| model_step (own), 60 mV supply step (1) | at most 0.3 points | 0.149 | 0.115 | 0.162 | 0.080 | 0.128 | model |
+| dc_starts (own) | three starts within 1 mV | 3e-05 mV | 6e-06 mV | 1e-05 mV | 6e-05 mV | 4e-07 mV | dc |
 | en_toggle (own) | started | yes | yes | yes | yes | yes | toggle |
-| ready_wake (own) | VREF within 1% at READY | 0.55% | 0.35% | 0.74% | 0.33% | 0.43% | wake |
-| ready_wake_10p (own), 10 pF on VREF | worst error while READY high at most 1% | 0.16% | 0.14% | 0.14% | 0.05% | 0.20% | wake |
-| ready_wake_mismatch (own), 30 samples | VREF within 1% at READY |  |  |  | 0.16 to 0.40% |  | wake |
+| ready_wake (own) | VREF within 1% at READY | 0.58% | 0.47% | 0.71% | 0.40% | 0.41% | wake |
+| ready_wake_10p (own), 10 pF on VREF | worst error while READY high at most 1% | 0.19% | 0.19% | 0.18% | 0.09% | 0.22% | wake |
+| ready_wake_mismatch (own), 30 samples | VREF within 1% at READY |  |  |  | 0.34 to 0.50% |  | wake |
 | wake_mismatch_fast_cold (own), 30 samples | every sample started |  |  |  |  | 30 of 30 | wake |
-| ready_ramp (own), worse of the two ramps | VREF within 1% at READY | 0.40% | 0.31% | 0.53% | 0.27% | 0.29% | ramp |
+| ready_ramp (own), worse of the two ramps | VREF within 1% at READY | 0.45% | 0.39% | 0.53% | 0.33% | 0.33% | ramp |
+| ready_ramp_enabled (own), EN tied high, 10 us to 1 ms ramps | worst error while READY high at most 1% |  | 0.47% |  | 0.81% |  | ramp |
 | ready_powerdown (own) | READY at most 0.1 V | 0.023 uV | 0.0027 uV | 0.76 uV | 0.021 uV | 0.067 uV | wake |
 | handoffs (own) | exactly one | 1 | 1 | 1 | 1 | 1 | wake |
 | handoff_ratio (own) | 1.35 to 2.0 | 1.62 | 1.82 | 1.45 | 1.74 | 1.46 | wake |
-| brownout_regulating (own) | at most 1.1 V | 1.016 V | 1.052 V | 0.978 V | 0.990 V | 1.032 V | brownout |
-| ready_brownout (own) | at most 1% | 0.21% | 0.16% | 0.36% | 0.34% | 0.16% | brownout |
-| vref_step (own), 60 mV in 1 us | at most 1% | 0.17% | 0.20% | 0.15% | 0.24% | 0.14% | step |
-| ready_step (own), 1.1 to 1.32 V in 1 us | worst error while READY high at most 1% | 0.70% | 0.61% | 0.69% | 0.83% | 0.63% | step |
+| brownout_regulating (own) | at most 1.1 V | 1.017 V | 1.052 V | 0.977 V | 0.990 V | 1.032 V | brownout |
+| ready_brownout (own) | at most 1% | 0.22% | 0.15% | 0.35% | 0.33% | 0.17% | brownout |
+| ready_dip (own), 1.05 V for 2 us | worst error while READY high at most 1% | 0.61% | 0.16% | 0.89% | 0.27% | 0.79% | dip |
+| vref_step (own), 60 mV in 1 us | at most 1% | 0.15% | 0.19% | 0.13% | 0.21% | 0.12% | step |
+| ready_step (own), 1.1 to 1.32 V in 1 us | worst error while READY high at most 1% | 0.62% | 0.61% | 0.62% | 0.72% | 0.57% | step |
 | READY's latency (no limit) |  | 0 us | 0 us | 0 us | 0 us | 0 us | step |
-| en_pulse_ready (own), EN low 20 ns, 200 ns, 2 us | worst error while READY high at most 1% | 0.61% | 0.43% | 0.86% | 0.34% | 0.52% | enpulse |
+| en_pulse_ready (own), EN low 20 ns, 200 ns, 2 us | worst error while READY high at most 1% | 0.75% | 0.66% | 0.82% | 0.55% | 0.47% | enpulse |
 | en_pulse_restart (own), same pulses | within 1%, READY high 20 us after | yes | yes | yes | yes | yes | enpulse |
-| VREF overshoot after an EN pulse (no limit) |  | 0.99% | 0.81% | 1.28% | 0.42% | 1.21% | enpulse |
+| en_off_time (own), EN low 20 ns | 0.75 to 1.25 us | 0.96 us | 1.02 us | 0.94 us | 1.18 us | 0.80 us | enpulse |
+| VREF overshoot after an EN pulse (no limit) |  | 1.34% | 1.25% | 1.48% | 0.67% | 1.20% | enpulse |
+| window_high (own) | 0.4 to 0.8% | 0.66% | 0.70% | 0.64% | 0.71% | 0.65% | window |
+| window_low (own) | 0.4 to 0.8% | 0.59% | 0.61% | 0.58% | 0.64% | 0.56% | window |
+| window_high_mismatch (own), 12 samples | 0.2 to 0.95% | 0.41 to 0.74% |  |  | 0.46 to 0.77% |  | window |
+| window_low_mismatch (own), 12 samples | 0.2 to 0.95% | 0.47 to 0.81% |  |  | 0.51 to 0.86% |  | window |
+| ready_chatter (own), READY falls in a 60 us hold, 12 samples | none | 0 |  |  | 0 |  | window |
+| enabled_start (own), EN high from the operating point | started | no value | no value | no value | no value | no value | enabled |
 
-The supply current at fast (30.0 uA) is above the typical limit of 30 uA, which the specification
-sets at typical only. The replica of the output leg, the second VA - VB pair and the bias preset leg
-added about 3 uA at typ and 4 uA at fast.
+The supply current at fast (29.7 uA) lies just under the typical limit of 30 uA, which the specification
+sets at typical only. The power-down current at fast (68 nA) misses the stretch row's 50 nA. It was 43.9 nA
+before the VA - VB window's tails were parked at VSS in power-down: with their sources at VSS the four
+window devices leak, and a scratch run without the parks reads 39.1 nA (design notes, wake-up time after
+the READY changes). The stretch row gates nothing, and `signoff/pending` lists it (key `ipd_fast`).
 
-(2) In that run sample 33 failed the dc bench's 0.1 mV check on its PG-at-VSS start, so the row read
-94 mV. The bench now takes vref from the wake-up macro's own solution (design notes, slow settling after
-the PG-at-VSS start). 7.1 mV is the sigma of the run's 50 samples with sample 33 read from its wake-up
-macro (0.6627 V, where the transient ended 1.4 uV from the solution).
+The wake_mismatch row's slowest sample, 29 at slow, wakes in 19.8 us, which leaves 0.2 us to the limit
+(design notes, comparator offset and the window's width).
 
 (1) The model rows are from the model bench at each corner. The two wake-up rows compare the same
 wake-ups into 2 and 10 pF that the fit reads, so they show that the fitted model holds them, not a
@@ -102,7 +111,7 @@ prediction (datasheet, Verilog-A model).
 
 The drawn core measures 74.3 by 233.3 um, an area (`plumbvref_core.area_um2`) of 17,325 um² against the
 plan's 0.025 mm², and passes both kit DRC decks and LVS in `signoff run signoff/plumbvref_core.toml`
-(2026-12-25). Its own row, `vref_corners` on the core's configuration, reads the same as the dc bench
+(the closing run above). Its own row, `vref_corners` on the core's configuration, reads the same as the dc bench
 above.
 
 ![Drawn core](doc/layout.png)
@@ -139,7 +148,47 @@ because under mismatch they would be other parts. The deck takes a run as a mism
 run.sp lists a mismatch section and two equal probe transistors drew different thresholds, and gives
 failing figures where the two signs disagree.
 
-{COST}
+The closing run, `.ci/run` on a fresh clone of 2e08603 (2026-12-26, eight cores, nothing else running),
+took 38 minutes 46 seconds of wall time and 16,568 CPU seconds (`/usr/bin/time`, user and system, the tests
+and the layout included). `make cost` in that clone gave:
+
+| Configuration | Bench or check | Runs | Seconds | From |
+|---|---|---:|---:|---|
+| plumbvref | wake | 100 | 2574 | log file times |
+| plumbvref | dc | 55 | 2530 | log file times |
+| plumbvref | window | 29 | 2102 | log file times |
+| plumbvref | line | 5 | 1726 | log file times |
+| plumbvref | model | 5 | 1600 | log file times |
+| plumbvref | tempco | 5 | 959 | log file times |
+| plumbvref | loop | 10 | 657 | log file times |
+| plumbvref | brownout | 5 | 632 | log file times |
+| plumbvref | enpulse | 15 | 507 | log file times |
+| plumbvref | step | 5 | 483 | log file times |
+| plumbvref | window (fault upper_edge_resistor_doubled) | 5 | 382 | log file times |
+| plumbvref | ramp | 14 | 349 | log file times |
+| plumbvref | dip | 5 | 273 | log file times |
+| plumbvref | dc (fault mo_at_unit_length) | 1 | 188 | log file times |
+| plumbvref | toggle | 5 | 150 | log file times |
+| plumbvref | psrr | 5 | 136 | log file times |
+| plumbvref | wake (fault ready_window_edges_exchanged) | 5 | 131 | log file times |
+| plumbvref | wake (fault miller_capacitor_too_small) | 5 | 126 | log file times |
+| plumbvref | enabled | 5 | 52 | log file times |
+| plumbvref | build (fault mo_at_unit_length) | 1 | 2 | log file times |
+| plumbvref | patch (fault ready_window_edges_exchanged) | 1 | 0 | log file times |
+| plumbvref | patch (fault miller_capacitor_too_small) | 1 | 0 | log file times |
+| plumbvref | patch (fault upper_edge_resistor_doubled) | 1 | 0 | log file times |
+| plumbvref | patch (fault mo_at_unit_length) | 1 | 0 | log file times |
+| plumbvref_core | dc | 5 | 963 | log file times |
+| plumbvref_core | drc |  | 5 | report.json, the check's wall time |
+| plumbvref_core | build (fault q1_in_q0_group) | 1 | 2 | log file times |
+| plumbvref_core | lvs |  | 0 | report.json, the check's wall time |
+| plumbvref_core | pex |  | 0 | report.json, the check's wall time |
+| plumbvref_core | lvs (fault q1_in_q0_group) |  | 0 | report.json, the check's wall time |
+| plumbvref_core | patch (fault q1_in_q0_group) | 1 | 0 | log file times |
+| all | total | | 16530 | |
+
+That is below the 17,900 CPU seconds of the sign-off before the READY changes, but not yet within the
+10,000 CPU seconds of the budget. The noise and load benches have no row and do not run in the sign-off.
 
 ## Set-up
 
@@ -154,7 +203,13 @@ The tests, which CI runs through `.ci/run`:
 Both need the project's sign-off command `signoff` on the PATH, ngspice 45, OpenVAF, KLayout with the
 kit's PCells, and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`). The tests use Debian's
 python3-pytest, and the plots python3-matplotlib. Only a `SIGNOFF PASS` verdict of `signoff run
-signoff/plumbvref.toml` signs the macro off. {CIRESULT}
+signoff/plumbvref.toml` signs the macro off. `.ci/run` in a fresh clone of 2e08603 (2026-12-26) passed in 38 minutes. The macro's
+configuration ended in `SIGNOFF OPEN`: 40 of 41 spec items and 4 of 4 faults passed, and the one open item
+is the own row `enabled_start`, whose operating point ngspice cannot solve. The core's configuration ended
+in `SIGNOFF PASS` (DRC, LVS, extraction, its row at five corners and its fault). `signoff/pending` also
+holds a script of our own for two of the kit's rules, which signoff's DRC already checks with the kit's
+decks, the long records (300-sample sigma, model records, yield and plots), which were not rerun on the
+present macro, the window's spread against the 0.12% aimed at, and the power-down current at fast.
 
 Every target that simulates first draws the core into `build/gds/plumbvref_core.gds`. The other targets:
 

@@ -86,7 +86,7 @@ else
   set psrrmin = -999
   optran 1 1 1 0 1u 0
   save v(vref)
-  * 80 us: at 50 us the held bias still moved VREF by up to 91 uV (fast, 10 pF), close to what the
+  * 80 us: at 50 us the held bias still moved VREF by up to 91 uV in the loop bench (fast, 10 pF), close to what the
   * handback accepts.
   tran 10n 80u uic
   if $sim_status = 0

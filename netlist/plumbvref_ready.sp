@@ -10,10 +10,10 @@
 * Copies and bridge both feed REPHI, and the window resistor sits between REPHI and the top of the R1
 * copy. REPHI and REPLO then lie above and below the replica's VREF by resistor ratios alone, 0.48 and
 * 0.52 of the window resistor over R1, whatever the core current does over temperature. Its end pieces
-* give the two return taps, REPHIRET and REPLORET, about 0.1% of VREF inside the edges.
+* give the two return taps, REPHIRET and REPLORET, about 0.08% of VREF inside the edges.
 xrep_copy1 REPHI PG VDD VDD sg13_lv_pmos w=4u l=12u           ; equal to MO, since a longer copy of its W/L put the replica 1.1% low
 xrep_copy2 REPHI PG VDD VDD sg13_lv_pmos w=4u l=12u
-xrep_window_high REPHI REPHIRET VSS rppd w=0.5u l=0.8u b=0   ; 0.55 kOhm, about 0.1% of hysteresis
+xrep_window_high REPHI REPHIRET VSS rppd w=0.5u l=0.8u b=0   ; 0.55 kOhm, about 0.08% of hysteresis
 xrep_window REPHIRET REPLORET VSS rppd w=0.5u l=14.85u b=0  ; 8.8 kOhm in all, READY falls about 0.6 to 0.7% either side
 xrep_window_low REPLORET REPLO VSS rppd w=0.5u l=0.8u b=0
 xrep_r1_1 REPLO REP1_1 VSS rppd w=0.5u l=96.86u b=0            ; R1 in 13 units. 96.86 um holds half a core unit, contacts included
@@ -108,7 +108,7 @@ xtail_switch TAILSRC ENI VSS VSS sg13_hv_nmos w=4u l=0.5u       ; wide, so the t
 xwindow_a WA VA WTAIL VSS sg13_lv_nmos w=2u l=8u               ; 16 um2, 1.4 mV of Vth sigma
 xwindow_b WOUT VB WTAIL VSS sg13_lv_nmos w=2.6u l=8u           ; 30% wider
 xwindow_tail WTAIL NT VSS VSS sg13_lv_nmos w=1u l=8u           ; equal to the amplifier's tail, about 60 nA
-xwindow_tail_park WTAIL ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u  ; WTAIL floated in power-down, and from 1 V it held the hand-off back by up to 0.9 us at slow
+xwindow_tail_park WTAIL ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u  ; WTAIL floated in power-down, and from 1 V it held the hand-off back by up to 0.9 us at slow. Costs about 28 nA of ipd at fast through the four window devices
 xwindow_load_a WA WA VDD VDD sg13_lv_pmos w=1u l=16u           ; equal to the amplifier's load
 xwindow_load_b WOUT WA VDD VDD sg13_lv_pmos w=1u l=16u
 xwindow_park WOUT ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u       ; out of window in power-down

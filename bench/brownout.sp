@@ -20,7 +20,7 @@ xload READYBUF READY VDD VSS sg13g2_buf_1
 
 .control
 save v(vdd) v(vref) v(ready)
-tran 20n 800u
+tran 50n 800u
 
 * PLOT DATA
 * VDD, VREF and READY go to brownout.data for the datasheet's plot (make plots).

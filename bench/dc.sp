@@ -74,8 +74,9 @@ else
 
     * NOMINAL RUN
     * starts.sp adds the held macros to this deck and is sourced here, so the transient pass below runs
-    * inside it on all three macros.
-    if $sample = 0
+    * inside it on all three macros. A configuration that judges vref alone sets vref_only in its
+    * .spiceinit, and its nominal runs simulate the wake-up macro alone.
+    if ($sample = 0) and ($?vref_only = 0)
       set starts
       set deck = starts.sp
       echo "* three starts" > starts.sp
@@ -92,19 +93,20 @@ else
   if $?transient = 0
 
     * TRANSIENT PASS
-    * 10 ns steps, because 50 and 100 ns steps stopped with 'timestep too small' on the npn's thermal node
-    * at slow_hot and fast_cold. A mismatch sample stops at 100 us, where the held bias has settled for
-    * about five of its 20 us time constants and each of the 50 samples at typ lay within 15 uV of its
-    * solution. The held starts keep 150 us.
+    * Steps of 50 ns at most. They once stopped with 'timestep too small' on the npn's thermal node at
+    * slow_hot and fast_cold, and no longer did with the solver options of the sign-off. A mismatch sample
+    * stops at 80 us, where the held bias has settled for four of its 20 us time constants at typ; at
+    * 100 us each of the 50 samples lay within 17 uV of its solution. The held starts stop at 110 us, about
+    * two and a half time constants of slow_hot's 45 us after PG is freed; at 150 us they lay within 14 uV.
     set transient
     set handback
     optran 1 1 1 0 1u 0
     if $?starts
       save v(vref1) v(vref2) v(vref3)
-      tran 10n 150u uic
+      tran 50n 110u uic
     else
       save v(vref1)
-      tran 10n 100u uic
+      tran 50n 80u uic
     end
 
     let started = 0
@@ -151,7 +153,7 @@ else
   if $?printed = 0
     set printed
     echo "vref = $vref"
-    if $sample < 1
+    if ($sample < 1) and ($?vref_only = 0)
       echo "vref_pg_low = $vrefpglow"
       echo "vref_pg_high = $vrefpghigh"
       echo "start_spread_mv = $spread"

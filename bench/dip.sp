@@ -21,7 +21,7 @@ xload READYBUF READY VDD VSS sg13g2_buf_1
 
 .control
 save v(vdd) v(vref) v(ready)
-tran 10n 160u
+tran 50n 160u
 set start = 40u
 .endc
 .include bench/dip.inc

@@ -27,7 +27,7 @@ let enbop = v(xdut.enb)
 echo "enb_v = $&enbop"
 
 * TRANSIENT
-tran 10n 30u
+tran 50n 30u
 set edge = 0
 set readyfrom = 0
 set powerdown = 0

@@ -24,7 +24,7 @@ xload READYBUF READY VDRV VSS sg13g2_buf_1
 
 .control
 save v(vdd) v(en) v(vref) v(ready) i(vmacro) v(xdut.eni)
-tran 10n 82u
+tran 50n 82u
 let eni = v(xdut.eni)
 .endc
 .include bench/pulse.inc

@@ -21,7 +21,7 @@ xload READYBUF READY VDD VSS sg13g2_buf_1
 * depending on the step and on the solver options. A plateau whose last 2 us still move by more than 20 uV
 * from the 2 us before has not settled, and makes the figure 999.
 save v(vref)
-tran 10n 1230u
+tran 50n 1230u
 set vmax = 0
 set vmin = 10
 set unsettled = 0

@@ -63,7 +63,7 @@ else
   set rout = 999
   optran 1 1 1 0 1u 0
   save v(vref1) v(vref2)
-  tran 10n 50u uic
+  tran 50n 50u uic
   if $sim_status = 0
     let last = length(time) - 1
     let vrefend1 = v(vref1)[last]

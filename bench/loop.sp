@@ -131,7 +131,7 @@ else
   save v(vref1) v(vref2)
   * 80 us: at 50 us the held bias still moved VREF by up to 91 uV (fast, 10 pF), close to what the
   * handback accepts.
-  tran 10n 80u uic
+  tran 50n 80u uic
   if $sim_status = 0
     let last = length(time) - 1
     let vrefend1 = v(vref1)[last]

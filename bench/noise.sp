@@ -86,7 +86,7 @@ else
   set rms = 999
   optran 1 1 1 0 1u 0
   save v(vref)
-  tran 10n 50u uic
+  tran 50n 50u uic
   if $sim_status = 0
     let last = length(time) - 1
     let vrefend = v(vref)[last]

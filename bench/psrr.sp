@@ -88,7 +88,7 @@ else
   save v(vref)
   * 80 us: at 50 us the held bias still moved VREF by up to 91 uV in the loop bench (fast, 10 pF), close to what the
   * handback accepts.
-  tran 10n 80u uic
+  tran 50n 80u uic
   if $sim_status = 0
     let last = length(time) - 1
     let vrefend = v(vref)[last]

@@ -23,9 +23,9 @@ xload READYBUF READY VDD VSS sg13g2_buf_1
 .control
 save v(vdd) v(vref) v(ready)
 
-* Steps of 10 ns at most, because 20 ns steps stopped with 'timestep too small' in a core npn during the
-* 1.1 to 1.32 V step at typ.
-tran 10n 320u
+* Steps of 50 ns at most. 20 ns steps once stopped with 'timestep too small' in a core npn during the
+* 1.1 to 1.32 V step at typ, and no longer did with the solver options of the sign-off.
+tran 50n 320u
 set smallbounds = ( 60e-6 100e-6 140e-6 )
 set widebounds = ( 200e-6 260e-6 320e-6 )
 .endc

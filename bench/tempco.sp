@@ -27,7 +27,7 @@ set unsettled = 0
 echo "temp vref" > tempco.data
 foreach t -20 -10 0 10 20 27 35 45 55 65 75 85
   option temp = $t
-  tran 10n 40u uic
+  tran 50n 40u uic
   let last = time ge 38u
   let final = mean(v(vref) * last) / mean(last)
   let before = (time ge 36u) * (time lt 38u)

@@ -18,7 +18,7 @@ xload READYBUF READY VDRV VSS sg13g2_buf_1
 
 .control
 save v(vdd) v(en) v(vref) v(ready) i(vmacro)
-tran 10n 73u
+tran 50n 73u
 
 * LAST EN EDGE
 let n = length(time)

@@ -15,7 +15,8 @@ xdrive EN ENN VDRV VSS sg13g2_inv_1
 * SOLVER
 * Currents converge to 10 pA here, because slow sample 4 stopped with 'timestep too small' in a core npn as
 * its low window comparator switched. The same tolerance in every bench stopped the loop bench at slow and
-* the tempco bench at slow and slow_hot instead.
+* the tempco bench at slow and slow_hot instead. Steps of 25 ns at most: at 50 ns, slow samples 16 and 25
+* and fast_cold sample 5 stopped the same way, while at 20 and 25 ns all 60 samples ran.
 .options abstol=1e-11
 
 * MACRO AND LOADS
@@ -36,7 +37,7 @@ xprobe_mb PROBED PROBEG PROBES PROBES sg13_lv_pmos w=4u l=12u
 .control
 save v(vdd) v(en) v(vref) v(ready) i(vmacro) v(xdut.kick)
 + @n.xprobe_mb.nsg13_lv_pmos[ids] @n.xdut.xstartup.xref_diode.nsg13_lv_nmos[ids]
-tran 10n 70u
+tran 25n 70u
 
 * PLOT DATA
 * EN, VREF and READY go to wake.data for the datasheet's plot (make plots).

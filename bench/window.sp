@@ -28,7 +28,7 @@ rpush PUSH VREF 50Meg
 
 .control
 save v(vdd) v(vref) v(ready)
-tran 10n 230u
+tran 50n 230u
 set pushfrom = 100e-6
 set pullfrom = 165e-6
 .endc

@@ -1252,8 +1252,8 @@ so the hand-off at slow came at 12.4 us or at 11.5 us. Both window tails are now
 power-down. The parks cost power-down current, though. With their sources at VSS the four window
 devices leak from their drains near VDD, and ipd at fast rose from 43.9 to 68 nA, above the stretch
 row's 50 nA (the closing ``.ci/run`` on a fresh clone of 2e08603). A scratch copy of the wake deck at fast
-without the parks read 39.1 nA. A park that holds the tails without opening that leak is still to be
-built.
+without the parks read 39.1 nA. The parks that replaced them are described in the next section but
+one.
 
 The start also comes later than at 2fa4c18 because NT carries about three times the gate area it had
 (191 against 66 um², from the window comparators, the settling check and the wake detector), so NT was
@@ -1273,3 +1273,54 @@ supply ramps of 100 us and 1 ms at slow and slow_hot, KICK stayed high, the tie 
 and VREF ended near 0 V. The extra tail mirrored from BIAS also left the held bias about 2 mV low when it
 was cut, which moved the loop bench's handed-back operating point by up to 0.2 mV. The fade alone gained
 0.2 us in slow sample 21. The overshoot stays, and the window now has room for it.
+
+Power-down current of the window tails
+--------------------------------------
+
+The nMOS parks that held WTAIL and WTAIL2 at VSS in power-down raised ipd at fast from 43.9 to 68 nA
+(above). A scratch operating point of one macro at fast 85 C with EN low, each block on a supply of its
+own, put 17.5 nA in the ready block, 8.8 nA in the power-down block, 5.6 nA in the start-up, 5.1 nA in the
+amplifier and 2.2 nA in the core. Printing every device's drain current in the ready block showed two
+paths: the four window devices, with VA and VB parked at VSS, their sources at VSS and their drains near
+VDD, and the headroom inverter's quarter-unit sink on NT, 3.2 nA with its drain at VDD.
+
+Fix: each tail is parked by a pMOS from the tail to VSS with its gate on ENI. It pulls the tail down at
+once but turns itself off as the tail nears VSS, so the tail rests where its leakage meets what flows in,
+0.17 V at fast 85 C, and the window devices, with their gates at VSS, are off. The window tail and the headroom inverter's sink return
+through the thick-oxide tail switch that the comparators already use, so in power-down an off thick
+device sits under them. ipd at fast is now 34.3 nA, and the wake-up reads as before: 11.45, 13.55, 16.32
+and 9.87 us at typ, slow, slow_hot and fast (``signoff sim signoff/plumbvref.toml wake --corner
+typ,slow,slow_hot,fast --samples 0``, 2026-12-26).
+
+The sign-off's cost
+-------------------
+
+The whole sign-off took 16,530 CPU seconds (the closing run of 2e08603), and a machine with two cores
+would have needed more than two hours. Nearly all of it was transient time, and every bench capped the
+step at 10 ns, so a run cost about 100 steps per microsecond simulated, whether the waveform moved or
+not. Scratch reruns of the generated decks at slow_hot (ngspice's own CPU time, one run at a time) gave:
+
+======================  =========  =========  =========
+Bench, largest step     10 ns      50 ns      100 ns
+======================  =========  =========  =========
+wake, CPU seconds       35.6       19.5       13.4
+wake, t_wake_us         16.32      16.35      16.40
+window, CPU seconds     87.1       39.9       31.8
+window, upper edge      0.711%     0.707%     0.690%
+window, lower edge      0.638%     0.640%     0.664%
+======================  =========  =========  =========
+
+At 50 ns the figures stay within a few thousandths of a per cent and of a microsecond of the 10 ns runs,
+and 100 ns moves the window edges by 0.02 to 0.03 points, so the benches now step at 50 ns at most. The
+10 ns cap had been set because 50 and 100 ns steps stopped with 'timestep too small' on an npn's thermal
+node, before the solver options of the sign-off were in place. A whole ``signoff run
+signoff/plumbvref.toml`` at 50 ns ran every bench but two without a stop: wake-up samples 16 and 25 at
+slow and sample 5 at fast_cold stopped in a core npn near 20 us, and the model bench's transistor sweep
+at typ stopped at 35 C. At 20 and 25 ns all 60 wake-up samples of slow and fast_cold ran, so the wake
+bench and the model bench's transistor runs step at 25 ns at most.
+
+The dc bench's transients are also shorter: a mismatch sample stops at 80 us, and the nominal run's three
+starts at 110 us, because the figures come from the operating point solved from where the transient ends,
+which only has to lie within 0.1 mV of it (each of the 50 samples at typ lay within 17 uV at 100 us). The
+core's configuration judges vref alone, so its dc runs simulate the wake-up macro and not the held starts
+that ``dc_starts`` judges in the macro's configuration.

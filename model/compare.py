@@ -37,6 +37,7 @@ STEP_HOLD = 30e-6
 STEP_SETTLED = 2e-4               # share of VREF that the 2 us before the step may differ from the 2 us before them
 DRIFT_LIMIT = 20e-6    # V over the last 2 us of a settled reading, as in the tempco bench
 STARTED = 0.3          # V, below which VREF sits at the core's zero-current state, as in the dc bench
+MAX_STEP = "25n"       # the transistor runs' largest time step, as the wake bench: at 50 ns the sweep at typ stopped at 35 C
 
 PARAMETER_NAMES = ("vbe_cold", "vbe_room", "vbe_hot", "t_cold", "t_room", "t_hot", "ptat_room", "ptat_slope",
                    "bridge", "tau_wake", "r_out", "idd", "ipd", "v_nominal", "line", "supply_high", "tau_supply",
@@ -501,7 +502,7 @@ set num_threads=1
 save v(vref) v(xdut.va)
 foreach t {' '.join(f'{t:g}' for t in temperatures)}
   option temp = $t
-  tran 10n 40u uic
+  tran {MAX_STEP} 40u uic
   let last = time ge 38u
   let before = (time ge 36u) * (time lt 38u)
   let vref = mean(v(vref) * last) / mean(last)
@@ -526,7 +527,7 @@ def wake_measure(setup, data=None):
     return f"""
 .control
 {setup}{saved}
-tran 10n 70u
+tran {MAX_STEP} 70u
 {written}let vhigh = v(en) gt (vecmax(v(vdd)) / 2)
 let tedge = vecmin(vhigh * time + (1 - vhigh) * 1)
 set edge = "$&tedge"
@@ -594,7 +595,7 @@ else
   set handback
   optran 1 1 1 0 1u 0
   save v(vref)
-  tran 10n 50u uic
+  tran {MAX_STEP} 50u uic
   if $sim_status = 0
     let last = length(time) - 1
     let vrefend = v(vref)[last]
@@ -614,7 +615,7 @@ def step_measure(setup, data):
     return f"""
 .control
 {setup}save v(vdd) v(vref) v(ready)
-tran 10n {stop:.6g}
+tran {MAX_STEP} {stop:.6g}
 set wr_singlescale
 set wr_vecnames
 wrdata {data} v(vdd) v(vref) v(ready)

@@ -1277,20 +1277,27 @@ was cut, which moved the loop bench's handed-back operating point by up to 0.2 m
 Power-down current of the window tails
 --------------------------------------
 
-The nMOS parks that held WTAIL and WTAIL2 at VSS in power-down raised ipd at fast from 43.9 to 68 nA
+The nMOS parks that hold WTAIL and WTAIL2 at VSS in power-down raised ipd at fast from 43.9 to 68 nA
 (above). A scratch operating point of one macro at fast 85 C with EN low, each block on a supply of its
 own, put 17.5 nA in the ready block, 8.8 nA in the power-down block, 5.6 nA in the start-up, 5.1 nA in the
-amplifier and 2.2 nA in the core. Printing every device's drain current in the ready block showed two
-paths: the four window devices, with VA and VB parked at VSS, their sources at VSS and their drains near
-VDD, and the headroom inverter's quarter-unit sink on NT, 3.2 nA with its drain at VDD.
+amplifier and 2.2 nA in the core, 39.2 nA in all with the parks below. Printing every device's drain
+current in the ready block showed two paths: the four window devices, with VA and VB parked at VSS,
+their sources at VSS and their drains near VDD, and the headroom inverter's quarter-unit sink on NT,
+3.2 nA with its drain at VDD.
 
-Fix: each tail is parked by a pMOS from the tail to VSS with its gate on ENI. It pulls the tail down at
-once but turns itself off as the tail nears VSS, so the tail rests where its leakage meets what flows in,
-0.17 V at fast 85 C, and the window devices, with their gates at VSS, are off. The window tail and the headroom inverter's sink return
-through the thick-oxide tail switch that the comparators already use, so in power-down an off thick
-device sits under them. ipd at fast is now 34.3 nA, and the wake-up reads as before: 11.45, 13.55, 16.32
-and 9.87 us at typ, slow, slow_hot and fast (``signoff sim signoff/plumbvref.toml wake --corner
-typ,slow,slow_hot,fast --samples 0``, 2026-12-26).
+We parked each tail with a pMOS from the tail to VSS, gate on ENI, and returned the window tail and the
+headroom inverter's sink through the comparators' thick-oxide tail switch. The pMOS pulls the tail down
+but turns itself off near VSS, so the tail rested at 0.17 V at fast 85 C with the window devices off, and
+ipd at fast read 34.3 nA with the nominal wake-ups unchanged (``signoff sim signoff/plumbvref.toml wake
+--corner typ,slow,slow_hot,fast --samples 0``, 2026-12-26). But the whole sign-off then stopped in 23 of
+the 30 wake-up samples at slow: the transient's initial operating point failed with 'timestep too small'
+in a core npn. At -20 C the tail's level is set by femtoampere leakages, and Newton did not find it. A
+scratch rerun of slow sample 1 failed with the pMOS parks alone and ran with the nMOS parks back.
+
+Fix kept: the nMOS parks stay, and only the headroom inverter's sink returns through the tail switch,
+which puts an off thick device under it in power-down. ipd at fast reads 64.5 nA in a scratch rerun of
+the fast wake deck, against the stretch row's 50 nA, which stays open (``signoff/pending``, key
+``ipd_fast``). A park that holds the tails without a node that only leakage defines was not found.
 
 The sign-off's cost
 -------------------

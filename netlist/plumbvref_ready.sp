@@ -95,7 +95,7 @@ xlow_return_p REPLORET LOOK LOWREF VDD sg13_lv_pmos w=0.15u l=0.13u
 
 xwindow_gate VREFBAD HIOKBUF LOOK WIN2 VDD VSS sg13g2_nand3_1
 
-* The comparators' tails, both window tails and the headroom inverter's sink return through one
+* The comparators' tails, the upper window's tail and the headroom inverter's sink return through one
 * thick-oxide switch. With NT at VSS each pair still leaked about 1.9 nA at fast 85 C from its parked
 * output, and the switch stacks a second off device under them.
 xtail_switch TAILSRC ENI VSS VSS sg13_hv_nmos w=4u l=0.5u       ; wide, so the tails lose little of their Vgs
@@ -108,8 +108,8 @@ xtail_switch TAILSRC ENI VSS VSS sg13_hv_nmos w=4u l=0.5u       ; wide, so the t
 * femtofarad on VB slows the loop.
 xwindow_a WA VA WTAIL VSS sg13_lv_nmos w=2u l=8u               ; 16 um2, 1.4 mV of Vth sigma
 xwindow_b WOUT VB WTAIL VSS sg13_lv_nmos w=2.6u l=8u           ; 30% wider
-xwindow_tail WTAIL NT TAILSRC VSS sg13_lv_nmos w=1u l=8u       ; equal to the amplifier's tail, about 60 nA. Through the tail switch, so only the park holds WTAIL in power-down
-xwindow_tail_park WTAIL ENI VSS VDD sg13_lv_pmos w=0.5u l=0.5u  ; floating, WTAIL rose to 1 V in power-down and held the hand-off back by up to 0.9 us at slow; an nMOS park at VSS left the four window devices leaking 28 nA at fast 85 C. This pMOS stops near 0.17 V there, where they are off
+xwindow_tail WTAIL NT VSS VSS sg13_lv_nmos w=1u l=8u           ; equal to the amplifier's tail, about 60 nA
+xwindow_tail_park WTAIL ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u  ; floating, WTAIL rose to 1 V in power-down and held the hand-off back by up to 0.9 us at slow. Costs about 28 nA of ipd at fast through the four window devices; a pMOS park that left WTAIL near 0.17 V stopped the operating point of most slow samples
 xwindow_load_a WA WA VDD VDD sg13_lv_pmos w=1u l=16u           ; equal to the amplifier's load
 xwindow_load_b WOUT WA VDD VDD sg13_lv_pmos w=1u l=16u
 xwindow_park WOUT ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u       ; out of window in power-down
@@ -124,7 +124,7 @@ xwindow_out_park WIN ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u  ; thick oxide, no g
 xwindow_c WC VB WTAIL2 VSS sg13_lv_nmos w=2u l=8u              ; as the lower side
 xwindow_d WOUT2 VA WTAIL2 VSS sg13_lv_nmos w=2.6u l=8u
 xwindow_tail2 WTAIL2 NT TAILSRC VSS sg13_lv_nmos w=0.5u l=4u
-xwindow_tail2_park WTAIL2 ENI VSS VDD sg13_lv_pmos w=0.5u l=0.5u  ; as on WTAIL
+xwindow_tail2_park WTAIL2 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u  ; as on WTAIL
 xwindow_load_c WC WC VDD VDD sg13_lv_pmos w=1u l=16u
 xwindow_load_d WOUT2 WC VDD VDD sg13_lv_pmos w=1u l=16u
 xwindow_park2 WOUT2 ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u

@@ -95,18 +95,19 @@ else
     * TRANSIENT PASS
     * Steps of 50 ns at most. They once stopped with 'timestep too small' on the npn's thermal node at
     * slow_hot and fast_cold, and no longer did with the solver options of the sign-off. A mismatch sample
-    * stops at 80 us, where the held bias has settled for four of its 20 us time constants at typ; at
-    * 100 us each of the 50 samples lay within 17 uV of its solution. The held starts stop at 110 us, about
-    * two and a half time constants of slow_hot's 45 us after PG is freed; at 150 us they lay within 14 uV.
+    * stops at 100 us, where the held bias has settled for about five of its 20 us time constants and each
+    * of the 50 samples at typ lay within 17 uV of its solution. The held starts keep 150 us. Transients of
+    * 80 and 110 us were tried together with a change in the ready block, and typ sample 1 then stopped
+    * with 'timestep too small' in Q1 at 14.5 us; both were taken back.
     set transient
     set handback
     optran 1 1 1 0 1u 0
     if $?starts
       save v(vref1) v(vref2) v(vref3)
-      tran 50n 110u uic
+      tran 50n 150u uic
     else
       save v(vref1)
-      tran 50n 80u uic
+      tran 50n 100u uic
     end
 
     let started = 0

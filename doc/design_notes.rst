@@ -1291,13 +1291,17 @@ but turns itself off near VSS, so the tail rested at 0.17 V at fast 85 C with th
 ipd at fast read 34.3 nA with the nominal wake-ups unchanged (``signoff sim signoff/plumbvref.toml wake
 --corner typ,slow,slow_hot,fast --samples 0``, 2026-12-26). But the whole sign-off then stopped in 23 of
 the 30 wake-up samples at slow: the transient's initial operating point failed with 'timestep too small'
-in a core npn. At -20 C the tail's level is set by femtoampere leakages, and Newton did not find it. A
-scratch rerun of slow sample 1 failed with the pMOS parks alone and ran with the nMOS parks back.
+in a core npn. At -20 C only femtoampere leakages set the tail's level, which is probably why Newton did
+not find it. A scratch rerun of slow sample 1 failed with the pMOS parks alone and ran with the nMOS parks back.
 
-Fix kept: the nMOS parks stay, and only the headroom inverter's sink returns through the tail switch,
-which puts an off thick device under it in power-down. ipd at fast reads 64.5 nA in a scratch rerun of
-the fast wake deck, against the stretch row's 50 nA, which stays open (``signoff/pending``, key
-``ipd_fast``). A park that holds the tails without a node that only leakage defines was not found.
+We then kept the nMOS parks and moved only the headroom inverter's sink onto the tail switch, which read
+64.5 nA at fast in a scratch rerun of the fast wake deck. The next whole sign-off stopped again: slow
+wake-up sample 25 at its initial operating point, and typ dc sample 1 with 'timestep too small' in Q1 at
+14.5 us (that run also had the dc bench's transients shortened to 80 and 110 us). Both changes were taken
+back, and the ready block is the one of the closing run of 2e08603, with ipd at fast near 68 nA against
+the stretch row's 50 nA (``signoff/pending``, key ``ipd_fast``). ngspice names a core npn in each of
+these stops, and any change to the netlist moves the solver's path; a park that leaves the tails at a
+node defined only by leakage cannot be signed off while ngspice stops on it.
 
 The sign-off's cost
 -------------------
@@ -1326,8 +1330,7 @@ slow and sample 5 at fast_cold stopped in a core npn near 20 us, and the model b
 at typ stopped at 35 C. At 20 and 25 ns all 60 wake-up samples of slow and fast_cold ran, so the wake
 bench and the model bench's transistor runs step at 25 ns at most.
 
-The dc bench's transients are also shorter: a mismatch sample stops at 80 us, and the nominal run's three
-starts at 110 us, because the figures come from the operating point solved from where the transient ends,
-which only has to lie within 0.1 mV of it (each of the 50 samples at typ lay within 17 uV at 100 us). The
-core's configuration judges vref alone, so its dc runs simulate the wake-up macro and not the held starts
-that ``dc_starts`` judges in the macro's configuration.
+The core's configuration judges vref alone, so its dc runs now simulate the wake-up macro and not the
+held starts that ``dc_starts`` judges in the macro's configuration. Shorter dc transients (80 us for a
+mismatch sample, 110 us for the starts) were tried once, in the same run as a change to the ready block,
+and typ sample 1 then stopped in Q1 at 14.5 us, so the dc bench keeps 100 and 150 us.

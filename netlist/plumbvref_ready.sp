@@ -95,10 +95,9 @@ xlow_return_p REPLORET LOOK LOWREF VDD sg13_lv_pmos w=0.15u l=0.13u
 
 xwindow_gate VREFBAD HIOKBUF LOOK WIN2 VDD VSS sg13g2_nand3_1
 
-* The comparators' tails, the upper window's tail and the headroom inverter's sink return through one
-* thick-oxide switch. With NT at VSS each pair still leaked about 1.9 nA at fast 85 C from its parked
-* output, and the switch stacks a second off device under them.
-xtail_switch TAILSRC ENI VSS VSS sg13_hv_nmos w=4u l=0.5u       ; wide, so the tails lose little of their Vgs
+* The three tails above return through one thick-oxide switch. With NT at VSS each pair still leaked
+* about 1.9 nA at fast 85 C from its parked output, and the switch stacks a second off device under them.
+xtail_switch TAILSRC ENI VSS VSS sg13_hv_nmos w=4u l=0.5u       ; wide, so the three tails lose little of their Vgs
 
 * VA - VB WINDOW
 * The replica follows PG, so it cannot see a core current that is still wrong. This window does: a pair
@@ -109,7 +108,7 @@ xtail_switch TAILSRC ENI VSS VSS sg13_hv_nmos w=4u l=0.5u       ; wide, so the t
 xwindow_a WA VA WTAIL VSS sg13_lv_nmos w=2u l=8u               ; 16 um2, 1.4 mV of Vth sigma
 xwindow_b WOUT VB WTAIL VSS sg13_lv_nmos w=2.6u l=8u           ; 30% wider
 xwindow_tail WTAIL NT VSS VSS sg13_lv_nmos w=1u l=8u           ; equal to the amplifier's tail, about 60 nA
-xwindow_tail_park WTAIL ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u  ; floating, WTAIL rose to 1 V in power-down and held the hand-off back by up to 0.9 us at slow. Costs about 28 nA of ipd at fast through the four window devices; a pMOS park that left WTAIL near 0.17 V stopped the operating point of most slow samples
+xwindow_tail_park WTAIL ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u  ; WTAIL floated in power-down, and from 1 V it held the hand-off back by up to 0.9 us at slow. Costs about 28 nA of ipd at fast through the four window devices
 xwindow_load_a WA WA VDD VDD sg13_lv_pmos w=1u l=16u           ; equal to the amplifier's load
 xwindow_load_b WOUT WA VDD VDD sg13_lv_pmos w=1u l=16u
 xwindow_park WOUT ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u       ; out of window in power-down
@@ -124,7 +123,7 @@ xwindow_out_park WIN ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u  ; thick oxide, no g
 xwindow_c WC VB WTAIL2 VSS sg13_lv_nmos w=2u l=8u              ; as the lower side
 xwindow_d WOUT2 VA WTAIL2 VSS sg13_lv_nmos w=2.6u l=8u
 xwindow_tail2 WTAIL2 NT TAILSRC VSS sg13_lv_nmos w=0.5u l=4u
-xwindow_tail2_park WTAIL2 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u  ; as on WTAIL
+xwindow_tail2_park WTAIL2 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 xwindow_load_c WC WC VDD VDD sg13_lv_pmos w=1u l=16u
 xwindow_load_d WOUT2 WC VDD VDD sg13_lv_pmos w=1u l=16u
 xwindow_park2 WOUT2 ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
@@ -178,7 +177,7 @@ xsettle_high_park SETTLEHIGH ENI VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 * to pull on PG.
 xwindow_inv WINLOW WIN VDD VSS sg13g2_inv_1
 xhead_inv_p HEADLOW HEADOK VDD VDD sg13_lv_pmos w=4u l=0.5u   ; the supply hold's pMOS, so it turns on with the hold
-xhead_inv_n HEADLOW NT TAILSRC VSS sg13_lv_nmos w=0.5u l=4u   ; quarter NT unit, about 75 nA, so it trips at the hold's turn-on. Returns through the tail switch, because from VSS it leaked 3.2 nA at fast 85 C in power-down
+xhead_inv_n HEADLOW NT VSS VSS sg13_lv_nmos w=0.5u l=4u       ; quarter NT unit, about 75 nA, so it trips at the hold's turn-on
 xraw_gate FLAGSOK WINLOW KICK HEADLOW VREFBAD VDD VSS sg13g2_nor4_1
 * RAW also needs BIAS settled. The last stage is built from thick-oxide nMOS, because a kit AND and NOR
 * here added about 8 nA at fast 85 C in power-down.

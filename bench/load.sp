@@ -63,7 +63,9 @@ else
   set rout = 999
   optran 1 1 1 0 1u 0
   save v(vref1) v(vref2)
-  tran 50n 50u uic
+  * 80 us, as the loop and psrr benches: at 50 us the held bias still moved VREF by up to 91 uV in the loop
+  * bench (fast, 10 pF), close to what the handback accepts.
+  tran 50n 80u uic
   if $sim_status = 0
     let last = length(time) - 1
     let vrefend1 = v(vref1)[last]

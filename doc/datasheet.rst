@@ -21,8 +21,8 @@ Every figure is tagged with where it comes from:
   other blocks as schematics with estimated wire loads, 2 pF on VREF.
 * **M**: the Verilog-A model, fitted to E runs at the same corner.
 
-No figure below comes from the schematic of the core alone. Runs A, G and I were made on 2026-12-26 and
-the others on 2026-12-25. The runs are:
+No figure below comes from the schematic of the core alone. Every run was made on 2026-12-26. Runs C to
+F, H and I were made on 70b82b9, whose netlists are those of run A. The runs are:
 
 .. list-table::
    :header-rows: 1
@@ -32,36 +32,31 @@ the others on 2026-12-25. The runs are:
      - Command
      - Figures
    * - A
-     - ``signoff run signoff/plumbvref.toml`` in ``.ci/run``, fresh clone of 2e08603
+     - ``signoff run signoff/plumbvref.toml`` in ``.ci/run``, fresh clone of CLOSING
      - the corner table and the mismatch rows (50 dc samples at typ, 30 wake samples at slow, slow_hot
        and fast_cold, 12 window samples at typ and slow_hot)
    * - C
-     - ``signoff sim signoff/plumbvref.toml noise psrr load --samples 0``, on the macro with the bias
-       hold but before the replica READY and the minimum off time
+     - ``signoff sim signoff/plumbvref.toml noise psrr load --samples 0``
      - noise, supply rejection at three frequencies, DC load
    * - D
-     - ``make sigma``, on the macro with the fixed 6 us ready delay
+     - ``make sigma``
      - output sigma over 300 samples and its interval
    * - E
-     - ``make records``, on the macro before the minimum off time
+     - ``make records``
      - model agreement and fitted parameters at every corner, supply ramps and dips on the model, one dip
        and the 1 ms ramp on the transistors beside it
    * - F
-     - ``make yield``, on the macro with the fixed 6 us ready delay and the model before its supply
-       transfer
+     - ``make yield``
      - yield estimate on the model
    * - G
      - ``signoff run signoff/plumbvref_core.toml`` in ``.ci/run``, same clone as A
      - DRC, LVS and area of the drawn core
    * - H
-     - ``make plots``, on the macro with the fixed 6 us ready delay
+     - ``make plots``
      - the plots
    * - I
-     - ``signoff sim signoff/plumbvref.toml window --corner slow_hot --samples 100``, on 0e22156, before the comparators' loads went to 4 by 8 um and the window was widened by about 0.05% a side
+     - ``signoff sim signoff/plumbvref.toml window --corner slow_hot --samples 100``
      - the spread of the window edges
-
-Runs C to F and H were made on earlier states of the macro, as each says, and were not repeated on the
-present one. ``signoff/pending`` lists them (key ``records``).
 
 Pins
 ----
@@ -650,12 +645,12 @@ because 50 samples give a sigma only to within about -16% and +25% at 95% confid
      - E
      - A
    * - Output sigma at typ, 300 samples
-     - 6.72 mV
-     - 6.23 to 7.31 mV
+     - 6.76 mV
+     - 6.26 to 7.35 mV
      - E
      - D
    * - Mean VREF of the 300 samples
-     - 0.6610 V
+     - 0.6607 V
      -
      - E
      - D
@@ -696,11 +691,8 @@ The plan's budget, from the kit's mismatch cards by hand, put the sigma at 7.1 m
    * - Root sum of squares
      - 7.1 mV
 
-The 300 samples of run D were made on the macro with the fixed ready delay, before the replica, the bias
-hold and the enable latch were added. None of these moves the DC operating point much (VREF at the five
-corners stayed within 0.1 mV), but the 300-sample figure has not been repeated on the present macro.
-The 300-sample sigma of 6.72 mV lies just below the budget of 7.1 mV, which is inside its 95% interval,
-so the budget holds as an estimate. Q1 dominates, since the kit varies each npn's area by 10% whatever its
+The 300-sample sigma of 6.76 mV (run D, on the present macro) lies just below the budget of 7.1 mV,
+which is inside its 95% interval, so the budget holds as an estimate. Q1 dominates, since the kit varies each npn's area by 10% whatever its
 size. Only a trim would reduce it much.
 
 Wake-up and READY
@@ -708,7 +700,7 @@ Wake-up and READY
 
 .. figure:: wake.png
 
-   Wake-up from power-down at typ (E, run H, on the macro with the fixed 6 us ready delay).
+   Wake-up from power-down at typ (E, run H).
 
 The start-up leg injects current into the core from the EN edge until a copy of the core current passes
 its threshold, near 60% of the final current, and then hands off once. The loop settles the rest. READY
@@ -753,7 +745,7 @@ at most 0.72%, and READY's latency, the longest time it stays high with VREF out
 
 .. figure:: brownout.png
 
-   A slow supply fall to 0.75 V and back at typ (E, run H, on the macro with the fixed 6 us ready delay).
+   A slow supply fall to 0.75 V and back at typ (E, run H).
 
 Below the lowest regulating supply (0.98 to 1.05 V, see the table) VREF follows the supply down, and READY
 is low. When the supply hold engages on the way down (at 1.00 V at typ) the start-up leg kicks the core
@@ -765,16 +757,16 @@ Temperature, loop and supply rejection
 
 .. figure:: tempco.png
 
-   VREF against temperature at the five corners (E, run H, on the macro with the fixed 6 us ready delay). Slow and slow_hot share their process and
+   VREF against temperature at the five corners (E, run H). Slow and slow_hot share their process and
    supply and so their curve, and so do fast and fast_cold.
 
 .. figure:: loop.png
 
-   Loop gain at typ, from Tian's double injection at the amplifier output (E, run H, on the macro with the fixed 6 us ready delay).
+   Loop gain at typ, from Tian's double injection at the amplifier output (E, run H).
 
 .. figure:: psrr.png
 
-   Supply rejection at typ (E, run H, on the macro with the fixed 6 us ready delay).
+   Supply rejection at typ (E, run H).
 
 Simulating the macro in a chip
 ------------------------------
@@ -798,7 +790,9 @@ should not depend on one:
 * Use the options the benches use, ``reltol=1e-4 method=gear rshunt=1e13 trtol=3``, and one thread a
   run, and add ``abstol=1e-11`` for wake-ups and EN pulses. Without them, runs stopped with 'timestep too
   small' in a core npn while a window comparator switched (design notes, numerical stops on a slow
-  ramp). The stops move with the options, so a deck that differs from ours may meet one elsewhere.
+  ramp). The benches cap the time step at 25 ns for wake-ups and at 50 ns elsewhere; at 50 ns three of
+  60 wake-up samples stopped the same way (design notes, the sign-off's cost). The stops move with the
+  options and the step, so a deck that differs from ours may meet one elsewhere.
 * Where the macro only needs to give VREF and READY to other blocks, use the Verilog-A model below,
   compiled with OpenVAF. It has one operating point at every corner and runs far faster.
 

@@ -316,7 +316,7 @@ def test_transistors_and_model_take_the_same_step():
     assert f"vmacro VDD 0 {source}" in transistors and f"vmacro VDD 0 {source}" in model
     start, stop = compare.step_window()
     assert (start, stop) == pytest.approx((50e-6, 112e-6))
-    assert f"tran 10n {stop:.6g}" in transistors and f"tran 10n {stop:.6g}" in model
+    assert f"tran {compare.MAX_STEP} {stop:.6g}" in transistors and f"tran {compare.MAX_STEP} {stop:.6g}" in model
 
 
 def test_the_supply_deck_can_be_read_again_by_its_handback():

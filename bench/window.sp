@@ -28,7 +28,9 @@ rpush PUSH VREF 50Meg
 
 .control
 save v(vdd) v(vref) v(ready)
-tran 50n 230u
+* Steps of 25 ns at most, as the wake bench: at 50 ns, 4 of 100 samples at slow_hot stopped with 'timestep
+* too small' in a core npn near 20 us, and all four ran at 25 ns.
+tran 25n 230u
 set pushfrom = 100e-6
 set pullfrom = 165e-6
 .endc

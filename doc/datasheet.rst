@@ -4,7 +4,7 @@ plumbvref datasheet
 plumbvref is a sub-1 V bandgap voltage reference hard macro on IHP SG13G2 for the always-on domain of an
 image sensor that powers its readout down between frames. It gives about 0.66 V, unbuffered, from a 1.1
 to 1.32 V supply over -20 to 85 C, draws about 23 uA, and wakes from power-down to 1% of its final output,
-with READY high, in 8.8 to 16.3 us at the five corners. There is no trim, so every figure is untrimmed.
+with READY high, in WAKE_MIN to WAKE_MAX us at the five corners. There is no trim, so every figure is untrimmed.
 
 The core averages the Vbe of Q1 and a mirrored PTAT voltage through two equal resistor strings, as in
 *A bandgap reference for 90nm and beyond* (Figures 5 to 8). Its two diode legs run at an 8:1 emitter
@@ -791,7 +791,7 @@ should not depend on one:
   run, and add ``abstol=1e-11`` for wake-ups and EN pulses. Without them, runs stopped with 'timestep too
   small' in a core npn while a window comparator switched (design notes, numerical stops on a slow
   ramp). The benches cap the time step at 25 ns for wake-ups and at 50 ns elsewhere; at 50 ns three of
-  60 wake-up samples stopped the same way (design notes, the sign-off's cost). The stops move with the
+  60 wake-up samples and four of 100 window samples stopped the same way (design notes, the sign-off's cost). The stops move with the
   options and the step, so a deck that differs from ours may meet one elsewhere.
 * Where the macro only needs to give VREF and READY to other blocks, use the Verilog-A model below,
   compiled with OpenVAF. It has one operating point at every corner and runs far faster.
@@ -890,8 +890,10 @@ Yield estimate
 .. include:: model_yield.rst
 
 No sample failed, so the estimate can say no more than its bound. The nearer edge of the window lies
-9.1 sigma below the mean VREF at typ (0.6610 V with 6.73 mV), and the 20 us limit 23 sigma above the mean
-wake-up at slow (13.47 us with 0.288 us), so a failure would need a tail far from normal.
+9.0 sigma below the mean VREF at typ (0.6608 V with 6.77 mV), and the 20 us limit 5.4 sigma above the mean
+wake-up at slow (13.65 us with 1.179 us). The wake-up samples are not normal, though: 29 of 30 lie between
+13.0 and 13.9 us, and sample 29 takes 19.8 us, 0.2 us from the limit (run A), so a normal spread fitted
+to them says less about the tail than its bound suggests.
 
 Area
 ----

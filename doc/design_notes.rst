@@ -1328,7 +1328,9 @@ node, before the solver options of the sign-off were in place. A whole ``signoff
 signoff/plumbvref.toml`` at 50 ns ran every bench but two without a stop: wake-up samples 16 and 25 at
 slow and sample 5 at fast_cold stopped in a core npn near 20 us, and the model bench's transistor sweep
 at typ stopped at 35 C. At 20 and 25 ns all 60 wake-up samples of slow and fast_cold ran, so the wake
-bench and the model bench's transistor runs step at 25 ns at most.
+bench and the model bench's transistor runs step at 25 ns at most. The window bench followed: 100 samples
+at slow_hot at 50 ns (for the datasheet's spread) stopped the same way in samples 54, 70, 75 and 92 near
+20 us, and all four ran at 25 ns and at 10 ns, with edges within 0.004% of each other.
 
 The core's configuration judges vref alone, so its dc runs now simulate the wake-up macro and not the
 held starts that ``dc_starts`` judges in the macro's configuration. Shorter dc transients (80 us for a

@@ -252,7 +252,7 @@ The macro with READY from VREF was simulated with 40 mismatch samples of the wak
 long holds, EN tied high on supply ramps, EN pulses near the minimum off time, supply steps and dips, and
 VREF pushed by a slow DC current. Every row was met, and the faults below lay outside what the rows
 measured. Unless a row names another run, its figures are from the ``signoff run
-signoff/plumbvref.toml`` of ``.ci/run`` on a fresh clone of 2e08603 (2026-12-26).
+signoff/plumbvref.toml`` of ``.ci/run`` on a fresh clone of CLOSING (2026-12-26).
 
 .. list-table::
    :header-rows: 1
@@ -318,3 +318,31 @@ signoff/plumbvref.toml`` of ``.ci/run`` on a fresh clone of 2e08603 (2026-12-26)
      - Ten rppd units into a 0.89 pF MIM capacitor, read by a gate that switches lower at ss.
      - Own row ``en_off_time`` (0.75 to 1.25 us, EN low for 20 ns, five corners): 0.96, 1.02, 0.94, 1.18 and 0.80 us at typ, slow, fast, slow_hot and fast_cold.
        ``en_pulse_restart``: met at every corner and pulse width.
+   * - 25
+     - The sign-off cost more than CI can give on a smaller machine: 17,873 CPU seconds for both
+       configurations, about two and a half hours on two cores, with dc near 10,000 s.
+     - high
+     - The dc bench simulates one macro in each mismatch sample and its three starts only in the nominal
+       runs, and the core's configuration runs the wake-up macro alone. Every bench now caps its step at
+       50 ns where it capped it at 10 ns, and the wake-up, window and model benches' transistor runs at 25 ns,
+       because at 50 ns three wake-up samples, one temperature of the model's sweep and four of 100 window
+       samples stopped with 'timestep too small' (design notes, the sign-off's cost). The held bias stays, so the
+       DC transients keep their length.
+     - The README's table of seconds by bench (``make cost``) from the closing run: COST_TOTAL seconds in
+       all, and CPU_TOTAL CPU seconds by ``/usr/bin/time`` for the whole of ``.ci/run``.
+   * - 26
+     - Thin margins and stale records: idd 23.4 uA at typ, ipd 45.4 nA at fast, line 4.66 mV/V and
+       psrr_min 26.3 dB at slow_hot, wake at slow_hot up to 18.0 us in mismatch; sigma, records, yield
+       and plots from older states of the macro.
+     - medium
+     - The preset leg runs only while the one-shot holds it on, and the second stage's sink switch is
+       thick-oxide. MA's length and the rejection at slow_hot were not changed. Two parks of the window
+       tails that cut ipd at fast to 34 and 65 nA were taken back after they stopped the sign-off's
+       solver (design notes, power-down current of the window tails). The records were regenerated on
+       70b82b9, whose netlists are the closing run's: ``make sigma`` (300 samples, 6.76 mV), ``make
+       records``, ``make yield`` and ``make plots``.
+     - Against the margins aimed at, from the closing run: idd IDD_TYP uA at typ (aim 22, missed), ipd
+       IPD_FAST nA at fast (aim 35, missed; the stretch row's 50 nA is missed too), line LINE_SH mV/V at
+       slow_hot (aim 4, missed; limit 5), psrr_min PSRR_SH dB at slow_hot (aim 28, missed; own row 26),
+       wake at slow_hot WAKE_SH_MM us over its 30 samples (aim below 16 us, missed; limit 20). Each stays
+       in ``signoff/pending`` (key ``margins``).

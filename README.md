@@ -1,8 +1,8 @@
 # plumbvref
 
 plumbvref is a sub-1 V bandgap reference hard macro on IHP SG13G2 for the always-on domain of an image
-sensor. It gives about 0.66 V from a 1.1 to 1.32 V supply, draws 23.2 uA at typ, and wakes from
-power-down to 1% of its final output with READY high within 8.8 to 16.3 us over the corners. The core
+sensor. It gives about 0.66 V from a 1.1 to 1.32 V supply, draws IDD_TYP uA at typ, and wakes from
+power-down to 1% of its final output with READY high within WAKE_MIN to WAKE_MAX us over the corners. The core
 averages a Vbe source and a mirrored PTAT voltage through two equal resistors, as in *A bandgap reference
 for 90nm and beyond* (Figures 5 to 8), with the two diode legs run at a current ratio of 32 so that the
 npn mismatch stays small against the output.
@@ -44,7 +44,7 @@ power-down lasts at least about 1 us, set by a resistor into a capacitor.
 The core is drawn (`layout/plumbvref_core.py`) and every figure below comes from the macro with the
 extracted core inside it, the other blocks as schematics with estimated wire loads, and 2 pF on VREF
 unless the row says 10 pF. All figures come from one run, `signoff run signoff/plumbvref.toml` in `.ci/run`
-on a fresh clone of 2e08603 (2026-12-26), except where a note says otherwise. The corners are typ (tt,
+on a fresh clone of CLOSING (2026-12-26), except where a note says otherwise. The corners are typ (tt,
 1.2 V, 27 C), slow (ss, wcs resistors, capacitors and npn, 1.1 V, -20 C), fast (ff, bcs, 1.32 V, 85 C),
 slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
 
@@ -96,11 +96,18 @@ slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
 | ready_chatter (own), READY falls in a 60 us hold, 12 samples | none | 0 |  |  | 0 |  | window |
 | enabled_start (own), EN high from the operating point | started | no value | no value | no value | no value | no value | enabled |
 
-The supply current at fast (29.7 uA) lies just under the typical limit of 30 uA, which the specification
-sets at typical only. The power-down current at fast (68 nA) misses the stretch row's 50 nA. It was 43.9 nA
-before the VA - VB window's tails were parked at VSS in power-down: with their sources at VSS the four
-window devices leak, and a scratch run without the parks reads 39.1 nA (design notes, wake-up time after
-the READY changes). The stretch row gates nothing, and `signoff/pending` lists it (key `ipd_fast`).
+The supply current at fast (IDD_FAST uA) lies just under the typical limit of 30 uA, which the
+specification sets at typical only. The power-down current at fast (IPD_FAST nA) misses the stretch row's
+50 nA. It was 43.9 nA before the VA - VB window's tails were parked at VSS in power-down: with their
+sources at VSS the four window devices leak. Two parks that cut it to 34 and 65 nA stopped the sign-off's
+solver and were taken back (design notes, power-down current of the window tails). The stretch row gates
+nothing, and `signoff/pending` lists it (key `ipd_fast`).
+
+Margins against those aimed at in the design review (finding 26), from the same run: idd at typ IDD_TYP uA
+(aim 22 uA, missed by IDD_MISS uA; limit 30), ipd at fast IPD_FAST nA (aim 35 nA, missed), line at slow_hot
+LINE_SH mV/V (aim 4, missed; limit 5, LINE_MARGIN mV/V of margin), psrr_min at slow_hot PSRR_SH dB (aim
+28 dB, missed; own row 26 dB), and the wake-up at slow_hot over the 30 samples of `ready_wake_mismatch`
+WAKE_SH_MM us (aim below 16 us, missed; limit 20 us). `signoff/pending` lists them (key `margins`).
 
 The wake_mismatch row's slowest sample, 29 at slow, wakes in 19.8 us, which leaves 0.2 us to the limit
 (design notes, comparator offset and the window's width).
@@ -144,52 +151,13 @@ simulation, so its wall time equals its CPU time on an idle core and overstates 
 
 The dc bench simulates one macro in each mismatch sample, the wake-up from power-down, through 100 us.
 The starts with PG held at VSS and at VDD run only in the nominal run at each corner, through 150 us,
-because under mismatch they would be other parts. The deck takes a run as a mismatch sample only when
-run.sp lists a mismatch section and two equal probe transistors drew different thresholds, and gives
-failing figures where the two signs disagree.
+because under mismatch they would be other parts; the core's configuration judges vref alone and runs the
+wake-up macro only (it sets `vref_only` in its `[spice] init`). The deck takes a run as a mismatch sample
+only when run.sp lists a mismatch section and two equal probe transistors drew different thresholds, and
+gives failing figures where the two signs disagree. Every bench caps its time step at 50 ns, and the wake
+and window benches and the model bench's transistor runs at 25 ns (design notes, the sign-off's cost).
 
-The closing run, `.ci/run` on a fresh clone of 2e08603 (2026-12-26, eight cores, nothing else running),
-took 38 minutes 46 seconds of wall time and 16,568 CPU seconds (`/usr/bin/time`, user and system, the tests
-and the layout included). `make cost` in that clone gave:
-
-| Configuration | Bench or check | Runs | Seconds | From |
-|---|---|---:|---:|---|
-| plumbvref | wake | 100 | 2574 | log file times |
-| plumbvref | dc | 55 | 2530 | log file times |
-| plumbvref | window | 29 | 2102 | log file times |
-| plumbvref | line | 5 | 1726 | log file times |
-| plumbvref | model | 5 | 1600 | log file times |
-| plumbvref | tempco | 5 | 959 | log file times |
-| plumbvref | loop | 10 | 657 | log file times |
-| plumbvref | brownout | 5 | 632 | log file times |
-| plumbvref | enpulse | 15 | 507 | log file times |
-| plumbvref | step | 5 | 483 | log file times |
-| plumbvref | window (fault upper_edge_resistor_doubled) | 5 | 382 | log file times |
-| plumbvref | ramp | 14 | 349 | log file times |
-| plumbvref | dip | 5 | 273 | log file times |
-| plumbvref | dc (fault mo_at_unit_length) | 1 | 188 | log file times |
-| plumbvref | toggle | 5 | 150 | log file times |
-| plumbvref | psrr | 5 | 136 | log file times |
-| plumbvref | wake (fault ready_window_edges_exchanged) | 5 | 131 | log file times |
-| plumbvref | wake (fault miller_capacitor_too_small) | 5 | 126 | log file times |
-| plumbvref | enabled | 5 | 52 | log file times |
-| plumbvref | build (fault mo_at_unit_length) | 1 | 2 | log file times |
-| plumbvref | patch (fault ready_window_edges_exchanged) | 1 | 0 | log file times |
-| plumbvref | patch (fault miller_capacitor_too_small) | 1 | 0 | log file times |
-| plumbvref | patch (fault upper_edge_resistor_doubled) | 1 | 0 | log file times |
-| plumbvref | patch (fault mo_at_unit_length) | 1 | 0 | log file times |
-| plumbvref_core | dc | 5 | 963 | log file times |
-| plumbvref_core | drc |  | 5 | report.json, the check's wall time |
-| plumbvref_core | build (fault q1_in_q0_group) | 1 | 2 | log file times |
-| plumbvref_core | lvs |  | 0 | report.json, the check's wall time |
-| plumbvref_core | pex |  | 0 | report.json, the check's wall time |
-| plumbvref_core | lvs (fault q1_in_q0_group) |  | 0 | report.json, the check's wall time |
-| plumbvref_core | patch (fault q1_in_q0_group) | 1 | 0 | log file times |
-| all | total | | 16530 | |
-
-That is below the 17,900 CPU seconds of the sign-off before the READY changes, but not yet within the
-10,000 CPU seconds of the budget. The noise and load benches have no row and do not run in the sign-off.
-
+COST_SECTION
 ## Set-up
 
 The main job runs dc, tempco, line, loop and wake at the typical corner, with the drawn core extracted:
@@ -203,13 +171,13 @@ The tests, which CI runs through `.ci/run`:
 Both need the project's sign-off command `signoff` on the PATH, ngspice 45, OpenVAF, KLayout with the
 kit's PCells, and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`). The tests use Debian's
 python3-pytest, and the plots python3-matplotlib. Only a `SIGNOFF PASS` verdict of `signoff run
-signoff/plumbvref.toml` signs the macro off. `.ci/run` in a fresh clone of 2e08603 (2026-12-26) passed in 38 minutes. The macro's
-configuration ended in `SIGNOFF OPEN`: 40 of 41 spec items and 4 of 4 faults passed, and the one open item
-is the own row `enabled_start`, whose operating point ngspice cannot solve. The core's configuration ended
-in `SIGNOFF PASS` (DRC, LVS, extraction, its row at five corners and its fault). `signoff/pending` also
-holds a script of our own for two of the kit's rules, which signoff's DRC already checks with the kit's
-decks, the long records (300-sample sigma, model records, yield and plots), which were not rerun on the
-present macro, the window's spread against the 0.12% aimed at, and the power-down current at fast.
+signoff/plumbvref.toml` signs the macro off. `.ci/run` in a fresh clone of CLOSING (2026-12-26) passed in
+CI_MINUTES minutes. The macro's configuration ended in `SIGNOFF OPEN`: 40 of 41 spec items and 4 of 4 faults
+passed, and the one open item is the own row `enabled_start`, whose operating point ngspice cannot solve.
+The core's configuration ended in `SIGNOFF PASS` (DRC, LVS, extraction, its row at five corners and its
+fault). `signoff/pending` also holds a script of our own for two of the kit's rules, which signoff's DRC
+already checks with the kit's decks, the window's spread against the 0.12% aimed at, the power-down
+current at fast against the stretch row, and the margins aimed at in the design review.PENDING_COST
 
 Every target that simulates first draws the core into `build/gds/plumbvref_core.gds`. The other targets:
 

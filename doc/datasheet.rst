@@ -4,7 +4,7 @@ plumbvref datasheet
 plumbvref is a sub-1 V bandgap voltage reference hard macro on IHP SG13G2 for the always-on domain of an
 image sensor that powers its readout down between frames. It gives about 0.66 V, unbuffered, from a 1.1
 to 1.32 V supply over -20 to 85 C, draws about 23 uA, and wakes from power-down to 1% of its final output,
-with READY high, in WAKE_MIN to WAKE_MAX us at the five corners. There is no trim, so every figure is untrimmed.
+with READY high, in 8.7 to 16.3 us at the five corners. There is no trim, so every figure is untrimmed.
 
 The core averages the Vbe of Q1 and a mirrored PTAT voltage through two equal resistor strings, as in
 *A bandgap reference for 90nm and beyond* (Figures 5 to 8). Its two diode legs run at an 8:1 emitter
@@ -32,7 +32,7 @@ F, H and I were made on 70b82b9, whose netlists are those of run A. The runs are
      - Command
      - Figures
    * - A
-     - ``signoff run signoff/plumbvref.toml`` in ``.ci/run``, fresh clone of CLOSING
+     - ``signoff run signoff/plumbvref.toml`` in ``.ci/run``, fresh clone of 0df65ad
      - the corner table and the mismatch rows (50 dc samples at typ, 30 wake samples at slow, slow_hot
        and fast_cold, 12 window samples at typ and slow_hot)
    * - C
@@ -210,10 +210,10 @@ Limits are the specification's. Rows marked (own) are ours.
    * - Wake-up to 1%, READY high, 2 pF
      - 20
      - 11.4
-     - 13.5
+     - 13.4
      - 9.9
      - 16.3
-     - 8.8
+     - 8.7
      - us
      - E
      - A
@@ -260,30 +260,30 @@ Limits are the specification's. Rows marked (own) are ours.
    * - Model against transistors, -20 to 85 C
      - 3
      - 0.161
-     - 0.153
+     - 0.157
      - 0.222
-     - 0.153
+     - 0.157
      - 0.222
      - mV
      - M
      - A
    * - Model against transistors, wake-up into 2 pF (own)
      - 1
-     - 0.010
      - 0.000
      - 0.000
-     - 0.010
      - 0.000
+     - 0.000
+     - 0.025
      - us
      - M
      - A
    * - Model against transistors, wake-up into 10 pF (own)
      - 1
-     - 0.020
-     - 0.020
-     - 0.020
-     - 0.010
-     - 0.010
+     - 0.000
+     - 0.025
+     - 0.025
+     - 0.025
+     - 0.025
      - us
      - M
      - A
@@ -293,16 +293,16 @@ Limits are the specification's. Rows marked (own) are ours.
      - 0.115
      - 0.162
      - 0.080
-     - 0.128
+     - 0.127
      - points
      - M
      - A
    * - Three starts agree (own)
      - 1
      - 3e-05
-     - 6e-06
+     - 4e-06
      - 1e-05
-     - 6e-05
+     - 2e-05
      - 4e-07
      - mV
      - E
@@ -399,7 +399,7 @@ Limits are the specification's. Rows marked (own) are ours.
      - A
    * - Worst VREF error, 60 mV supply step in 1 us (own)
      - 1
-     - 0.15
+     - 0.16
      - 0.19
      - 0.13
      - 0.21
@@ -430,8 +430,8 @@ Limits are the specification's. Rows marked (own) are ours.
    * - Worst VREF error while READY is high, EN low 20 ns, 200 ns, 2 us (own)
      - 1
      - 0.75
-     - 0.66
-     - 0.82
+     - 0.65
+     - 0.81
      - 0.55
      - 0.47
      - %
@@ -450,8 +450,8 @@ Limits are the specification's. Rows marked (own) are ours.
    * - VREF overshoot after those pulses
      - 
      - 1.34
-     - 1.25
-     - 1.48
+     - 1.26
+     - 1.49
      - 0.67
      - 1.20
      - %
@@ -489,7 +489,7 @@ Limits are the specification's. Rows marked (own) are ours.
      - A
    * - Upper window edge, VREF pushed by a slow DC current (own)
      - 0.4 to 0.8
-     - 0.66
+     - 0.67
      - 0.70
      - 0.64
      - 0.71
@@ -501,9 +501,9 @@ Limits are the specification's. Rows marked (own) are ours.
      - 0.4 to 0.8
      - 0.59
      - 0.61
-     - 0.58
+     - 0.57
      - 0.64
-     - 0.56
+     - 0.55
      - %
      - E
      - A
@@ -519,101 +519,101 @@ Limits are the specification's. Rows marked (own) are ours.
      - A
    * - Output noise density at 10 Hz
      -
-     - 5.43
-     - 5.25
-     - 5.74
-     - 6.40
-     - 4.61
+     - 5.45
+     - 5.27
+     - 5.76
+     - 6.42
+     - 4.63
      - uV/√Hz
      - E
      - C
    * - Output noise density at 1 kHz
      -
-     - 727
-     - 696
-     - 772
-     - 892
-     - 597
+     - 731
+     - 700
+     - 776
+     - 895
+     - 600
      - nV/√Hz
      - E
      - C
    * - Output noise density at 100 kHz
      -
-     - 400
-     - 356
-     - 454
-     - 411
-     - 353
+     - 378
+     - 339
+     - 428
+     - 388
+     - 333
      - nV/√Hz
      - E
      - C
    * - Output noise, 10 Hz to 10 MHz
      -
-     - 205
-     - 187
-     - 228
-     - 226
-     - 185
+     - 198
+     - 181
+     - 219
+     - 220
+     - 178
      - uV rms
      - E
      - C
    * - Supply rejection at 100 Hz
      -
-     - 49.3
-     - 55.0
-     - 50.8
-     - 45.1
-     - 53.7
+     - 48.8
+     - 54.7
+     - 50.4
+     - 44.8
+     - 53.0
      - dB
      - E
      - C
    * - Supply rejection at 10 kHz
      -
-     - 35.4
-     - 36.4
-     - 36.3
-     - 33.2
-     - 39.3
+     - 35.7
+     - 36.8
+     - 36.6
+     - 33.6
+     - 39.5
      - dB
      - E
      - C
    * - Supply rejection at 1 MHz
      -
-     - 33.2
-     - 32.9
-     - 33.7
-     - 33.3
-     - 33.0
+     - 31.1
+     - 31.7
+     - 31.0
+     - 31.6
+     - 30.6
      - dB
      - E
      - C
    * - Lowest supply rejection, 1 Hz to 10 MHz (own)
      - 26
-     - 30.9
+     - 31.1
      - 29.3
-     - 33.0
-     - 26.5
-     - 32.8
+     - 30.9
+     - 27.1
+     - 30.3
      - dB
      - E
      - C
    * - VREF shift per nA of DC load
      -
-     - 0.462
-     - 0.506
+     - 0.461
+     - 0.505
      - 0.419
      - 0.511
-     - 0.415
+     - 0.414
      - mV/nA
      - E
      - C
    * - Source resistance at VREF
      -
-     - 462
-     - 506
+     - 461
+     - 505
      - 419
      - 511
-     - 415
+     - 414
      - kΩ
      - E
      - C
@@ -621,7 +621,7 @@ Limits are the specification's. Rows marked (own) are ours.
 The noise comes from ``.noise`` on the operating point of a settled start (ngspice's devices are silent
 in a transient), integrated from 10 Hz to 10 MHz, where the 2 pF load has long rolled it off. Below 1 kHz
 it is flicker noise of the amplifier and mirrors. The supply rejection is least near the loop's
-crossover: 30.9 dB near 80 kHz at typ and 26.5 dB near 70 kHz at slow_hot. The DC load figures come from
+crossover: 31.1 dB at typ and 27.1 dB at slow_hot (run C). The DC load figures come from
 two macros of one run, one with a 10 nA sink on VREF, so they hold without mismatch only.
 
 Mismatch
@@ -715,9 +715,9 @@ either way, amplifier headroom, and the amplifier's held bias within about 24 mV
 drops. READY is low in power-down, since its last gate takes the power-down signal.
 
 The window edges are measured by pushing VREF up and pulling it down with a slow DC current after a
-settled wake-up and a 60 us hold. They read 0.64 to 0.71% (upper) and 0.56 to 0.64% (lower) at the five corners, and over 12 mismatch samples
+settled wake-up and a 60 us hold. They read 0.64 to 0.71% (upper) and 0.55 to 0.64% (lower) at the five corners, and over 12 mismatch samples
 each at typ and slow_hot the upper edge reads 0.41 to 0.77% and the lower edge 0.47 to 0.86%, with no fall of READY during the hold (run A). Over 100 samples at
-slow_hot (run I) the upper edge read 0.64% on average with a sigma of 0.170% (0.24 to 1.05%) and the lower edge 0.63% with 0.155% (0.26 to 0.92%). Seven of 99 upper edges lay above 0.95% and two above 1.0%, so in about 2% of parts READY stays high with VREF up to 1.05% above its final value, and one part raised READY too late for the bench's hold. That run was made on an earlier state of the window, as run I says. The edges' spread comes mostly from MO against the replica's copies, 0.142%
+slow_hot (run I) the upper edge read 0.70% on average with a sigma of 0.149% (0.31 to 1.05%) and the lower edge 0.65% with 0.139% (0.30 to 0.93%), with no fall of READY in any hold. Seven of 96 upper edges lay above 0.95% and four above 1.0%, so in about 4% of parts READY stays high with VREF up to 1.05% above its final value. Samples 54, 70, 75 and 92 of that run stopped with 'timestep too small' at the 50 ns step it ran with, and gave no edge; rerun at 25 ns, the step the window bench now takes, their edges lay between 0.33 and 0.94%. The edges' spread comes mostly from MO against the replica's copies, 0.142%
 of VREF from MO alone, so the 0.12% of sigma that the plan aimed at is not reached (``signoff/pending``,
 key ``window_sigma``). The comparators answer a slow ramp of VREF about 0.5 to 0.8 us late, so against a
 VREF that moves the edges lie further out than the static ones.
@@ -733,7 +733,7 @@ Every power-down lasts at least about 1 us, set by ten rppd units into a 0.89 pF
 20 ns EN low pulse the off time reads 0.96, 1.02, 0.94, 1.18 and 0.80 us at typ, slow, fast, slow_hot and fast_cold (run A). A
 short EN low pulse is stretched to that time, and the macro then restarts from the same state as after a
 long power-down, with VREF pulled to VSS. After EN pulses of 20 ns, 200 ns and 2 us VREF's worst error
-while READY is high is at most 0.82%, and VREF is within 1% with READY high 20 us after EN returns
+while READY is high is at most 0.81%, and VREF is within 1% with READY high 20 us after EN returns
 at every corner (run A).
 
 PG follows VDD above the loop's crossover, because the amplifier's tail and second-stage sink are
@@ -926,14 +926,16 @@ Caveats
   crossover. It does not show the supply hold's kick during a supply fall.
 * The model's wake pole, output resistance and overdrive are fitted to the same wake-ups into 2 and 10 pF
   that its wake-up rows compare, so those rows show that the fit holds. VREF's own settling into 2 pF,
-  which the fit does not read, differs from the transistors' by up to about 1.7 us, because the
-  transistors' VREF overshoots by 0.4 to 1.1% and one pole cannot follow that.
+  which the fit does not read, differs from the transistors' by up to about 2.7 us (slow_hot, run E), because the
+  transistors' VREF overshoots after the hand-off and one pole cannot follow that.
 * The model's READY does not include the VA - VB window, which in every wake-up is met before the replica
   window, and its headroom condition is a 0.6% deficit where the macro's trips about 30 mV of VDD above
-  the loop's limit, so on the 1 ms ramp the model's READY rises with VREF 0.72% off against 0.01% on the
+  the loop's limit, so on the 1 ms ramp the model's READY rises with VREF 0.79% off against 0.03% on the
   transistors (run E).
-* The yield estimate takes the spreads as normal, from 300 and 30 samples, and comes from earlier states
-  of the macro and the model (run F).
-* READY's window is not inside 1% in every part. Over 100 samples at slow_hot of an earlier state of the window (run I), two of 99 upper edges lay above 1.0% (at most 1.05%), so in about 2% of parts READY can stay high with VREF just over 1% above its final value.
+* The yield estimate takes the spreads as normal, from 300 and 30 samples (run F), though the wake-up
+  samples at slow are not normal (see Yield estimate).
+* READY's window is not inside 1% in every part. Over 100 samples at slow_hot (run I), four of 96 upper
+  edges lay above 1.0% (at most 1.05%), so in about 4% of parts READY can stay high with VREF just over 1%
+  above its final value.
 * The model's READY window is 0.6% either side of the replica, where the transistors' nominal edges read
-  0.64 to 0.71% (upper) and 0.56 to 0.64% (lower) (run A).
+  0.64 to 0.71% (upper) and 0.55 to 0.64% (lower) (run A).

@@ -252,7 +252,7 @@ The macro with READY from VREF was simulated with 40 mismatch samples of the wak
 long holds, EN tied high on supply ramps, EN pulses near the minimum off time, supply steps and dips, and
 VREF pushed by a slow DC current. Every row was met, and the faults below lay outside what the rows
 measured. Unless a row names another run, its figures are from the ``signoff run
-signoff/plumbvref.toml`` of ``.ci/run`` on a fresh clone of CLOSING (2026-12-26).
+signoff/plumbvref.toml`` of ``.ci/run`` on a fresh clone of 0df65ad (2026-12-26).
 
 .. list-table::
    :header-rows: 1
@@ -275,9 +275,9 @@ signoff/plumbvref.toml`` of ``.ci/run`` on a fresh clone of CLOSING (2026-12-26)
        taps, comparator offset and the window's width). The plan's 0.12% sigma is not reached, because
        MO alone gives 0.142%.
      - ``window`` bench (wake-up, a 60 us hold, then a slow push and pull): own rows ``window_high`` and
-       ``window_low`` (0.4 to 0.8% at five corners): upper 0.64 to 0.71%, lower 0.56 to 0.64%; ``window_high_mismatch`` and
-       ``window_low_mismatch`` (0.2 to 0.95%, 12 samples at typ and slow_hot): upper 0.41 to 0.74% at typ and 0.46 to 0.77% at slow_hot, lower 0.47 to 0.81% and 0.51 to 0.86%. Over 100
-       samples at slow_hot: upper edge 0.64% on average, 0.170% sigma, 0.24 to 1.05%, two of 99 above 1.0%; lower edge 0.63%, 0.155% sigma, 0.26 to 0.92% (``signoff sim signoff/plumbvref.toml window --corner slow_hot --samples 100`` on 0e22156, before the larger loads and the wider window) (``signoff/pending``, key ``window_sigma``). The planted fault
+       ``window_low`` (0.4 to 0.8% at five corners): upper 0.64 to 0.71%, lower 0.55 to 0.64%; ``window_high_mismatch`` and
+       ``window_low_mismatch`` (0.2 to 0.95%, 12 samples at typ and slow_hot): upper 0.41 to 0.74% at typ and 0.46 to 0.77% at slow_hot, lower 0.47 to 0.80% and 0.51 to 0.86%. Over 100
+       samples at slow_hot: upper edge 0.70% on average, 0.149% sigma, 0.31 to 1.05%, four of 96 above 1.0%; lower edge 0.65%, 0.139% sigma, 0.30 to 0.93%; four samples stopped with 'timestep too small' at 50 ns and read 0.33 to 0.94% at 25 ns (``signoff sim signoff/plumbvref.toml window --corner slow_hot --samples 100`` on 70b82b9) (``signoff/pending``, key ``window_sigma``). The planted fault
        ``upper_edge_resistor_doubled`` must fail ``window_high``.
    * - 21
      - READY chattered in a settled macro: 111 toggles in 400 us in dc sample 33 at typ, started with PG
@@ -328,8 +328,8 @@ signoff/plumbvref.toml`` of ``.ci/run`` on a fresh clone of CLOSING (2026-12-26)
        because at 50 ns three wake-up samples, one temperature of the model's sweep and four of 100 window
        samples stopped with 'timestep too small' (design notes, the sign-off's cost). The held bias stays, so the
        DC transients keep their length.
-     - The README's table of seconds by bench (``make cost``) from the closing run: COST_TOTAL seconds in
-       all, and CPU_TOTAL CPU seconds by ``/usr/bin/time`` for the whole of ``.ci/run``.
+     - The README's table of seconds by bench (``make cost``) from the closing run: 9,699 seconds in
+       all, and 9,756 CPU seconds by ``/usr/bin/time`` for the whole of ``.ci/run``.
    * - 26
      - Thin margins and stale records: idd 23.4 uA at typ, ipd 45.4 nA at fast, line 4.66 mV/V and
        psrr_min 26.3 dB at slow_hot, wake at slow_hot up to 18.0 us in mismatch; sigma, records, yield
@@ -341,8 +341,8 @@ signoff/plumbvref.toml`` of ``.ci/run`` on a fresh clone of CLOSING (2026-12-26)
        solver (design notes, power-down current of the window tails). The records were regenerated on
        70b82b9, whose netlists are the closing run's: ``make sigma`` (300 samples, 6.76 mV), ``make
        records``, ``make yield`` and ``make plots``.
-     - Against the margins aimed at, from the closing run: idd IDD_TYP uA at typ (aim 22, missed), ipd
-       IPD_FAST nA at fast (aim 35, missed; the stretch row's 50 nA is missed too), line LINE_SH mV/V at
-       slow_hot (aim 4, missed; limit 5), psrr_min PSRR_SH dB at slow_hot (aim 28, missed; own row 26),
-       wake at slow_hot WAKE_SH_MM us over its 30 samples (aim below 16 us, missed; limit 20). Each stays
+     - Against the margins aimed at, from the closing run: idd 23.2 uA at typ (aim 22, missed), ipd
+       68 nA at fast (aim 35, missed; the stretch row's 50 nA is missed too), line 4.87 mV/V at
+       slow_hot (aim 4, missed; limit 5), psrr_min 27.1 dB at slow_hot (aim 28, missed; own row 26),
+       wake at slow_hot 17.0 us over its 30 samples (aim below 16 us, missed; limit 20). Each stays
        in ``signoff/pending`` (key ``margins``).

@@ -1,8 +1,8 @@
 # plumbvref
 
 plumbvref is a sub-1 V bandgap reference hard macro on IHP SG13G2 for the always-on domain of an image
-sensor. It gives about 0.66 V from a 1.1 to 1.32 V supply, draws IDD_TYP uA at typ, and wakes from
-power-down to 1% of its final output with READY high within WAKE_MIN to WAKE_MAX us over the corners. The core
+sensor. It gives about 0.66 V from a 1.1 to 1.32 V supply, draws 23.2 uA at typ, and wakes from
+power-down to 1% of its final output with READY high within 8.7 to 16.3 us over the corners. The core
 averages a Vbe source and a mirrored PTAT voltage through two equal resistors, as in *A bandgap reference
 for 90nm and beyond* (Figures 5 to 8), with the two diode legs run at a current ratio of 32 so that the
 npn mismatch stays small against the output.
@@ -44,7 +44,7 @@ power-down lasts at least about 1 us, set by a resistor into a capacitor.
 The core is drawn (`layout/plumbvref_core.py`) and every figure below comes from the macro with the
 extracted core inside it, the other blocks as schematics with estimated wire loads, and 2 pF on VREF
 unless the row says 10 pF. All figures come from one run, `signoff run signoff/plumbvref.toml` in `.ci/run`
-on a fresh clone of CLOSING (2026-12-26), except where a note says otherwise. The corners are typ (tt,
+on a fresh clone of 0df65ad (2026-12-26), except where a note says otherwise. The corners are typ (tt,
 1.2 V, 27 C), slow (ss, wcs resistors, capacitors and npn, 1.1 V, -20 C), fast (ff, bcs, 1.32 V, 85 C),
 slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
 
@@ -59,16 +59,16 @@ slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
 | pm_10p (own), 10 pF on VREF | at least 55 deg | 76.4 | 78.5 | 73.8 | 76.5 | 74.1 | loop |
 | crossover (no limit) |  | 100 kHz | 94 kHz | 108 kHz | 65 kHz | 159 kHz | loop |
 | psrr_min (own), 1 Hz to 10 MHz | at least 26 dB | 31.1 | 29.3 | 30.9 | 27.1 | 30.3 | psrr |
-| wake | at most 20 us | 11.4 | 13.5 | 9.9 | 16.3 | 8.8 | wake |
+| wake | at most 20 us | 11.4 | 13.4 | 9.9 | 16.3 | 8.7 | wake |
 | wake_mismatch, 30 samples | every sample started |  | 30 of 30, 13.0 to 19.8 us |  |  |  | wake |
 | ramp, 1 us and 1 ms | started | both | both | both | both | both | ramp |
 | idd (limit at typ) | at most 30 uA | 23.2 | 18.5 | 29.7 | 22.5 | 24.8 | wake |
 | ipd (stretch) | at most 50 nA at fast | 3.6 nA | 0.32 nA | 68 nA | 7.5 nA | 7.2 nA | wake |
-| model (1) | at most 3 mV | 0.161 | 0.153 | 0.222 | 0.153 | 0.222 | model |
-| model_wake_2p (own) (1) | at most 1 us | 0.010 | 0.000 | 0.000 | 0.010 | 0.000 | model |
-| model_wake_10p (own) (1) | at most 1 us | 0.020 | 0.020 | 0.020 | 0.010 | 0.010 | model |
-| model_step (own), 60 mV supply step (1) | at most 0.3 points | 0.149 | 0.115 | 0.162 | 0.080 | 0.128 | model |
-| dc_starts (own) | three starts within 1 mV | 3e-05 mV | 6e-06 mV | 1e-05 mV | 6e-05 mV | 4e-07 mV | dc |
+| model (1) | at most 3 mV | 0.161 | 0.157 | 0.222 | 0.157 | 0.222 | model |
+| model_wake_2p (own) (1) | at most 1 us | 0.000 | 0.000 | 0.000 | 0.000 | 0.025 | model |
+| model_wake_10p (own) (1) | at most 1 us | 0.000 | 0.025 | 0.025 | 0.025 | 0.025 | model |
+| model_step (own), 60 mV supply step (1) | at most 0.3 points | 0.149 | 0.115 | 0.162 | 0.080 | 0.127 | model |
+| dc_starts (own) | three starts within 1 mV | 3e-05 mV | 4e-06 mV | 1e-05 mV | 2e-05 mV | 4e-07 mV | dc |
 | en_toggle (own) | started | yes | yes | yes | yes | yes | toggle |
 | ready_wake (own) | VREF within 1% at READY | 0.58% | 0.47% | 0.71% | 0.40% | 0.41% | wake |
 | ready_wake_10p (own), 10 pF on VREF | worst error while READY high at most 1% | 0.19% | 0.19% | 0.18% | 0.09% | 0.22% | wake |
@@ -82,32 +82,32 @@ slow_hot (ss, wcs, 1.1 V, 85 C) and fast_cold (ff, bcs, 1.32 V, -20 C).
 | brownout_regulating (own) | at most 1.1 V | 1.017 V | 1.052 V | 0.977 V | 0.990 V | 1.032 V | brownout |
 | ready_brownout (own) | at most 1% | 0.22% | 0.15% | 0.35% | 0.33% | 0.17% | brownout |
 | ready_dip (own), 1.05 V for 2 us | worst error while READY high at most 1% | 0.61% | 0.16% | 0.89% | 0.27% | 0.79% | dip |
-| vref_step (own), 60 mV in 1 us | at most 1% | 0.15% | 0.19% | 0.13% | 0.21% | 0.12% | step |
+| vref_step (own), 60 mV in 1 us | at most 1% | 0.16% | 0.19% | 0.13% | 0.21% | 0.12% | step |
 | ready_step (own), 1.1 to 1.32 V in 1 us | worst error while READY high at most 1% | 0.62% | 0.61% | 0.62% | 0.72% | 0.57% | step |
 | READY's latency (no limit) |  | 0 us | 0 us | 0 us | 0 us | 0 us | step |
-| en_pulse_ready (own), EN low 20 ns, 200 ns, 2 us | worst error while READY high at most 1% | 0.75% | 0.66% | 0.82% | 0.55% | 0.47% | enpulse |
+| en_pulse_ready (own), EN low 20 ns, 200 ns, 2 us | worst error while READY high at most 1% | 0.75% | 0.65% | 0.81% | 0.55% | 0.47% | enpulse |
 | en_pulse_restart (own), same pulses | within 1%, READY high 20 us after | yes | yes | yes | yes | yes | enpulse |
 | en_off_time (own), EN low 20 ns | 0.75 to 1.25 us | 0.96 us | 1.02 us | 0.94 us | 1.18 us | 0.80 us | enpulse |
-| VREF overshoot after an EN pulse (no limit) |  | 1.34% | 1.25% | 1.48% | 0.67% | 1.20% | enpulse |
-| window_high (own) | 0.4 to 0.8% | 0.66% | 0.70% | 0.64% | 0.71% | 0.65% | window |
-| window_low (own) | 0.4 to 0.8% | 0.59% | 0.61% | 0.58% | 0.64% | 0.56% | window |
+| VREF overshoot after an EN pulse (no limit) |  | 1.34% | 1.26% | 1.49% | 0.67% | 1.20% | enpulse |
+| window_high (own) | 0.4 to 0.8% | 0.67% | 0.70% | 0.64% | 0.71% | 0.65% | window |
+| window_low (own) | 0.4 to 0.8% | 0.59% | 0.61% | 0.57% | 0.64% | 0.55% | window |
 | window_high_mismatch (own), 12 samples | 0.2 to 0.95% | 0.41 to 0.74% |  |  | 0.46 to 0.77% |  | window |
-| window_low_mismatch (own), 12 samples | 0.2 to 0.95% | 0.47 to 0.81% |  |  | 0.51 to 0.86% |  | window |
+| window_low_mismatch (own), 12 samples | 0.2 to 0.95% | 0.47 to 0.80% |  |  | 0.51 to 0.86% |  | window |
 | ready_chatter (own), READY falls in a 60 us hold, 12 samples | none | 0 |  |  | 0 |  | window |
 | enabled_start (own), EN high from the operating point | started | no value | no value | no value | no value | no value | enabled |
 
-The supply current at fast (IDD_FAST uA) lies just under the typical limit of 30 uA, which the
-specification sets at typical only. The power-down current at fast (IPD_FAST nA) misses the stretch row's
+The supply current at fast (29.7 uA) lies just under the typical limit of 30 uA, which the
+specification sets at typical only. The power-down current at fast (68 nA) misses the stretch row's
 50 nA. It was 43.9 nA before the VA - VB window's tails were parked at VSS in power-down: with their
-sources at VSS the four window devices leak. Two parks that cut it to 34 and 65 nA stopped the sign-off's
-solver and were taken back (design notes, power-down current of the window tails). The stretch row gates
+sources at VSS the four window devices leak. Two changes that cut it to 34 and 65 nA were followed by
+'timestep too small' stops in the sign-off and were taken back (design notes, power-down current of the window tails). The stretch row gates
 nothing, and `signoff/pending` lists it (key `ipd_fast`).
 
-Margins against those aimed at in the design review (finding 26), from the same run: idd at typ IDD_TYP uA
-(aim 22 uA, missed by IDD_MISS uA; limit 30), ipd at fast IPD_FAST nA (aim 35 nA, missed), line at slow_hot
-LINE_SH mV/V (aim 4, missed; limit 5, LINE_MARGIN mV/V of margin), psrr_min at slow_hot PSRR_SH dB (aim
+Margins against those aimed at in the design review (finding 26), from the same run: idd at typ 23.2 uA
+(aim 22 uA, missed by 1.2 uA; limit 30), ipd at fast 68 nA (aim 35 nA, missed), line at slow_hot
+4.87 mV/V (aim 4, missed; limit 5, 0.13 mV/V of margin), psrr_min at slow_hot 27.1 dB (aim
 28 dB, missed; own row 26 dB), and the wake-up at slow_hot over the 30 samples of `ready_wake_mismatch`
-WAKE_SH_MM us (aim below 16 us, missed; limit 20 us). `signoff/pending` lists them (key `margins`).
+at most 17.0 us (aim below 16 us, missed; limit 20 us). `signoff/pending` lists them (key `margins`).
 
 The wake_mismatch row's slowest sample, 29 at slow, wakes in 19.8 us, which leaves 0.2 us to the limit
 (design notes, comparator offset and the window's width).
@@ -157,7 +157,48 @@ only when run.sp lists a mismatch section and two equal probe transistors drew d
 gives failing figures where the two signs disagree. Every bench caps its time step at 50 ns, and the wake
 and window benches and the model bench's transistor runs at 25 ns (design notes, the sign-off's cost).
 
-COST_SECTION
+The closing run, `.ci/run` on a fresh clone of 0df65ad (2026-12-26, eight cores, nothing else running),
+took 22 minutes 40 seconds of wall time and 9,756 CPU seconds (`/usr/bin/time`, user and system, the tests
+and the layout included). `make cost` in that clone gave:
+
+| Configuration | Bench or check | Runs | Seconds | From |
+|---|---|---:|---:|---|
+| plumbvref | wake | 100 | 1857 | log file times |
+| plumbvref | dc | 55 | 1461 | log file times |
+| plumbvref | window | 29 | 1288 | log file times |
+| plumbvref | model | 5 | 1266 | log file times |
+| plumbvref | tempco | 5 | 667 | log file times |
+| plumbvref | line | 5 | 487 | log file times |
+| plumbvref | ramp | 14 | 472 | log file times |
+| plumbvref | brownout | 5 | 409 | log file times |
+| plumbvref | loop | 10 | 355 | log file times |
+| plumbvref | enpulse | 15 | 310 | log file times |
+| plumbvref | window (fault upper_edge_resistor_doubled) | 5 | 222 | log file times |
+| plumbvref | step | 5 | 191 | log file times |
+| plumbvref | dip | 5 | 116 | log file times |
+| plumbvref | toggle | 5 | 106 | log file times |
+| plumbvref | dc (fault mo_at_unit_length) | 1 | 98 | log file times |
+| plumbvref | wake (fault ready_window_edges_exchanged) | 5 | 82 | log file times |
+| plumbvref | wake (fault miller_capacitor_too_small) | 5 | 82 | log file times |
+| plumbvref | enabled | 5 | 70 | log file times |
+| plumbvref | psrr | 5 | 68 | log file times |
+| plumbvref | build (fault mo_at_unit_length) | 1 | 3 | log file times |
+| plumbvref | patch (fault miller_capacitor_too_small) | 1 | 0 | log file times |
+| plumbvref | patch (fault ready_window_edges_exchanged) | 1 | 0 | log file times |
+| plumbvref | patch (fault mo_at_unit_length) | 1 | 0 | log file times |
+| plumbvref | patch (fault upper_edge_resistor_doubled) | 1 | 0 | log file times |
+| plumbvref_core | dc | 5 | 77 | log file times |
+| plumbvref_core | drc |  | 7 | report.json, the check's wall time |
+| plumbvref_core | build (fault q1_in_q0_group) | 1 | 2 | log file times |
+| plumbvref_core | lvs |  | 1 | report.json, the check's wall time |
+| plumbvref_core | pex |  | 1 | report.json, the check's wall time |
+| plumbvref_core | lvs (fault q1_in_q0_group) |  | 1 | report.json, the check's wall time |
+| plumbvref_core | patch (fault q1_in_q0_group) | 1 | 0 | log file times |
+| all | total | | 9699 | |
+
+That is within the 10,000 CPU seconds of the budget, with about 3% to spare, against 16,530 seconds by
+bench for the sign-off before the steps were widened. On a machine with two cores the sign-off would take
+about 81 minutes. The noise and load benches have no row and do not run in the sign-off.
 ## Set-up
 
 The main job runs dc, tempco, line, loop and wake at the typical corner, with the drawn core extracted:
@@ -171,13 +212,13 @@ The tests, which CI runs through `.ci/run`:
 Both need the project's sign-off command `signoff` on the PATH, ngspice 45, OpenVAF, KLayout with the
 kit's PCells, and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`). The tests use Debian's
 python3-pytest, and the plots python3-matplotlib. Only a `SIGNOFF PASS` verdict of `signoff run
-signoff/plumbvref.toml` signs the macro off. `.ci/run` in a fresh clone of CLOSING (2026-12-26) passed in
-CI_MINUTES minutes. The macro's configuration ended in `SIGNOFF OPEN`: 40 of 41 spec items and 4 of 4 faults
+signoff/plumbvref.toml` signs the macro off. `.ci/run` in a fresh clone of 0df65ad (2026-12-26) passed in
+23 minutes. The macro's configuration ended in `SIGNOFF OPEN`: 40 of 41 spec items and 4 of 4 faults
 passed, and the one open item is the own row `enabled_start`, whose operating point ngspice cannot solve.
 The core's configuration ended in `SIGNOFF PASS` (DRC, LVS, extraction, its row at five corners and its
 fault). `signoff/pending` also holds a script of our own for two of the kit's rules, which signoff's DRC
 already checks with the kit's decks, the window's spread against the 0.12% aimed at, the power-down
-current at fast against the stretch row, and the margins aimed at in the design review.PENDING_COST
+current at fast against the stretch row, and the margins aimed at in the design review.
 
 Every target that simulates first draws the core into `build/gds/plumbvref_core.gds`. The other targets:
 

@@ -196,9 +196,12 @@ and the layout included). `make cost` in that clone gave:
 | plumbvref_core | patch (fault q1_in_q0_group) | 1 | 0 | log file times |
 | all | total | | 9699 | |
 
-That is within the 10,000 CPU seconds of the budget, with about 3% to spare, against 16,530 seconds by
-bench for the sign-off before the steps were widened. On a machine with two cores the sign-off would take
-about 81 minutes. The noise and load benches have no row and do not run in the sign-off.
+That is against 16,530 seconds by bench for the sign-off before the steps were widened, but it sits at the
+budget rather than within it: a second `.ci/run` of the same netlists and benches, on a fresh clone of
+19972bc the same day, gave the same figures and 10,151 seconds by bench (10,206 CPU seconds for the whole
+`.ci/run`, 23 minutes 48 seconds), so run-to-run timing here spreads by about 5% and the budget is not
+met with margin (`signoff/pending`, key `signoff_cost`). On a machine with two cores the sign-off would
+take about 85 minutes. The noise and load benches have no row and do not run in the sign-off.
 ## Set-up
 
 The main job runs dc, tempco, line, loop and wake at the typical corner, with the drawn core extracted:
@@ -218,7 +221,8 @@ passed, and the one open item is the own row `enabled_start`, whose operating po
 The core's configuration ended in `SIGNOFF PASS` (DRC, LVS, extraction, its row at five corners and its
 fault). `signoff/pending` also holds a script of our own for two of the kit's rules, which signoff's DRC
 already checks with the kit's decks, the window's spread against the 0.12% aimed at, the power-down
-current at fast against the stretch row, and the margins aimed at in the design review.
+current at fast against the stretch row, the margins aimed at in the design review, and the sign-off's
+CPU cost, which sits at its budget.
 
 Every target that simulates first draws the core into `build/gds/plumbvref_core.gds`. The other targets:
 

@@ -1337,7 +1337,7 @@ held starts that ``dc_starts`` judges in the macro's configuration. Shorter dc t
 mismatch sample, 110 us for the starts) were tried once, in the same run as a change to the ready block,
 and typ sample 1 then stopped in Q1 at 14.5 us, so the dc bench keeps 100 and 150 us.
 
-With these steps the closing ``.ci/run`` (0df65ad) read 9,699 seconds by bench and a second one of the
-same netlists and benches (19972bc) 10,151 seconds, with the same figures. The sign-off now sits at its
-budget of 10,000 CPU seconds, not within it; the held bias, whose settling sets the DC transients'
+With these steps the closing ``.ci/run`` (0df65ad) read 9,699 seconds by bench, and two more of the same
+netlists and benches (19972bc, fd7ca17) 10,151 and 10,913 seconds, with the same figures. The sign-off now
+sits at its budget of 10,000 CPU seconds, not within it; the held bias, whose settling sets the DC transients'
 length, is the lever left.

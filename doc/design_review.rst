@@ -329,9 +329,9 @@ signoff/plumbvref.toml`` of ``.ci/run`` on a fresh clone of 0df65ad (2026-12-26)
        samples stopped with 'timestep too small' (design notes, the sign-off's cost). The held bias stays, so the
        DC transients keep their length.
      - The README's table of seconds by bench (``make cost``) from the closing run: 9,699 seconds in
-       all, and 9,756 CPU seconds by ``/usr/bin/time`` for the whole of ``.ci/run``. A second ``.ci/run``
-       of the same netlists and benches (19972bc) read 10,151 seconds by bench, so the budget is met
-       without margin (``signoff/pending``, key ``signoff_cost``).
+       all, and 9,756 CPU seconds by ``/usr/bin/time`` for the whole of ``.ci/run``. Two more ``.ci/run``
+       of the same netlists and benches (19972bc, fd7ca17) read 10,151 and 10,913 seconds by bench, so
+       the budget is not met (``signoff/pending``, key ``signoff_cost``).
    * - 26
      - Thin margins and stale records: idd 23.4 uA at typ, ipd 45.4 nA at fast, line 4.66 mV/V and
        psrr_min 26.3 dB at slow_hot, wake at slow_hot up to 18.0 us in mismatch; sigma, records, yield

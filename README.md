@@ -197,11 +197,11 @@ and the layout included). `make cost` in that clone gave:
 | all | total | | 9699 | |
 
 That is against 16,530 seconds by bench for the sign-off before the steps were widened, but it sits at the
-budget rather than within it: a second `.ci/run` of the same netlists and benches, on a fresh clone of
-19972bc the same day, gave the same figures and 10,151 seconds by bench (10,206 CPU seconds for the whole
-`.ci/run`, 23 minutes 48 seconds), so run-to-run timing here spreads by about 5% and the budget is not
-met with margin (`signoff/pending`, key `signoff_cost`). On a machine with two cores the sign-off would
-take about 85 minutes. The noise and load benches have no row and do not run in the sign-off.
+budget rather than within it: two more `.ci/run` of the same netlists and benches the same day, on fresh
+clones of 19972bc and fd7ca17, gave the same figures and 10,151 and 10,913 seconds by bench (10,206 and
+10,973 CPU seconds for the whole `.ci/run`, 23 minutes 48 seconds and 26 minutes), so run-to-run timing
+here spreads by about 12% and the budget is not met (`signoff/pending`, key `signoff_cost`). On a
+machine with two cores the sign-off would take about 80 to 90 minutes. The noise and load benches have no row and do not run in the sign-off.
 ## Set-up
 
 The main job runs dc, tempco, line, loop and wake at the typical corner, with the drawn core extracted:
@@ -222,7 +222,7 @@ The core's configuration ended in `SIGNOFF PASS` (DRC, LVS, extraction, its row 
 fault). `signoff/pending` also holds a script of our own for two of the kit's rules, which signoff's DRC
 already checks with the kit's decks, the window's spread against the 0.12% aimed at, the power-down
 current at fast against the stretch row, the margins aimed at in the design review, and the sign-off's
-CPU cost, which sits at its budget.
+CPU cost, which reads 9,699 to 10,913 seconds against its budget of 10,000.
 
 Every target that simulates first draws the core into `build/gds/plumbvref_core.gds`. The other targets:
 

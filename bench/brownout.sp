@@ -20,6 +20,8 @@ xload READYBUF READY VDD VSS sg13g2_buf_1
 
 .control
 save v(vdd) v(vref) v(ready)
+* Steps of 50 ns at most: a whole sign-off at 50 ns ran this bench at every corner without a stop, at less CPU time than the
+* earlier, finer cap (design notes, the sign-off's cost).
 tran 50n 800u
 
 * PLOT DATA

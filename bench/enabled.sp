@@ -27,6 +27,8 @@ let enbop = v(xdut.enb)
 echo "enb_v = $&enbop"
 
 * TRANSIENT
+* Steps of 50 ns at most: a whole sign-off at 50 ns ran this bench at every corner without a stop, at less CPU time than the
+* earlier, finer cap (design notes, the sign-off's cost).
 tran 50n 30u
 set edge = 0
 set readyfrom = 0

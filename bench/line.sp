@@ -21,6 +21,8 @@ xload READYBUF READY VDD VSS sg13g2_buf_1
 * depending on the step and on the solver options. A plateau whose last 2 us still move by more than 20 uV
 * from the 2 us before has not settled, and makes the figure 999.
 save v(vref)
+* Steps of 50 ns at most: a whole sign-off at 50 ns ran this bench at every corner without a stop, at less CPU time than the
+* earlier, finer cap (design notes, the sign-off's cost).
 tran 50n 1230u
 set vmax = 0
 set vmin = 10

@@ -88,6 +88,8 @@ else
   save v(vref)
   * 80 us: at 50 us the held bias still moved VREF by up to 91 uV in the loop bench (fast, 10 pF), close to what the
   * handback accepts.
+  * Steps of 50 ns at most: a whole sign-off at 50 ns ran this bench at every corner without a stop, at less CPU time than the
+  * earlier, finer cap (design notes, the sign-off's cost).
   tran 50n 80u uic
   if $sim_status = 0
     let last = length(time) - 1

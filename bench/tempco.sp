@@ -27,6 +27,8 @@ set unsettled = 0
 echo "temp vref" > tempco.data
 foreach t -20 -10 0 10 20 27 35 45 55 65 75 85
   option temp = $t
+  * Steps of 50 ns at most: a whole sign-off at 50 ns ran this bench at every corner without a stop, at less CPU time than the
+  * earlier, finer cap (design notes, the sign-off's cost).
   tran 50n 40u uic
   let last = time ge 38u
   let final = mean(v(vref) * last) / mean(last)

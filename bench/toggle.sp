@@ -18,6 +18,8 @@ xload READYBUF READY VDRV VSS sg13g2_buf_1
 
 .control
 save v(vdd) v(en) v(vref) v(ready) i(vmacro)
+* Steps of 50 ns at most: a whole sign-off at 50 ns ran this bench at every corner without a stop, at less CPU time than the
+* earlier, finer cap (design notes, the sign-off's cost).
 tran 50n 73u
 
 * LAST EN EDGE

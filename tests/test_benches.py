@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-DECKS = ["dc", "tempco", "line", "loop", "wake", "ramp", "toggle", "enpulse", "enabled", "brownout", "noise", "psrr", "load", "step", "dip", "window"]
+DECKS = ["dc", "tempco", "line", "loop", "wake", "ramp", "toggle", "enpulse", "enabled", "brownout", "noise", "psrr", "load", "step", "dip", "window", "dropout", "zerostart"]
 
 
 def statements(text):

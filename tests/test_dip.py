@@ -56,3 +56,39 @@ def test_a_missing_ready_fails(tmp_path):
     figures = dip(tmp_path, SUPPLY + DIP + "rready READY2 0 1k\nvready2 READY2 0 1.2\n")
     assert figures["vref_fall_pct"] == 999
     assert figures["ready_err_max_pct"] == 999
+
+
+def test_a_macro_back_in_its_window_has_recovered(tmp_path):
+    figures = dip(tmp_path, SUPPLY + DIP + READY)
+    assert figures["vref_err_end_pct"] == pytest.approx(0, abs=0.01)
+    assert figures["recovered"] == 1
+
+
+def test_a_vref_that_ends_two_percent_low_has_not_recovered(tmp_path):
+    low = "vvref VREF 0 pwl(0 0.66 40u 0.66 41u 0.6468 100u 0.6468)\n"
+    figures = dip(tmp_path, SUPPLY + low + READY)
+    assert figures["vref_err_end_pct"] == pytest.approx(2.0, abs=0.01)
+    assert figures["recovered"] == 0
+
+
+def test_a_vref_just_inside_one_percent_has_recovered_in_both_directions(tmp_path):
+    for end in (0.6541, 0.6659):
+        shifted = f"vvref VREF 0 pwl(0 0.66 40u 0.66 41u 0.6468 60u {end} 100u {end})\n"
+        folder = tmp_path / str(end)
+        folder.mkdir()
+        figures = dip(folder, SUPPLY + shifted + READY)
+        assert figures["vref_err_end_pct"] == pytest.approx(100 * abs(end - 0.66) / 0.66, abs=0.01)
+        assert figures["recovered"] == 1
+
+
+def test_a_ready_that_falls_again_before_the_end_has_not_recovered(tmp_path):
+    again = "vready READY 0 pwl(0 1.2 40.5u 1.2 40.51u 0 49.5u 0 49.51u 1.2 99.5u 1.2 99.51u 0 100u 0)\n"
+    figures = dip(tmp_path, SUPPLY + DIP + again)
+    assert figures["vref_err_end_pct"] == pytest.approx(0, abs=0.01)
+    assert figures["recovered"] == 0
+
+
+def test_a_missing_ready_has_not_recovered(tmp_path):
+    figures = dip(tmp_path, SUPPLY + DIP + "rready READY2 0 1k\nvready2 READY2 0 1.2\n")
+    assert figures["vref_err_end_pct"] == 999
+    assert figures["recovered"] == 0

@@ -1,0 +1,29 @@
+plumbvref supply dropout with EN held high
+.include netlist/plumbvref.sp
+
+* SUPPLIES
+* After a wake-up at {vdd} the supply falls to vlow in 1 us at 40 us, stays there for 20 us and returns in
+* 1 us. The run ends 150 us after the supply is back.
+.param vlow = 0.5
+vmacro VDD 0 pwl(0 {vdd} 40u {vdd} 41u {vlow} 61u {vlow} 62u {vdd})
+vground VSS 0 0
+
+* ENABLE
+* Two kit inverters on the macro's rail, so EN follows the supply down and stays high through the dropout.
+ven ENN 0 pwl(0 0 10u 0 10.002u {vdd})
+xdrive_first ENM ENN VDD VSS sg13g2_inv_1
+xdrive_second EN ENM VDD VSS sg13g2_inv_1
+
+* MACRO AND LOADS
+xdut VDD VSS EN VREF READY plumbvref
+cload VREF VSS 2p
+xload READYBUF READY VDD VSS sg13g2_buf_1
+
+.control
+save v(vdd) v(vref) v(ready)
+* Steps of 50 ns at most, as in the dip bench
+tran 50n 212u
+set start = 40u
+.endc
+.include bench/dip.inc
+.end

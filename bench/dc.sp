@@ -21,8 +21,10 @@ xprobe1 VSS VSS VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 xprobe2 VSS VSS VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 
 * The transient runs on KLU, which is about twice as fast with extracted cores. The operating point pass
-* goes back to Sparse, because KLU refuses nodesets on some nodes of the handback.
-.options klu
+* goes back to Sparse, because KLU refuses nodesets on some nodes of the handback. Currents converge to
+* 10 pA, as in the wake bench: while the restart block was added, typ samples 4, 29 and 32 and the held
+* starts at slow each stopped once with 'timestep too small' in a core npn, each in a different sign-off.
+.options klu abstol=1e-11
 
 .control
 * Gmin and source stepping from scratch fail on this loop, and its transient fallback stops at slow_hot,

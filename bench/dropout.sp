@@ -14,6 +14,12 @@ ven ENN 0 pwl(0 0 10u 0 10.002u {vdd})
 xdrive_first ENM ENN VDD VSS sg13g2_inv_1
 xdrive_second EN ENM VDD VSS sg13g2_inv_1
 
+* SOLVER
+* The core restarts from zero current here, so the wake bench's current tolerance applies. Steps of 20 ns
+* at most: at 25 to 50 ns the restart at slow stopped with 'timestep too small' in Q1 as the injector
+* handed off, at 10 and 20 ns it ran.
+.options abstol=1e-11
+
 * MACRO AND LOADS
 xdut VDD VSS EN VREF READY plumbvref
 cload VREF VSS 2p
@@ -21,8 +27,7 @@ xload READYBUF READY VDD VSS sg13g2_buf_1
 
 .control
 save v(vdd) v(vref) v(ready)
-* Steps of 50 ns at most, as in the dip bench
-tran 50n 212u
+tran 20n 212u
 set start = 40u
 .endc
 .include bench/dip.inc

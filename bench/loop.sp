@@ -7,8 +7,8 @@ plumbvref loop gain at the amplifier output, Tian double injection
 .subckt plumbvref_opened VDD VSS EN VREF READY PG PGAMP
 xpd VDD VSS EN ENI ENB PG VA VB VREF plumbvref_pd
 xcore VDD VSS PG VA VB VREF plumbvref_core
-xamp VDD VSS VB VA PGAMP NT BIAS ENI ENB plumbvref_amp
-xstartup VDD VSS PG NT KICK HEADOK ENI ENB plumbvref_startup
+xamp VDD VSS VB VA PGAMP NT BIAS ENI ENB D1 X DETOK plumbvref_amp
+xstartup VDD VSS PG NT KICK HEADOK ENI ENB SENSE PB plumbvref_startup
 xready VDD VSS PG VA VB VREF NT BIAS KICK HEADOK ENI ENB READY plumbvref_ready
 xcwpg PG VSS cparasitic c=20f
 xcwva VA VSS cparasitic c=12f
@@ -20,6 +20,12 @@ xcwkick KICK VSS cparasitic c=10f
 xcwheadok HEADOK VSS cparasitic c=10f
 xcweni ENI VSS cparasitic c=30f
 xcwenb ENB VSS cparasitic c=30f
+xrestart VDD VSS SENSE PB HEADOK NT ENB D1 X DETOK plumbvref_restart
+xcwsense SENSE VSS cparasitic c=10f
+xcwpb PB VSS cparasitic c=10f
+xcwd1 D1 VSS cparasitic c=5f
+xcwx X VSS cparasitic c=5f
+xcwdetok DETOK VSS cparasitic c=5f
 .ends plumbvref_opened
 
 * LOAD

@@ -1,4 +1,4 @@
-plumbvref READY window from a slow push and pull on VREF
+plumbvref READY window from a ramped push and pull on VREF
 .include netlist/plumbvref.sp
 
 * SUPPLIES

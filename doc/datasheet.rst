@@ -111,7 +111,8 @@ Operating conditions
      -
      - 2
      - pF
-   * - DC load current on VREF for a shift of at most 1%, at slow_hot
+   * - DC load current on VREF for a shift of at most 1%, at slow_hot (READY falls and stays low at a
+       smaller load, once the shift reaches its window edge, see Wake-up and READY)
      -
      - 13
      - nA
@@ -487,7 +488,7 @@ Limits are the specification's. Rows marked (own) are ours.
      - %
      - E
      - A
-   * - Upper window edge, VREF pushed by a slow DC current (own)
+   * - Upper window edge, VREF pushed by a current ramped at about 1 nA/us (own)
      - 0.4 to 0.8
      - 0.67
      - 0.70
@@ -497,7 +498,7 @@ Limits are the specification's. Rows marked (own) are ours.
      - %
      - E
      - A
-   * - Lower window edge, VREF pulled by a slow DC current (own)
+   * - Lower window edge, VREF pulled by a current ramped at about 1 nA/us (own)
      - 0.4 to 0.8
      - 0.59
      - 0.61
@@ -714,13 +715,22 @@ either way, amplifier headroom, and the amplifier's held bias within about 24 mV
 1 us (a resistor into a capacitor, 0.76 to 1.2 us over the corners), and falls at once when any of them
 drops. READY is low in power-down, since its last gate takes the power-down signal.
 
-The window edges are measured by pushing VREF up and pulling it down with a slow DC current after a
-settled wake-up and a 60 us hold. They read 0.64 to 0.71% (upper) and 0.55 to 0.64% (lower) at the five corners, and over 12 mismatch samples
+The window edges are measured by pushing VREF up and pulling it down after a settled wake-up and a 60 us
+hold, with 1.2 V ramped in 25 us through 50 MOhm, about 1 nA/us, which moves VREF by about 0.07% a
+microsecond. They read 0.64 to 0.71% (upper) and 0.55 to 0.64% (lower) at the five corners, and over 12 mismatch samples
 each at typ and slow_hot the upper edge reads 0.41 to 0.77% and the lower edge 0.47 to 0.86%, with no fall of READY during the hold (run A). Over 100 samples at
 slow_hot (run I) the upper edge read 0.70% on average with a sigma of 0.149% (0.31 to 1.05%) and the lower edge 0.65% with 0.139% (0.30 to 0.93%), with no fall of READY in any hold. Seven of 96 upper edges lay above 0.95% and four above 1.0%, so in about 4% of parts READY stays high with VREF up to 1.05% above its final value. Samples 54, 70, 75 and 92 of that run stopped with 'timestep too small' at the 50 ns step it ran with, and gave no edge; rerun at 25 ns, the step the window bench now takes, their edges lay between 0.33 and 0.94%. The edges' spread comes mostly from MO against the replica's copies, 0.142%
 of VREF from MO alone, so the 0.12% of sigma that the plan aimed at is not reached (``signoff/pending``,
-key ``window_sigma``). The comparators answer a slow ramp of VREF about 0.5 to 0.8 us late, so against a
-VREF that moves the edges lie further out than the static ones.
+key ``window_sigma``). The comparators answer that ramp about 0.5 to 0.8 us late, so these are edges on a
+moving VREF and lie further out than the static ones. A slower shift meets READY's edges sooner: with the
+push five times slower the edges read 0.53 to 0.59% (upper) and 0.49 to 0.51% (lower) at the five corners
+(a copy of the window bench, 2026-12-26).
+
+A DC load on VREF shifts it by about 0.5 mV/nA (see the table), and READY falls once that shift reaches
+the window edge, so READY can stay low at a load that the operating conditions allow. At slow_hot a
+wake-up with a steady 10 nA sink on VREF settled VREF 0.77% below its unloaded value and READY never rose,
+and a sink ramped from 0 to 30 nA over 150 us after a settled wake-up took READY low with VREF 0.51% below
+its settled value and 7.1 nA flowing (copies of the wake bench, 2026-12-26).
 
 At slow VREF overshoots its final value by about 0.7% after the hand-off, and the replica, which follows
 the core current within a few hundred nanoseconds, settles before VREF does. In parts whose upper edge lies

@@ -119,12 +119,77 @@ sat at 26 and 10 mV, so the amplifier's input pair was off and nothing defined X
 on (KICK high, NT at 0.24 V). In a wake-up from power-down X starts at VDD from its parking device, so
 this state is only reached with EN high, for example after a supply dip that stops the core.
 
-The dc bench reports such a run with the spread taken from the transient, since the operating point
-there stops on a NaN in the npn's self-heating. With the PTAT hand-off and the supply hold below, the
-extracted core and the test-switch starts, the same 50 samples all started from both PG starts and all
-solved (``signoff sim signoff/plumbvref.toml dc --corner typ --samples 50``, output sigma 6.7 mV). We
-did not isolate which of these changes removed the state, and no device now pulls X to VDD while the
-injector is on, so the row ``dc_starts`` and the sigma run keep watching for it.
+Later changes (the PTAT hand-off, the supply hold, the extracted core) made those 50 samples start, and
+the state was taken as removed. It was not. On 2026-12-27 two benches of their own showed it on the macro
+of 0df65ad's netlists (``signoff sim signoff/plumbvref.toml dropout zerostart --samples 0``):
+
+* ``dropout``: after a settled wake-up the supply falls to 0.5 V in 1 us, stays there 20 us and returns in
+  1 us, with EN from two kit inverters on the macro's rail, so EN stays high. At slow and fast_cold VREF
+  sat at 40 mV and READY low 150 us after the supply returned.
+* ``zerostart``: EN high, the supply at its full value from t = 0, and every node at VSS but PG and either
+  the start-up reference's PB or the ready filter's capacitor at VDD. No corner started within 60 us.
+
+The cause is the one found in sample 40. With VA and VB near VSS the input pair carries nothing, X rests
+near the load diode D1 (0.60 V on a 1.1 V supply at slow), and the second stage holds PG at 0.76 V with
+more current than the injector's 2.5 uA can pull. A wake-up from power-down never meets the state, since
+X starts at VDD from its park, and the dc bench's held start ramps the supply from zero, so X rises with
+VDD. At typ, fast and slow_hot the dropout recovered by itself, but at fast READY came back with VREF
+1.38% off. The dip had left BIAS about 28 mV below NT, just inside the preset's detector threshold,
+and as BIAS crept back on the hold's pole the second stage's sink current moved with it, so the input
+pair had to carry X's Miller current at an offset of several millivolts.
+
+The fix is a restart block, ``plumbvref_restart``. CORELOW rises once the start-up's copy of MB has stayed
+below its threshold for 1.1 to 4.6 us (a quarter-size copy of the reference mirror into 0.1 pF), which is
+longer than the hand-off of a wake-up (0.7 to 1.5 us after the enable edge), so a wake-up from power-down
+is unchanged at every corner. While CORELOW and HEADOK are high, one NT unit (0.3 uA) pulls D1 down, the
+load mirror lifts X, and an nMOS follower lifts X from VSS, so the second stage lets go of PG and the
+injector starts the core. CORELOW also pulls the preset's detector node low, so BIAS is preset to NT as at
+an enable edge. The block is instanced after every other one in the top cell, because ngspice draws the
+mismatch of each device in the order the netlist expands: with the same devices placed inside the
+amplifier and the start-up, every later device drew new values, and the sign-off's 12 slow_hot window
+samples then held a part whose upper edge read 0.97% and its 12 typ samples one whose READY fell once in
+the 60 us hold. Those parts are the window's known spread (``signoff/pending``, key ``window_sigma``).
+
+Three further faults were met on the way:
+
+* With the restart gated by SENSE alone, a 1 ms supply ramp at slow with EN tied high stopped with
+  'timestep too small' at 0.75 ms. Below the regulating supply the core is starved rather than stopped,
+  SENSE swung between 0.04 and 0.6 V every 20 to 40 us, and the start current and the preset toggled
+  with it. HEADOK is low there, and the supply hold already keeps the injector on, so the start current
+  and the follower now also need HEADOK.
+* The preset was first fired by KICK, which also rises in a brownout when the supply hold engages, and
+  the brownout at fast then stopped with 'timestep too small' at that moment. A preset also fired by the
+  ready block's HEADLOW stopped the brownout at fast_cold in the same way, so neither was kept.
+* A direct pMOS pull-up on X, gated by SENSE, started the zero state but sped up the wake-up from
+  power-down, and VREF's error when READY rose at fast went from 0.71 to 0.98%. A weak (20 nA) one did
+  not start within 60 us, and SENSE's level, about 0.1 V below VDD once the core runs, left its switch
+  leaking enough to move VREF by 0.43% at fast. Both were taken back.
+
+The own rows ``dropout_restart`` and ``ready_dropout`` (the 0.5 V dropout, READY's worst error counted
+from the supply's return, since the fall itself is READY's latency) are met at every corner. The own row
+``zero_start`` asks the zero-state start to have VREF within 1% and READY high 20 us into the transient.
+It is met at typ, fast and fast_cold and missed at slow and slow_hot (22 to 25 us), because from the
+moment the injector hands off the loop still needs about 12 us, as in a wake-up, and the reference's
+own start, the delay and the Miller capacitor take the rest. A larger start current shortened it and
+raised VREF's error when READY rose to 0.94% at slow. The row stays unmet in ``signoff/pending`` with its
+three attempts in ``signoff/attempts``.
+
+READY is not yet honest after every dropout. After dropouts of 20 us to 0.3, 0.6, 0.7, 0.8 and 0.9 V
+(``signoff sim signoff/plumbvref.toml dropout --samples 0 --at vlow=0.3,0.6,0.7,0.8,0.9``) READY's worst
+error counted from the supply's return is at most 0.78% at every corner and depth but one: at fast_cold
+after 0.8 V READY was high for about 0.5 us with VREF 3.13% low, while VA - VB still read 9 mV and the
+replica, which follows PG, 2.4% low. The VA - VB window (about 10 mV, 3.5% of VREF) is READY's only sign
+of a loop that is still moving, and it is too wide for that. Before the restart block the macro read
+1.49% and 1.22% at fast after 0.6 and 0.7 V. The case is listed in ``signoff/pending`` (key
+``ready_dropout_depths``).
+
+The restart's devices also moved the solver's path. In the sign-offs run while it was added, single runs
+stopped with 'timestep too small' in a core npn: dc samples 4, 29 and 32 at typ, the held starts at slow,
+three wake-up samples at slow, the 1 us ramp at slow, the window bench at slow_hot and one zero-state
+start, each in one sign-off and not in the next. With gmin at 1e-13 in every run (a tenth of ngspice's
+default), the dc bench's currents converged to 10 pA as the wake bench's are, and the zero-state start
+stepped at 20 ns, a whole ``signoff run signoff/plumbvref.toml`` and a rerun of the dc and zerostart
+benches ran without a stop.
 
 Power-down current
 ------------------

@@ -348,3 +348,22 @@ signoff/plumbvref.toml`` of ``.ci/run`` on a fresh clone of 0df65ad (2026-12-26)
        slow_hot (aim 4, missed; limit 5), psrr_min 27.1 dB at slow_hot (aim 28, missed; own row 26),
        wake at slow_hot 17.0 us over its 30 samples (aim below 16 us, missed; limit 20). Each stays
        in ``signoff/pending`` (key ``margins``).
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 27
+     - A 0.5 V dropout or the zero-current state left the core off with EN high: X floated and the
+       second stage held PG.
+     - high
+     - Restart block: current on D1, follower on X, bias preset.
+     - ``dropout_restart``, ``ready_dropout``; ``zero_start`` unmet at slow, slow_hot.

@@ -4,8 +4,8 @@
 * BLOCKS
 xpd VDD VSS EN ENI ENB PG VA VB VREF plumbvref_pd
 xcore VDD VSS PG VA VB VREF plumbvref_core
-xamp VDD VSS VB VA PG NT BIAS ENI ENB plumbvref_amp
-xstartup VDD VSS PG NT KICK HEADOK ENI ENB plumbvref_startup
+xamp VDD VSS VB VA PG NT BIAS ENI ENB D1 X DETOK plumbvref_amp
+xstartup VDD VSS PG NT KICK HEADOK ENI ENB SENSE PB plumbvref_startup
 xready VDD VSS PG VA VB VREF NT BIAS KICK HEADOK ENI ENB READY plumbvref_ready
 
 * WIRE LOADS
@@ -21,4 +21,14 @@ xcwkick KICK VSS cparasitic c=10f   ; start-up to the ready flag
 xcwheadok HEADOK VSS cparasitic c=10f    ; ready flag to the start-up
 xcweni ENI VSS cparasitic c=30f     ; enable to every block
 xcwenb ENB VSS cparasitic c=30f
+
+* RESTART
+* The restart block comes after every other instance. ngspice draws each device's mismatch in the order the
+* netlist expands, so the sign-off's mismatch samples keep the parts they had before the block was added.
+xrestart VDD VSS SENSE PB HEADOK NT ENB D1 X DETOK plumbvref_restart
+xcwsense SENSE VSS cparasitic c=10f   ; start-up to the restart block
+xcwpb PB VSS cparasitic c=10f
+xcwd1 D1 VSS cparasitic c=5f          ; amplifier to the restart block, beside it
+xcwx X VSS cparasitic c=5f
+xcwdetok DETOK VSS cparasitic c=5f
 .ends plumbvref

@@ -1,5 +1,5 @@
 * plumbvref error amplifier
-.subckt plumbvref_amp VDD VSS INP INN PG NT BIAS ENI ENB
+.subckt plumbvref_amp VDD VSS INP INN PG NT BIAS ENI ENB D1 X DETOK
 
 * TAIL
 * The tail and the second-stage sink are both mirrored from BIAS, a held copy of NT, so the ratio of the two

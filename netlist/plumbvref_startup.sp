@@ -1,5 +1,5 @@
 * plumbvref start-up
-.subckt plumbvref_startup VDD VSS PG NT KICK HEADOK ENI ENB
+.subckt plumbvref_startup VDD VSS PG NT KICK HEADOK ENI ENB SENSE PB
 
 * THRESHOLD LEG
 * NT comes from VDD and rppd alone, so it never follows PG. It biases the amplifier, the injector and

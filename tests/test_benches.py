@@ -46,7 +46,7 @@ def test_load_check_notices_another_load(old, new):
 def opened_matches_top(top_text, loop_text):
     top = body(top_text, "plumbvref")
     opened = body(loop_text, "plumbvref_opened")
-    return opened == [line.replace(" PG NT BIAS ENI ENB plumbvref_amp", " PGAMP NT BIAS ENI ENB plumbvref_amp") for line in top]
+    return opened == [line.replace(" PG NT BIAS ENI ENB D1 X DETOK plumbvref_amp", " PGAMP NT BIAS ENI ENB D1 X DETOK plumbvref_amp") for line in top]
 
 
 def test_opened_macro_in_the_loop_bench_is_the_top_cell():

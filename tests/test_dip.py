@@ -92,3 +92,27 @@ def test_a_missing_ready_has_not_recovered(tmp_path):
     figures = dip(tmp_path, SUPPLY + DIP + "rready READY2 0 1k\nvready2 READY2 0 1.2\n")
     assert figures["vref_err_end_pct"] == 999
     assert figures["recovered"] == 0
+
+
+def test_the_error_after_the_supply_returns_leaves_out_the_fall(tmp_path):
+    # READY stays high through the fall with VREF 2% low at 41 us, and VREF is 0.5% high at 46 us, after the
+    # supply is back at 44 us.
+    late = "vvref VREF 0 pwl(0 0.66 40u 0.66 41u 0.6468 44u 0.66 46u 0.6633 48u 0.66 100u 0.66)\n"
+    figures = dip(tmp_path, SUPPLY + late + "vready READY 0 1.2\n")
+    assert figures["ready_err_max_pct"] == pytest.approx(2.0, abs=0.01)
+    assert figures["ready_err_return_pct"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_the_error_after_the_supply_returns_reads_a_high_ready_after_it(tmp_path):
+    # READY falls at 40.5 us and rises again at 44.5 us, with VREF still 1.5% low.
+    slow = "vvref VREF 0 pwl(0 0.66 40u 0.66 41u 0.6468 44u 0.6468 44.5u 0.6501 47u 0.66 100u 0.66)\n"
+    early = "vready READY 0 pwl(0 1.2 40.5u 1.2 40.51u 0 44.5u 0 44.51u 1.2 100u 1.2)\n"
+    figures = dip(tmp_path, SUPPLY + slow + early)
+    assert figures["ready_err_return_pct"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_a_supply_that_never_returns_fails_the_error_after_the_return(tmp_path):
+    stays_low = "vmacro VDD 0 pwl(0 1.2 40u 1.2 41u 1.05 100u 1.05)\n"
+    figures = dip(tmp_path, stays_low + DIP + "vready READY 0 1.2\n")
+    assert figures["ready_err_max_pct"] == pytest.approx(2.0, abs=0.01)
+    assert figures["ready_err_return_pct"] == 999

@@ -18,8 +18,13 @@ npn mismatch stays small against the output.
                             │ Q1 + 8 Q0    ├VA►│ INN        │  │ PTAT ref,   │ │ VREF replica,│
                             │ R0 R1 R2 R3  ├VB►│ INP    PG ─┼─►│ hand-off,   │ │ VA-VB window,├──► READY
                             └──────┬───────┘   │ NT sinks   │  │ injector    │ │ headroom, NOR│
-                                   │           └────────────┘  └─────────────┘ └──────────────┘
-                                   └──► VREF                 NT, KICK, HEADOK between start-up and ready
+                                   │           └─────┬──────┘  └──────┬──────┘ └──────────────┘
+                                   │             D1, X, DETOK    SENSE, PB, HEADOK
+                                   │                 │   ┌──────────────┐│
+                                   │                 └───┤plumbvref_    ├┘
+                                   │                     │restart       │
+                                   └──► VREF             └──────────────┘
+                                       NT, KICK, HEADOK between start-up and ready
 ```
 
 | Pin | Direction | Description |
@@ -38,6 +43,13 @@ about 10 mV either way, amplifier headroom, and the amplifier's held bias within
 for about 1 us, timed by a resistor into a capacitor. Any of them dropping takes READY low at once, so it falls
 when the supply sinks below the regulating level, a load slows VREF or the loop is still moving. Every
 power-down lasts at least about 1 us, set by a resistor into a capacitor.
+
+A self-biased core can also stop with EN high, after a supply dropout for example, with VA and VB near
+VSS. Then the amplifier's input pair carries nothing and its second stage holds PG up against the
+injector. The restart block frees it: once the start-up's copy of the core current has stayed below its
+threshold for 1.1 to 4.6 us with the amplifier's headroom good, a current on the amplifier's load diode
+and a follower on X let go of PG, and the amplifier's bias is preset as at an enable edge. A wake-up from
+power-down hands off sooner than that and does not use it.
 
 ## Results
 

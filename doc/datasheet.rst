@@ -10,7 +10,8 @@ The core averages the Vbe of Q1 and a mirrored PTAT voltage through two equal re
 *A bandgap reference for 90nm and beyond* (Figures 5 to 8). Its two diode legs run at an 8:1 emitter
 ratio and a current ratio of 32, in a common-centroid 3 by 3 npn13G2 array. A two-stage Miller
 amplifier closes the loop, a start-up leg lifts the core out of its zero-current state and then hands
-off once, power-down switches cut every leg, and READY reports that the loop regulates.
+off once, a restart block frees a core that has stopped with EN high, power-down switches cut every leg,
+and READY reports that the loop regulates.
 
 Sources of the figures
 ----------------------
@@ -21,8 +22,11 @@ Every figure is tagged with where it comes from:
   other blocks as schematics with estimated wire loads, 2 pF on VREF.
 * **M**: the Verilog-A model, fitted to E runs at the same corner.
 
-No figure below comes from the schematic of the core alone. Every run was made on 2026-12-26. Runs C to
-F, H and I were made on 70b82b9, whose netlists are those of run A. The runs are:
+No figure below comes from the schematic of the core alone. Run A was made on 2026-12-27 on 6150b0b, and
+runs C, E, H, J and K on the same netlists that day. Runs D, F and I were made on 2026-12-26 on 70b82b9,
+before the restart block, and were not repeated. The restart block is instanced after every other block,
+so their mismatch samples are the same parts, and it stays idle in a wake-up from power-down and in
+settled operation; the 50-sample sigma of run A reads 7.21 mV, as before. The runs are:
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +36,7 @@ F, H and I were made on 70b82b9, whose netlists are those of run A. The runs are
      - Command
      - Figures
    * - A
-     - ``signoff run signoff/plumbvref.toml`` in ``.ci/run``, fresh clone of 0df65ad
+     - ``signoff run signoff/plumbvref.toml`` in ``.ci/run``, fresh clone of 6150b0b
      - the corner table and the mismatch rows (50 dc samples at typ, 30 wake samples at slow, slow_hot
        and fast_cold, 12 window samples at typ and slow_hot)
    * - C
@@ -57,6 +61,14 @@ F, H and I were made on 70b82b9, whose netlists are those of run A. The runs are
    * - I
      - ``signoff sim signoff/plumbvref.toml window --corner slow_hot --samples 100``
      - the spread of the window edges
+   * - J
+     - ``signoff sim signoff/plumbvref.toml dropout --samples 0 --at vlow=0.3,0.6,0.7,0.8,0.9``
+     - READY after supply dropouts to other depths
+   * - K
+     - copies of the window bench with the push five times slower, and of the wake bench at slow_hot
+       with a 10 nA sink and with a sink ramped to 30 nA on VREF, run with ngspice on the decks that run
+       A generated
+     - the window edges on a slower shift, READY under a DC load
 
 Pins
 ----
@@ -86,7 +98,8 @@ Pins
      - output
      - CMOS level. High only while the loop regulates, its held bias has settled and VREF lies within
        about 0.6% of the replica's value, so within 1% of its final value in all but a few parts in a
-       hundred (see Wake-up and READY). Low in power-down.
+       hundred and but for about 0.5 us after a supply dropout to 0.8 V at fast_cold (see Wake-up and
+       READY). Low in power-down.
 
 Operating conditions
 --------------------
@@ -150,11 +163,11 @@ Limits are the specification's. Rows marked (own) are ours.
      - A
    * - Temperature coefficient, box, -20 to 85 C
      - 60 (30 at typ, stretch)
-     - 12.7
+     - 12.6
      - 6.0
-     - 15.2
+     - 15.1
      - 6.0
-     - 15.2
+     - 15.1
      - ppm/C
      - E
      - A
@@ -162,7 +175,7 @@ Limits are the specification's. Rows marked (own) are ours.
      - 5
      - 3.60
      - 2.63
-     - 3.98
+     - 3.97
      - 4.87
      - 2.41
      - mV/V
@@ -170,21 +183,21 @@ Limits are the specification's. Rows marked (own) are ours.
      - A
    * - Phase margin
      - 55 min
-     - 70.9
-     - 73.0
-     - 68.2
-     - 73.1
+     - 70.8
+     - 72.9
      - 68.1
+     - 73.0
+     - 67.9
      - deg
      - E
      - A
    * - Phase margin, 10 pF on VREF (own)
      - 55 min
+     - 76.3
+     - 78.3
+     - 73.7
      - 76.4
-     - 78.5
-     - 73.8
-     - 76.5
-     - 74.1
+     - 73.9
      - deg
      - E
      - A
@@ -200,11 +213,11 @@ Limits are the specification's. Rows marked (own) are ours.
      - A
    * - Lowest supply rejection, 1 Hz to 10 MHz (own)
      - 26 min
-     - 31.1
+     - 31.3
      - 29.3
-     - 30.9
+     - 31.4
      - 27.1
-     - 30.3
+     - 30.8
      - dB
      - E
      - A
@@ -212,7 +225,7 @@ Limits are the specification's. Rows marked (own) are ours.
      - 20
      - 11.4
      - 13.4
-     - 9.9
+     - 9.8
      - 16.3
      - 8.7
      - us
@@ -242,7 +255,7 @@ Limits are the specification's. Rows marked (own) are ours.
      - 30 at typ
      - 23.2
      - 18.5
-     - 29.7
+     - 29.8
      - 22.5
      - 24.8
      - uA
@@ -260,11 +273,11 @@ Limits are the specification's. Rows marked (own) are ours.
      - A
    * - Model against transistors, -20 to 85 C
      - 3
-     - 0.161
-     - 0.157
-     - 0.222
-     - 0.157
-     - 0.222
+     - 0.159
+     - 0.155
+     - 0.223
+     - 0.155
+     - 0.223
      - mV
      - M
      - A
@@ -272,16 +285,16 @@ Limits are the specification's. Rows marked (own) are ours.
      - 1
      - 0.000
      - 0.000
-     - 0.000
-     - 0.000
      - 0.025
+     - 0.000
+     - 0.000
      - us
      - M
      - A
    * - Model against transistors, wake-up into 10 pF (own)
      - 1
      - 0.000
-     - 0.025
+     - 0.000
      - 0.025
      - 0.025
      - 0.025
@@ -290,21 +303,21 @@ Limits are the specification's. Rows marked (own) are ours.
      - A
    * - Model against transistors, 60 mV supply step (own)
      - 0.3
-     - 0.149
-     - 0.115
-     - 0.162
-     - 0.080
-     - 0.127
+     - 0.146
+     - 0.111
+     - 0.159
+     - 0.072
+     - 0.128
      - points
      - M
      - A
    * - Three starts agree (own)
      - 1
-     - 3e-05
-     - 4e-06
+     - 6e-05
+     - 1e-05
      - 1e-05
      - 2e-05
-     - 4e-07
+     - 3e-07
      - mV
      - E
      - A
@@ -322,8 +335,8 @@ Limits are the specification's. Rows marked (own) are ours.
      - 1
      - 0.58
      - 0.47
-     - 0.71
-     - 0.40
+     - 0.72
+     - 0.41
      - 0.41
      - %
      - E
@@ -343,7 +356,7 @@ Limits are the specification's. Rows marked (own) are ours.
      - 0.45
      - 0.39
      - 0.53
-     - 0.33
+     - 0.48
      - 0.33
      - %
      - E
@@ -410,11 +423,11 @@ Limits are the specification's. Rows marked (own) are ours.
      - A
    * - Worst VREF error while READY is high, 1.1 to 1.32 V steps in 1 us (own)
      - 1
-     - 0.62
+     - 0.63
      - 0.61
-     - 0.62
+     - 0.63
      - 0.72
-     - 0.57
+     - 0.58
      - %
      - E
      - A
@@ -431,9 +444,9 @@ Limits are the specification's. Rows marked (own) are ours.
    * - Worst VREF error while READY is high, EN low 20 ns, 200 ns, 2 us (own)
      - 1
      - 0.75
-     - 0.65
-     - 0.81
-     - 0.55
+     - 0.66
+     - 0.83
+     - 0.56
      - 0.47
      - %
      - E
@@ -450,10 +463,10 @@ Limits are the specification's. Rows marked (own) are ours.
      - A
    * - VREF overshoot after those pulses
      - 
-     - 1.34
+     - 1.36
      - 1.26
-     - 1.49
-     - 0.67
+     - 1.50
+     - 0.68
      - 1.20
      - %
      - E
@@ -472,18 +485,59 @@ Limits are the specification's. Rows marked (own) are ours.
      - 1
      - 0.61
      - 0.16
-     - 0.89
+     - 0.86
      - 0.27
-     - 0.79
+     - 0.78
      - %
+     - E
+     - A
+   * - VREF within 1% and READY high 150 us after a 0.5 V supply dropout of 20 us, EN held high (own)
+     - started
+     - yes
+     - yes
+     - yes
+     - yes
+     - yes
+     - 
+     - E
+     - A
+   * - Worst VREF error while READY is high, from the supply's return after that dropout (own)
+     - 1
+     - 0.44
+     - 0.43
+     - 0.41
+     - 0.35
+     - 0.33
+     - %
+     - E
+     - A
+   * - READY low, from the start of that dropout
+     - 
+     - 32.2
+     - 34.4
+     - 29.6
+     - 35.0
+     - 28.7
+     - us
+     - E
+     - A
+   * - Start from the zero-current state with EN high, PB at VSS and at VDD (own, unmet at slow and
+       slow_hot)
+     - 20
+     - 16.8, 18.2
+     - 22.0, 25.0
+     - 14.0, 14.4
+     - 22.0, 23.4
+     - 12.3, 13.2
+     - us
      - E
      - A
    * - Worst VREF error while READY is high, EN tied high, 10 us to 1 ms ramps (own)
      - 1
      - 
-     - 0.47
+     - 0.40
      - 
-     - 0.81
+     - 0.52
      - 
      - %
      - E
@@ -492,7 +546,7 @@ Limits are the specification's. Rows marked (own) are ours.
      - 0.4 to 0.8
      - 0.67
      - 0.70
-     - 0.64
+     - 0.65
      - 0.71
      - 0.65
      - %
@@ -501,7 +555,7 @@ Limits are the specification's. Rows marked (own) are ours.
    * - Lower window edge, VREF pulled by a current ramped at about 1 nA/us (own)
      - 0.4 to 0.8
      - 0.59
-     - 0.61
+     - 0.62
      - 0.57
      - 0.64
      - 0.55
@@ -540,11 +594,11 @@ Limits are the specification's. Rows marked (own) are ours.
      - C
    * - Output noise density at 100 kHz
      -
-     - 378
-     - 339
-     - 428
-     - 388
-     - 333
+     - 379
+     - 340
+     - 429
+     - 389
+     - 334
      - nV/√Hz
      - E
      - C
@@ -580,21 +634,21 @@ Limits are the specification's. Rows marked (own) are ours.
      - C
    * - Supply rejection at 1 MHz
      -
-     - 31.1
      - 31.7
-     - 31.0
-     - 31.6
-     - 30.6
+     - 32.3
+     - 31.5
+     - 32.1
+     - 31.1
      - dB
      - E
      - C
    * - Lowest supply rejection, 1 Hz to 10 MHz (own)
      - 26
-     - 31.1
+     - 31.3
      - 29.3
-     - 30.9
+     - 31.4
      - 27.1
-     - 30.3
+     - 30.8
      - dB
      - E
      - C
@@ -603,7 +657,7 @@ Limits are the specification's. Rows marked (own) are ours.
      - 0.461
      - 0.505
      - 0.419
-     - 0.511
+     - 0.510
      - 0.414
      - mV/nA
      - E
@@ -613,7 +667,7 @@ Limits are the specification's. Rows marked (own) are ours.
      - 461
      - 505
      - 419
-     - 511
+     - 510
      - 414
      - kΩ
      - E
@@ -622,7 +676,7 @@ Limits are the specification's. Rows marked (own) are ours.
 The noise comes from ``.noise`` on the operating point of a settled start (ngspice's devices are silent
 in a transient), integrated from 10 Hz to 10 MHz, where the 2 pF load has long rolled it off. Below 1 kHz
 it is flicker noise of the amplifier and mirrors. The supply rejection is least near the loop's
-crossover: 31.1 dB at typ and 27.1 dB at slow_hot (run C). The DC load figures come from
+crossover: 31.3 dB at typ and 27.1 dB at slow_hot (run C). The DC load figures come from
 two macros of one run, one with a 10 nA sink on VREF, so they hold without mismatch only.
 
 Mismatch
@@ -717,25 +771,25 @@ drops. READY is low in power-down, since its last gate takes the power-down sign
 
 The window edges are measured by pushing VREF up and pulling it down after a settled wake-up and a 60 us
 hold, with 1.2 V ramped in 25 us through 50 MOhm, about 1 nA/us, which moves VREF by about 0.07% a
-microsecond. They read 0.64 to 0.71% (upper) and 0.55 to 0.64% (lower) at the five corners, and over 12 mismatch samples
+microsecond. They read 0.65 to 0.71% (upper) and 0.55 to 0.64% (lower) at the five corners, and over 12 mismatch samples
 each at typ and slow_hot the upper edge reads 0.41 to 0.77% and the lower edge 0.47 to 0.86%, with no fall of READY during the hold (run A). Over 100 samples at
 slow_hot (run I) the upper edge read 0.70% on average with a sigma of 0.149% (0.31 to 1.05%) and the lower edge 0.65% with 0.139% (0.30 to 0.93%), with no fall of READY in any hold. Seven of 96 upper edges lay above 0.95% and four above 1.0%, so in about 4% of parts READY stays high with VREF up to 1.05% above its final value. Samples 54, 70, 75 and 92 of that run stopped with 'timestep too small' at the 50 ns step it ran with, and gave no edge; rerun at 25 ns, the step the window bench now takes, their edges lay between 0.33 and 0.94%. The edges' spread comes mostly from MO against the replica's copies, 0.142%
 of VREF from MO alone, so the 0.12% of sigma that the plan aimed at is not reached (``signoff/pending``,
 key ``window_sigma``). The comparators answer that ramp about 0.5 to 0.8 us late, so these are edges on a
 moving VREF and lie further out than the static ones. A slower shift meets READY's edges sooner: with the
-push five times slower the edges read 0.53 to 0.59% (upper) and 0.49 to 0.51% (lower) at the five corners
-(a copy of the window bench, 2026-12-26).
+push five times slower the edges read 0.53 to 0.57% (upper) and 0.48 to 0.50% (lower) at the five corners
+(run K).
 
 A DC load on VREF shifts it by about 0.5 mV/nA (see the table), and READY falls once that shift reaches
 the window edge, so READY can stay low at a load that the operating conditions allow. At slow_hot a
 wake-up with a steady 10 nA sink on VREF settled VREF 0.77% below its unloaded value and READY never rose,
-and a sink ramped from 0 to 30 nA over 150 us after a settled wake-up took READY low with VREF 0.51% below
-its settled value and 7.1 nA flowing (copies of the wake bench, 2026-12-26).
+and a sink ramped from 0 to 30 nA over 150 us after a settled wake-up took READY low with VREF 0.50% below
+its settled value and 7.1 nA flowing (run K).
 
 At slow VREF overshoots its final value by about 0.7% after the hand-off, and the replica, which follows
 the core current within a few hundred nanoseconds, settles before VREF does. In parts whose upper edge lies
 close to VREF READY can then rise, fall as the replica settles, and rise again once VREF is inside. VREF
-stays within 1% through that. The slowest of the 30 wake-up samples at slow takes 19.8 us (run A).
+stays within 1% through that. The slowest of the 30 wake-up samples at slow takes 19.7 us (run A).
 With 10 pF on VREF READY waits for VREF, and VREF's worst error while READY is high is at most
 0.22% (run A).
 
@@ -743,15 +797,37 @@ Every power-down lasts at least about 1 us, set by ten rppd units into a 0.89 pF
 20 ns EN low pulse the off time reads 0.96, 1.02, 0.94, 1.18 and 0.80 us at typ, slow, fast, slow_hot and fast_cold (run A). A
 short EN low pulse is stretched to that time, and the macro then restarts from the same state as after a
 long power-down, with VREF pulled to VSS. After EN pulses of 20 ns, 200 ns and 2 us VREF's worst error
-while READY is high is at most 0.81%, and VREF is within 1% with READY high 20 us after EN returns
+while READY is high is at most 0.83%, and VREF is within 1% with READY high 20 us after EN returns
 at every corner (run A).
+
+A self-biased core can stop with EN high, for example when the supply drops out, and then VA and VB sit
+near VSS, the amplifier's input pair carries nothing and its second stage holds PG up against the
+injector. The restart block frees it. Once the start-up's copy of the core current has stayed below its
+threshold for 1.1 to 4.6 us with the amplifier's headroom good, a current on the amplifier's load diode and
+a follower on X let go of PG, and the amplifier's bias is preset as at an enable edge. A wake-up from
+power-down hands off within 1.5 us and never uses it. After the supply drops to 0.5 V for 20 us with EN
+held high, VREF is within 1% and READY high 150 us after the supply returns at every corner, READY comes
+back 28.7 to 35.0 us after the dropout began, and VREF's worst error while READY is high from the supply's
+return is at most 0.44% (run A). The model's records of the same dip give READY low for 29.8 to 36.3 us
+(run E). While the supply falls at 0.6 V/us READY stays high for about 0.1 us after VREF has left 1%, with
+VREF up to 1.6% low at slow, which is READY's latency on so fast a fall.
+
+After dropouts of 20 us to 0.3, 0.6, 0.7, 0.8 and 0.9 V READY's worst error from the supply's return is
+at most 0.78%, except at fast_cold after 0.8 V, where READY was high for about 0.5 us with VREF 3.13% low
+while the loop was still recovering (run J). The replica follows PG, and the VA - VB window is READY's only
+sign of a loop that is still moving. This is open (``signoff/pending``, key ``ready_dropout_depths``).
+
+From the zero-current state with EN high (every node at VSS but PG and either PB or the ready filter's
+capacitor at VDD) the macro starts at every corner. VREF is within 1% with READY high 12.3 to 18.2 us in
+at typ, fast and fast_cold, and after 22.0 to 25.0 us at slow and slow_hot, where the own row's 20 us is
+missed (run A, ``signoff/pending``).
 
 PG follows VDD above the loop's crossover, because the amplifier's tail and second-stage sink are
 mirrored from BIAS, a copy of NT behind a low-pass near 7 kHz, and no longer pull PG with the supply.
 Through a 60 mV supply step in 1 us VREF stays within 0.21% of its settled value. Through steps
 across the whole range, 1.10 to 1.32 V and back in 1 us, VREF's worst error while READY is high is
 at most 0.72%, and READY's latency, the longest time it stays high with VREF outside 1%, reads
-0 us, because VREF itself stays within 1%. The lowest supply rejection from 1 Hz to 10 MHz is 27.1 to 31.1 dB over the corners (run A).
+0 us, because VREF itself stays within 1%. The lowest supply rejection from 1 Hz to 10 MHz is 27.1 to 31.4 dB over the corners (run A).
 
 .. figure:: brownout.png
 
@@ -792,15 +868,18 @@ should not depend on one:
   ngspice then falls back by default to a 10 us transient from zero at full supply. That fallback
   started the macro at typ, slow, fast and fast_cold (VREF within 1% and READY high 20 us later, ENB
   below 33 uV) and stopped with 'timestep too small' in a core npn at slow_hot. The enable latch has a
-  single solution with EN high, so a solve that converges finds the macro on. The power-down operating
+  single solution with EN high, and the core's zero-current state is no longer one with EN high: the
+  restart block leaves it at every corner (the zerostart bench), so a solve that converges should find the
+  macro on. No such solve was made here, since none converges. The power-down operating
   point (EN low) solves at most corners and temperatures, but failed with 'timestep too small' at single
   temperatures of slow and slow_hot (design notes, power-down operating point).
 * Where EN must be high from the start, hand back an operating point from a settled transient as
   ``.nodeset``, as the dc and loop benches do.
-* Use the options the benches use, ``reltol=1e-4 method=gear rshunt=1e13 trtol=3``, and one thread a
-  run, and add ``abstol=1e-11`` for wake-ups and EN pulses. Without them, runs stopped with 'timestep too
+* Use the options the benches use, ``reltol=1e-4 method=gear rshunt=1e13 trtol=3 gmin=1e-13``, and one
+  thread a run, and add ``abstol=1e-11`` for wake-ups, EN pulses and restarts from zero current. Without them, runs stopped with 'timestep too
   small' in a core npn while a window comparator switched (design notes, numerical stops on a slow
-  ramp). The benches cap the time step at 25 ns for wake-ups and at 50 ns elsewhere; at 50 ns three of
+  ramp). The benches cap the time step at 25 ns for wake-ups, at 20 ns for restarts from zero current
+  with EN high, and at 50 ns elsewhere; at 50 ns three of
   60 wake-up samples and four of 100 window samples stopped the same way (design notes, the sign-off's cost). The stops move with the
   options and the step, so a deck that differs from ours may meet one elsewhere.
 * Where the macro only needs to give VREF and READY to other blocks, use the Verilog-A model below,
@@ -902,7 +981,7 @@ Yield estimate
 No sample failed, so the estimate can say no more than its bound. The nearer edge of the window lies
 9.0 sigma below the mean VREF at typ (0.6608 V with 6.77 mV), and the 20 us limit 5.4 sigma above the mean
 wake-up at slow (13.65 us with 1.179 us). The wake-up samples are not normal, though: 29 of 30 lie between
-13.0 and 13.9 us, and sample 29 takes 19.8 us, 0.2 us from the limit (run A), so a normal spread fitted
+13.0 and 13.9 us, and sample 29 takes 19.8 us in run F, 0.2 us from the limit, so a normal spread fitted
 to them says less about the tail than its bound suggests.
 
 Area
@@ -948,4 +1027,9 @@ Caveats
   edges lay above 1.0% (at most 1.05%), so in about 4% of parts READY can stay high with VREF just over 1%
   above its final value.
 * The model's READY window is 0.6% either side of the replica, where the transistors' nominal edges read
-  0.64 to 0.71% (upper) and 0.55 to 0.64% (lower) (run A).
+  0.65 to 0.71% (upper) and 0.55 to 0.64% (lower) (run A), on VREF moving at about 0.07%/us.
+* READY is not honest after every supply dropout with EN held high. After a dropout to 0.8 V for 20 us at
+  fast_cold it was high for about 0.5 us with VREF 3.13% low (run J).
+* From the zero-current state with EN high the macro needs up to 25.0 us to have VREF within 1% with
+  READY high (slow, run A), against 20 us for a wake-up from power-down.
+* The model has no zero-current state and no restart, so it cannot show a core that stops with EN high.

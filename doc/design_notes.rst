@@ -1406,3 +1406,10 @@ With these steps the closing ``.ci/run`` (0df65ad) read 9,699 seconds by bench, 
 netlists and benches (19972bc, fd7ca17) 10,151 and 10,913 seconds, with the same figures. The sign-off now
 sits at its budget of 10,000 CPU seconds, not within it; the held bias, whose settling sets the DC transients'
 length, is the lever left.
+
+The restart block and its two benches raised the closing ``.ci/run`` (6150b0b) to 11,656 seconds by
+bench and 11,700 CPU seconds. The dropout and zero-state start benches take 436 seconds of it. Against the closing
+run of 0df65ad, the window bench took 1,727 seconds (1,288), the wake bench 1,966 (1,857), the EN pulse
+bench 401 (310), the loop bench 418 (355), the dc bench 1,575 (1,461) and the Miller fault's wake-up runs
+408 (82), with gmin at 1e-13 in every run and the dc bench's currents converged to 10 pA. Why the Miller
+fault's runs took five times as long was not looked into, and the cost was not worked on here.

@@ -274,7 +274,7 @@ signoff/plumbvref.toml`` of ``.ci/run`` on a fresh clone of 0df65ad (2026-12-26)
        left the window (design notes, READY's window in every part, window hysteresis from the replica's
        taps, comparator offset and the window's width). The plan's 0.12% sigma is not reached, because
        MO alone gives 0.142%.
-     - ``window`` bench (wake-up, a 60 us hold, then a slow push and pull): own rows ``window_high`` and
+     - ``window`` bench (wake-up, a 60 us hold, then a push and pull at about 1 nA/us): own rows ``window_high`` and
        ``window_low`` (0.4 to 0.8% at five corners): upper 0.64 to 0.71%, lower 0.55 to 0.64%; ``window_high_mismatch`` and
        ``window_low_mismatch`` (0.2 to 0.95%, 12 samples at typ and slow_hot): upper 0.41 to 0.74% at typ and 0.46 to 0.77% at slow_hot, lower 0.47 to 0.80% and 0.51 to 0.86%. Over 100
        samples at slow_hot: upper edge 0.70% on average, 0.149% sigma, 0.31 to 1.05%, four of 96 above 1.0%; lower edge 0.65%, 0.139% sigma, 0.30 to 0.93%; four samples stopped with 'timestep too small' at 50 ns and read 0.33 to 0.94% at 25 ns (``signoff sim signoff/plumbvref.toml window --corner slow_hot --samples 100`` on 70b82b9) (``signoff/pending``, key ``window_sigma``). The planted fault

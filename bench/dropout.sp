@@ -15,9 +15,9 @@ xdrive_first ENM ENN VDD VSS sg13g2_inv_1
 xdrive_second EN ENM VDD VSS sg13g2_inv_1
 
 * SOLVER
-* The core restarts from zero current here, so the wake bench's current tolerance applies. Steps of 20 ns
-* at most: at 25 to 50 ns the restart at slow stopped with 'timestep too small' in Q1 as the injector
-* handed off, at 10 and 20 ns it ran.
+* The core restarts from zero current here, so the wake bench's current tolerance and its 25 ns step
+* apply. An earlier cut of the restart, inside the amplifier, stopped at slow with 'timestep too small' in
+* Q1 at 25 to 50 ns as the injector handed off, and the present one runs at 25 ns at every corner.
 .options abstol=1e-11
 
 * MACRO AND LOADS
@@ -27,7 +27,7 @@ xload READYBUF READY VDD VSS sg13g2_buf_1
 
 .control
 save v(vdd) v(vref) v(ready)
-tran 20n 212u
+tran 25n 212u
 set start = 40u
 .endc
 .include bench/dip.inc

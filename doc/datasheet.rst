@@ -803,7 +803,7 @@ at every corner (run A).
 A self-biased core can stop with EN high, for example when the supply drops out, and then VA and VB sit
 near VSS, the amplifier's input pair carries nothing and its second stage holds PG up against the
 injector. The restart block frees it. Once the start-up's copy of the core current has stayed below its
-threshold for 1.1 to 4.6 us with the amplifier's headroom good, a current on the amplifier's load diode and
+threshold for 1.0 to 4.1 us with the amplifier's headroom good, a current on the amplifier's load diode and
 a follower on X let go of PG, and the amplifier's bias is preset as at an enable edge. A wake-up from
 power-down hands off within 1.5 us and never uses it. After the supply drops to 0.5 V for 20 us with EN
 held high, VREF is within 1% and READY high 150 us after the supply returns at every corner, READY comes
@@ -878,8 +878,8 @@ should not depend on one:
 * Use the options the benches use, ``reltol=1e-4 method=gear rshunt=1e13 trtol=3 gmin=1e-13``, and one
   thread a run, and add ``abstol=1e-11`` for wake-ups, EN pulses and restarts from zero current. Without them, runs stopped with 'timestep too
   small' in a core npn while a window comparator switched (design notes, numerical stops on a slow
-  ramp). The benches cap the time step at 25 ns for wake-ups, at 20 ns for restarts from zero current
-  with EN high, and at 50 ns elsewhere; at 50 ns three of
+  ramp). The benches cap the time step at 25 ns for wake-ups and restarts after a dropout, at 20 ns for
+  the start from the zero-current state with EN high, and at 50 ns elsewhere; at 50 ns three of
   60 wake-up samples and four of 100 window samples stopped the same way (design notes, the sign-off's cost). The stops move with the
   options and the step, so a deck that differs from ours may meet one elsewhere.
 * Where the macro only needs to give VREF and READY to other blocks, use the Verilog-A model below,

@@ -139,7 +139,7 @@ and as BIAS crept back on the hold's pole the second stage's sink current moved 
 pair had to carry X's Miller current at an offset of several millivolts.
 
 The fix is a restart block, ``plumbvref_restart``. CORELOW rises once the start-up's copy of MB has stayed
-below its threshold for 1.1 to 4.6 us (a quarter-size copy of the reference mirror into 0.1 pF), which is
+below its threshold for 1.0 to 4.1 us (a quarter-size copy of the reference mirror into 0.1 pF), which is
 longer than the hand-off of a wake-up (0.7 to 1.5 us after the enable edge), so a wake-up from power-down
 is unchanged at every corner. While CORELOW and HEADOK are high, one NT unit (0.3 uA) pulls D1 down, the
 load mirror lifts X, and an nMOS follower lifts X from VSS, so the second stage lets go of PG and the
@@ -189,7 +189,9 @@ three wake-up samples at slow, the 1 us ramp at slow, the window bench at slow_h
 start, each in one sign-off and not in the next. With gmin at 1e-13 in every run (a tenth of ngspice's
 default), the dc bench's currents converged to 10 pA as the wake bench's are, and the zero-state start
 stepped at 20 ns, a whole ``signoff run signoff/plumbvref.toml`` and a rerun of the dc and zerostart
-benches ran without a stop.
+benches ran without a stop. The dropout bench stepped at 20 ns after an earlier cut of the restart had
+stopped there at 25 ns; the present netlist runs it at 25 ns at every corner, and it steps at 25 ns as the
+wake bench does.
 
 Power-down current
 ------------------

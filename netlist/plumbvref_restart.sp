@@ -9,7 +9,7 @@ xcorelow_source CORELOWTOP PB VDD VDD sg13_lv_pmos w=0.5u l=8u    ; a quarter of
 xcorelow_p CORELOW SENSE CORELOWTOP VDD sg13_lv_pmos w=0.5u l=0.5u
 xcorelow_n CORELOW SENSE VSS VSS sg13_hv_nmos w=0.5u l=0.5u        ; thick oxide, as every gate on SENSE or ENB
 xcorelow_park CORELOW ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-xcorelow_cap CORELOW VSS cap_cmim w=8u l=8u                       ; about 0.1 pF, the start switch 1.1 to 4.6 us after SENSE falls against a hand-off within 1.5 us
+xcorelow_cap CORELOW VSS cap_cmim w=8u l=8u                       ; about 0.1 pF, the start switch 1.0 to 4.1 us after SENSE falls against a hand-off within 1.5 us
 
 * SECOND STAGE OFF
 * With VA and VB near VSS the amplifier's input pair carries nothing and X rests near D1, where the second

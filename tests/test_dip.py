@@ -116,3 +116,12 @@ def test_a_supply_that_never_returns_fails_the_error_after_the_return(tmp_path):
     figures = dip(tmp_path, stays_low + DIP + "vready READY 0 1.2\n")
     assert figures["ready_err_max_pct"] == pytest.approx(2.0, abs=0.01)
     assert figures["ready_err_return_pct"] == 999
+
+
+@pytest.mark.parametrize("first, second", [(0.6633, 0.6547), (0.6547, 0.6633)])
+def test_the_error_after_the_supply_returns_takes_the_worst_excursion(tmp_path, first, second):
+    # Excursions of +0.5% and -0.8% with READY high after the supply is back at 44 us, in either order.
+    vref = (f"vvref VREF 0 pwl(0 0.66 40u 0.66 41u 0.6468 44u 0.66 50u 0.66 50.5u {first} 51u 0.66 "
+            f"60u 0.66 60.5u {second} 61u 0.66 100u 0.66)\n")
+    figures = dip(tmp_path, SUPPLY + vref + "vready READY 0 1.2\n")
+    assert figures["ready_err_return_pct"] == pytest.approx(0.8, abs=0.01)

@@ -47,7 +47,7 @@ power-down lasts at least about 1 us, set by a resistor into a capacitor.
 A self-biased core can also stop with EN high, after a supply dropout for example, with VA and VB near
 VSS. Then the amplifier's input pair carries nothing and its second stage holds PG up against the
 injector. The restart block frees it: once the start-up's copy of the core current has stayed below its
-threshold for 1.1 to 4.6 us with the amplifier's headroom good, a current on the amplifier's load diode
+threshold for 1.0 to 4.1 us with the amplifier's headroom good, a current on the amplifier's load diode
 and a follower on X let go of PG, and the amplifier's bias is preset as at an enable edge. A wake-up from
 power-down hands off sooner than that and does not use it.
 
@@ -176,9 +176,9 @@ The starts with PG held at VSS and at VDD run only in the nominal run at each co
 because under mismatch they would be other parts; the core's configuration judges vref alone and runs the
 wake-up macro only (it sets `vref_only` in its `[spice] init`). The deck takes a run as a mismatch sample
 only when run.sp lists a mismatch section and two equal probe transistors drew different thresholds, and
-gives failing figures where the two signs disagree. Every bench caps its time step at 50 ns, the wake
-and window benches and the model bench's transistor runs at 25 ns, and the dropout and zero-state start
-benches at 20 ns (design notes, the sign-off's cost, and zero-current state with EN high).
+gives failing figures where the two signs disagree. Every bench caps its time step at 50 ns, the wake,
+window and dropout benches and the model bench's transistor runs at 25 ns, and the zero-state start bench
+at 20 ns (design notes, the sign-off's cost, and zero-current state with EN high).
 
 The closing run, `.ci/run` on a fresh clone of 6150b0b (2026-12-27, eight cores, nothing else running,
 an empty HOME), took 27 minutes 36 seconds of wall time and 11,700 CPU seconds (`/usr/bin/time`, user and

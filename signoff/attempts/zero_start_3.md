@@ -2,7 +2,7 @@
 
 Change: attempt 2's delayed CORELOW with the 300 nA current on D1, moved into a restart block of its own
 that the top cell instances after every other block. The delay is shorter (a 0.5 by 8 um reference copy
-into 0.1 pF, 1.1 to 4.6 us after SENSE falls, against a hand-off 0.7 to 1.5 us after the enable edge in a
+into 0.1 pF, 1.0 to 4.1 us after SENSE falls, against a hand-off 0.7 to 1.5 us after the enable edge in a
 wake-up). An nMOS follower from VDD to X on CORELOW takes X from VSS within a threshold of CORELOW at once.
 The current and the follower also need HEADOK, and CORELOW pulls the amplifier's preset detector low.
 
